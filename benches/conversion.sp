@@ -20,8 +20,8 @@ Vrst rst 0 pwl(0 0 50n 0 55n {vdd} 250n {vdd} 255n 0)
 * REFERENCE
 * A second core and sink on a supply of their own, summing and dump nodes held at vcm, give
 * the DC currents that mu is taken from.
-Xref_core vdda_ref 0 vdda_ref vdda_ref 0 0 0 p_ref pc_ref pc_ref ota_ref ipb_ref current_core
-Xref_switches vdda_ref 0 pc_ref ipb_ref 0 vdda_ref sum_ref dump_ref packet_switches
+Xref_core vdda_ref 0 vdda_ref vdda_ref 0 0 0 p_ref pc_ref pc_ref ota_ref current_core
+Xref_switches vdda_ref 0 pc_ref 0 vdda_ref sum_ref dump_ref packet_switches
 Vdda_ref vdda_ref 0 {vdd}
 Vref_p p_ref 0 0.6
 Vref_sum sum_ref 0 0.6
@@ -30,10 +30,11 @@ Vref_ota ota_ref 0 0.3
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.int_reset) v(valid) i(Vdda) i(Vref_p) i(Vref_sum) i(Vref_dump)
+save v(vdd) v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset) v(valid) i(Vdda) i(Vref_p) i(Vref_sum) i(Vref_dump)
 + v(count12) v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
 + v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 5n 266u
+tran 20n 266u 0 200n
+wrdata conversion_wave v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset)
 meas tran t_start when v(xdut.int_reset)=0.6 fall=1
 meas tran t_valid when v(valid)=0.6 rise=1
 meas tran idd avg i(Vdda) from=t_start to=t_valid
@@ -42,7 +43,8 @@ meas tran isum_ref avg i(Vref_sum) from=t_start to=t_valid
 meas tran idump_ref avg i(Vref_dump) from=t_start to=t_valid
 let last = length(time) - 1
 echo "cycles 256" > conversion_raw
-echo "vdd $&v(vdd)[0]" >> conversion_raw
+let vdd_level = v(vdd)[0]
+echo "vdd $&vdd_level" >> conversion_raw
 echo "t_start $&t_start" >> conversion_raw
 echo "t_valid $&t_valid" >> conversion_raw
 echo "idd $&idd" >> conversion_raw

@@ -55,16 +55,23 @@ def phase_margin(frequency, gain):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("voltage_injection")
-    parser.add_argument("current_injection")
+    parser.add_argument("runs", nargs="+", help="voltage-injection and current-injection files, in pairs")
     parser.add_argument("--name", default="phase_margin_deg")
     args = parser.parse_args(argv)
+    if len(args.runs) % 2:
+        parser.error("probe files come in pairs")
 
-    f1, v1, i1 = read_probe(args.voltage_injection)
-    f2, v2, i2 = read_probe(args.current_injection)
-    if f1.shape != f2.shape or not np.allclose(f1, f2):
-        raise ValueError("the two runs have different frequency points")
-    margin, crossover = phase_margin(f1, loop_gain((v1, i1), (v2, i2)))
+    # the worst of every probed state
+    worst = None
+    for voltage_file, current_file in zip(args.runs[::2], args.runs[1::2]):
+        f1, v1, i1 = read_probe(voltage_file)
+        f2, v2, i2 = read_probe(current_file)
+        if f1.shape != f2.shape or not np.allclose(f1, f2):
+            raise ValueError(f"{voltage_file} and {current_file} have different frequency points")
+        result = phase_margin(f1, loop_gain((v1, i1), (v2, i2)))
+        worst = result if worst is None else min(worst, result)
+
+    margin, crossover = worst
     print(f"unity_gain_khz = {crossover / 1e3:.4g}")
     print(f"{args.name} = {margin:.2f}")
     return 0

@@ -1,5 +1,5 @@
 startup: current core from zero state, vdda ramped from 0 in 10 us
-Xcore vdda 0 vdda vdda 0 0 0 ip_int ip_sum ic_sum ic_ota ipb current_core
+Xcore vdda 0 vdda vdda 0 0 0 ip_int ip_sum ic_sum ic_ota current_core
 
 * SUPPLY
 Vdda vdda 0 pwl(0 0 10u {vdd})
@@ -9,7 +9,6 @@ Vint ip_int 0 0.6
 Vsum ip_sum 0 0.55
 Vcsum ic_sum 0 0.55
 Vota ic_ota 0 0.5
-Vipb ipb 0 0.5
 
 .control
 set num_threads=1

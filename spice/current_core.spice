@@ -1,9 +1,9 @@
-* Copy device: four 4/10 sg13_lv_pmos in series (narrower where w is given)
-.subckt current_core_pstack d g s w=4u
-XM1 s g a1 s sg13_lv_pmos w={w} l=10u
-XM2 a1 g a2 s sg13_lv_pmos w={w} l=10u
-XM3 a2 g a3 s sg13_lv_pmos w={w} l=10u
-XM4 a3 g d s sg13_lv_pmos w={w} l=10u
+* Copy device: four 4/10 sg13_lv_pmos in series
+.subckt current_core_pstack d g s
+XM1 s g a1 s sg13_lv_pmos w=4u l=10u
+XM2 a1 g a2 s sg13_lv_pmos w=4u l=10u
+XM3 a2 g a3 s sg13_lv_pmos w=4u l=10u
+XM4 a3 g d s sg13_lv_pmos w=4u l=10u
 .ends current_core_pstack
 
 * Loop mirror device: two 2/10 sg13_lv_pmos in series, small to keep n1 and n2 fast
@@ -27,10 +27,10 @@ XMP out in vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 XMN out in vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 .ends current_core_inv
 
-.subckt current_core vdda vssa en trim3 trim2 trim1 trim0 ip_int ip_sum ic_sum ic_ota ipb
+.subckt current_core vdda vssa en trim3 trim2 trim1 trim0 ip_int ip_sum ic_sum ic_ota
 XIen vdda vssa en en_b current_core_inv
 Xpair vdda vssa en en_b vb n1 n2 current_core_pair
-Xbias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 ip_int ip_sum ic_sum ic_ota ipb current_core_bias
+Xbias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 ip_int ip_sum ic_sum ic_ota current_core_bias
 .ends current_core
 
 * The core_loop testbench breaks the loop at n2 between these two halves, where every path of
@@ -156,7 +156,7 @@ XCw3 e2 vssa cparasitic c=5f
 XCw4 kick vssa cparasitic c=2f
 .ends current_core_pair
 
-.subckt current_core_bias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 ip_int ip_sum ic_sum ic_ota ipb
+.subckt current_core_bias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 ip_int ip_sum ic_sum ic_ota
 
 * VB DRIVER
 * MP5 and the C copies stay uncascoded: their drains sit at fixed voltages, so a supply step moves
@@ -285,8 +285,6 @@ XMPi xi n1b vdda current_core_pstack
 XMPic ip_int vcasp xi vdda sg13_lv_pmos w=4u l=1u
 XMPs xs n1b vdda current_core_pstack
 XMPsc ip_sum vcasp xs vdda sg13_lv_pmos w=4u l=1u
-* sink cascode bias, about P/4
-XMPb4 ipb n1b vdda current_core_pstack w=1u
 
 * C COPIES
 XMCs ic_sum n2 vdda current_core_pshort
@@ -299,7 +297,6 @@ XCw3 ip_int vssa cparasitic c=10f
 XCw4 ip_sum vssa cparasitic c=5f
 XCw5 ic_sum vssa cparasitic c=5f
 XCw6 ic_ota vssa cparasitic c=10f
-XCw7 ipb vssa cparasitic c=5f
 XCw8 n1b vssa cparasitic c=10f
 XCw9 n2 vssa cparasitic c=5f
 XCw10 e4 vssa cparasitic c=5f

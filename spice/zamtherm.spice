@@ -5,10 +5,10 @@
 + count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 valid
 
 * ANALOG
-Xcore vdda vssa en trim3 trim2 trim1 trim0 sum pc pc ic_ota ipb current_core
+Xcore vdda vssa en trim3 trim2 trim1 trim0 sum pc pc ic_ota current_core
 Xintegrator vdda vssa vcm sum vint ic_ota int_reset integrator_ota
 Xcomparator vdda vssa clk en vint vcm bs bs_b comparator
-Xswitches vdda vssa pc ipb bs bs_b sum vcm packet_switches
+Xswitches vdda vssa pc bs bs_b sum vcm packet_switches
 
 * WIRE LOADS
 XCw1 sum vssa cparasitic c=10f

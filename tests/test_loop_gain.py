@@ -91,3 +91,28 @@ def test_known_loop_through_ngspice(tmp_path):
     margin = float(result.stdout.split("phase_margin_deg =")[1])
     # analytic: 1e4 / ((1 + s/1 Hz)(1 + s/9.41 kHz)), 50.61 deg at 7.73 kHz
     assert margin == pytest.approx(50.61, abs=0.2)
+
+
+@pytest.mark.parametrize("order", [(30.0, 60.0), (60.0, 30.0)])
+def test_worst_of_probed_states(tmp_path, capsys, order):
+    frequency = np.logspace(0, 7, 701)
+    files = []
+    for index, margin in enumerate(order):
+        # a loop with the wanted margin: gain 1e3 / (s/w0) with a delay-free extra phase
+        gain = 1e3 / (1j * frequency) * np.exp(-1j * np.radians(90.0 - margin))
+        source, load = 1.0, 0.5
+        gm = gain * (load + source)
+        (v1, i1), (v2, i2) = probe_runs(gm, load, source)
+        voltage_file, current_file = tmp_path / f"v{index}", tmp_path / f"i{index}"
+        write_probe(voltage_file, frequency, v1, i1)
+        write_probe(current_file, frequency, v2, i2)
+        files += [str(voltage_file), str(current_file)]
+    loop_gain.main(files)
+    out = capsys.readouterr().out
+    assert "phase_margin_deg = 30.00" in out
+    assert "unity_gain_khz = 1" in out
+
+
+def test_odd_probe_files_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        loop_gain.main([str(tmp_path / "only_one")])

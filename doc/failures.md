@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Current core
+
+- **Core held at zero current.** The first `.op` at tt settled with VB at 4 mV. MP5 was cascoded from vcasp, and vcasp was made by the running core, so with the core off the cascode was off too and the start-up branch could not raise VB. MP5 and the C copies are now uncascoded (their drains sit at fixed voltages, so supply moves every source-drain voltage alike), and the start-up kick pulls n2 low.
+- **Core stuck at an intermediate point.** With the cascode bias still in the loop, the kick released at VB = 0.16 V, before Q1 conducted, and the core rested there at tt. Removing the cascode from the loop removed the state.
+- **Loop broken in the wrong place.** With the Miller capacitor on the driver side of the n2 break, the loop gain showed a right-half-plane pole (phase rising to +110 degrees). The capacitor closes a local positive loop through Q1 and the mirror. The capacitor now sits in the half that the break feeds, so every path of the loop crosses the break once.
+- **Core loop unstable (phase margin -107 degrees at tt).** Three causes: MP5's gm (1.1 uS) was below the pair's net transconductance (gm1 - gm2 = 2.6 uS), so the Miller zero lay in the right half plane below crossover; MP5's stage gain of about 6 gave little pole splitting; and the five large mirror stacks on n1 put the mirror pole at 35 kHz. The fix: equal emitter degeneration Ra under Q1 and Q2 (gm1 - gm2 falls to about 0.5 uS), small loop mirrors, the large P copies moved to a replica branch (Q4) of their own, and a 1.3 MOhm nulling resistor with a 3.75 pF Miller capacitor. The margin is now 82 to 93 degrees over the three corners.
+- **Bias copy four times too large.** A single 1/10 device was meant to give P/4 but carried P, because a 4/40 stack has the same W/L. The copy became a narrow stack, and was later removed with the pin it fed.
+
+## Packet switches
+
+- **Input cascode in triode.** The low-voltage cascode biased from a separate P/4 copy went into triode because the kit's long lv NMOS threshold is only about 0.16 V. The input became two stacked diodes, so the sink's drain matches the diode's.
+- **Gate tunnelling.** 3/120 stacks lost 0.3% (tt) to 1.4% (ff, 70 C) of their current to their gates. Wider, lower-Vgs 6/100 stacks and a nine-unit replica on sink_top cancel it.
+- **Stacks too wide.** 10/60 stacks were too soft at fast_hot (ratio error 0.2 to 0.3%). The 6/100 stacks fixed it.
+- **Drivers without feedback delay.** The pair charge was -0.13 fC because both gates moved together. A two-inverter delay in each cross-coupled NAND brought it to about 0.03 fC.
+- **Bench tolerances.** Default ngspice tolerances read -0.51 fC instead of 0.017 fC. The pair_charge bench sets its own tight tolerances.
+
+## Integrator OTA
+
+- **Low gain with plain NMOS.** DC gain was 45 to 52 dB because the lv NMOS Early voltage is 1 to 2 V. Self-cascode composite NMOS devices raised it to 79 dB or more.
+- **Wrong gain reading.** Gate leakage on sum against Cint made the gain read at 0.1 Hz look like 43 dB at fast_hot. The loop benches take their DC path through a 1e6 H inductor and read well above its corner.
+- **Low margin with a starved driver.** The margin was 29 degrees when a 170 nA sink left the driver about 45 nA. The output sink became 3.3 bias units, Cc 180 fF, and the nulling resistor was set so the zero stays in the left half plane.
+- **Too much nulling resistance.** 520 kOhm or more gave margins above 90 degrees but only 6 dB of gain margin, because the loop gain sat near 0 dB. Rz is about 325 kOhm.
+- **Offset and mismatch.** A 0.5/0.5 PMOS mirror gave 8.8 mV offset sigma and 54 degrees worst margin under mismatch. A 1/1 mirror and the larger Cc fixed both.
+
+## Comparator
+
+- **Decisions wrong with the 10 kOhm vcm source.** The kick at the tail edge pulled the vcm pin down by 35 mV (95 mV at 0.8 V) during the decision, while vint on its 2 pF barely moved. A 2 pF cap_cmim on vcm inside the block makes the kick common mode; 1 pF still left 0.6 mV of offset.
+- **Hysteresis above 3 mV.** A set-reset latch fed straight from the StrongARM outputs loaded them differently with the stored state, so each decision followed the previous one. Identical skewed NAND buffers now sit between the StrongARM and a NOR latch.
+- **Timestep too small at clock edges.** Block runs of 300 us stopped at random edges. `rshunt=1e12` cleared it, and the whole-circuit runs carry it too.
+- **Numerical noise in small decisions.** At reltol 1e-4, decisions at 0.4 V common mode scattered by up to 0.7 mV at the ss corners. The block benches use reltol 1e-5. The conversion is charge balanced, so a wrong decision at such small inputs only moves the residue and not the count.
+
+## Whole circuit
+
+- **Conversion run too slow.** The first whole-circuit deck ran `tran 5n`, which also capped the step at 5 ns, and took about 13 minutes for 266 us at tt. With the step capped at 200 ns it takes about 12 minutes, most of it at the clock edges, where the comparator, the clock buffers and the logic bridges switch.
+- **Reading shift over supply above 0.3 C (open).** The `core_supply` sweep at 37 C gives a mu shift of 626 ppm at tt (about 0.41 C), 610 ppm at slow_cold and 833 ppm at fast_hot for 1.14 to 1.32 V. The C path moves by 0.03% only, so uncascoding MP5 and its copies together did what it should. The P path moves by 0.2%: the ratio IC1/IC2 of the PTAT pair shifts with supply, which points to leakage into n2 (64 collector-substrate junctions of Q2 and the start-up switch) and to the Early effect of the pair at 1.6 to 12.5 nA a unit. Cascoding MP1 and MP2 on vcasp did not change it. The supply_shift row stays open.
