@@ -4,7 +4,7 @@ PYTHON ?= python3
 # d_cosim loads the compiled RTL at these short settings; the product values stay the defaults
 RTL_CONVERSION := build/rtl/zamtherm_control_256
 
-.PHONY: all conversion rtl test clean
+.PHONY: all conversion rtl test plots clean
 
 all: conversion
 
@@ -23,3 +23,6 @@ test: rtl
 
 clean:
 	rm -rf build
+
+plots: conversion
+	$(PYTHON) doc/plots.py build/signoff/zamtherm.sim.conversion/spec/conversion/tt/conversion_wave doc/conversion_tt.png

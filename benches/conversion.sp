@@ -33,7 +33,7 @@ set num_threads=1
 save v(vdd) v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset) v(valid) i(Vdda) i(Vref_p) i(Vref_sum) i(Vref_dump)
 + v(count12) v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
 + v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 20n 266u 0 200n
+tran 20n 266u 0 50n
 wrdata conversion_wave v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset)
 meas tran t_start when v(xdut.int_reset)=0.6 fall=1
 meas tran t_valid when v(valid)=0.6 rise=1
