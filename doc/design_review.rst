@@ -36,10 +36,10 @@ corner and commit; every figure here comes from the schematic.
      - The plan's operating point used VBE = 0.68 V at 100 nA; the card gives 0.60 V, and every
        HBT sits below the card's fitted VBE range.
      - moderate
-     - The estimate is replaced by ``.op`` results (README). At tt, 0 / 37 / 70 C: P 73.7 /
-       92.5 / 112.6 nA, C 88.8 / 88.9 / 88.6 nA, mu 0.453 / 0.510 / 0.560, VB 645 / 591 /
-       544 mV, core current 0.71 / 0.82 / 0.93 uA.
-     - ``core_op``, tt, 0, 37 and 70 C, fa498b3.
+     - The estimate is replaced by ``.op`` results (README). At tt, 0 / 37 / 70 C: P 74.0 /
+       92.9 / 112.9 nA, C 89.0 / 89.0 / 88.8 nA, mu 0.454 / 0.510 / 0.560, VB 645 / 592 /
+       544 mV, VBE of Q1 595 / 534 / 480 mV, core current 0.69 / 0.79 / 0.90 uA.
+     - ``core_op``, tt, 0, 37 and 70 C, fb01777.
    * - R4
      - MP1's source-drain voltage is fixed while the copies' follows vdda, so the supply row
        needs 100 V of Early voltage on every uncascoded copy.

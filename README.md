@@ -27,20 +27,47 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from `signoff run` at commit
+fb01777, with the bench and corner that made it. Rows that are not met or not built yet stand in
+`signoff/pending`.
+
+| Row | Limit | Result | Bench, corner |
+|---|---|---|---|
+| supply_current | at most 3 uA | 1.213 uA | conversion, tt |
+| supply_current_range | at most 3 uA | 1.874 uA (0.913 at slow_cold) | conversion, fast_hot |
+| conversion_typical | within 2 counts | 0.22 count (127 against 256 mu = 126.78) | conversion, tt |
+| conversion_corners | within 3 counts | 1.08 counts (0.31 at slow_cold) | conversion, fast_hot |
+| ota_phase_margin | at least 55 deg | 82.8 deg (87.2 tt, 90.4 slow_cold) | ota_loop, fast_hot |
+| core_phase_margin | at least 55 deg | 69.3 deg (82.6 tt, 91.1 slow_cold) | core_loop, fast_hot |
+| core_startup | within 1% by 200 us | 4.1e-5 % | startup, slow_cold |
+| temperature_error | within 2.0 C | not built (model) | model |
+| supply_shift | at most 0.3 C | not built (model); the core sweep gives about 0.41 C at tt | model |
+| model_agreement | within 2 counts | not built (model) | agreement |
+| body_range_error (stretch) | within 0.5 C | not built (model) | model |
+| thermal_noise (stretch) | at most 0.05 C rms | not built | noise |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, and no negative slack | not built | flow |
+
+The conversion runs the whole macro on transistors with the control as RTL, 256 cycles from
+reset. The integrator dithers around vcm, and bs changes only at rising clock edges and holds
+for whole periods, so every packet is one clock period long; at mu near 0.5 they come in pairs
+here (`doc/conversion_tt.png`, drawn by `doc/plots.py` from the tt run of the same commit).
+
+![Integrator output, summing node and packets at tt](doc/conversion_tt.png)
 
 ## Operating point
 
 `.op` of the current core with its outputs held at their working voltages (bench `core_op`,
-schematic, tt, commit fa498b3). The npn units run between 1.4 and 14 nA, with VBE from 0.42 to
-0.62 V, which is below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted, so every
-temperature figure rests on the card's extrapolation there.
+schematic, tt, commit fb01777). P and C are the currents of one copy. Q1's units run at 9 to 21 nA
+and Q2's at 1.1 to 2.6 nA over the corners and 0 to 70 C, with VBE between 0.42 and 0.60 V. That is
+below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted, so every temperature
+figure rests on the card's extrapolation there.
 
-| Temperature | P | C | mu | VB | Core and copies from vdda |
-|---|---|---|---|---|---|
-| 0 C | 73.7 nA | 88.8 nA | 0.453 | 645 mV | 0.71 uA |
-| 37 C | 92.5 nA | 88.9 nA | 0.510 | 591 mV | 0.82 uA |
-| 70 C | 112.6 nA | 88.6 nA | 0.560 | 544 mV | 0.93 uA |
+| Temperature | P | C | mu | VB | VBE of Q1 / Q2 | Core and copies from vdda |
+|---|---|---|---|---|---|---|
+| 0 C | 74.0 nA | 89.0 nA | 0.454 | 645 mV | 595 / 545 mV | 0.69 uA |
+| 37 C | 92.9 nA | 89.0 nA | 0.510 | 592 mV | 534 / 477 mV | 0.79 uA |
+| 70 C | 112.9 nA | 88.8 nA | 0.560 | 544 mV | 480 / 416 mV | 0.90 uA |
 
 The sensitivity is 0.0015 of mu per C, about 12.4 counts per C in an 8192-cycle conversion.
 
@@ -87,8 +114,8 @@ make test     # what CI runs before sign-off: the RTL build and the Python tests
 ```
 
 `.ci/run` installs the packages, runs `make test` and then `signoff run` on every configuration
-in `signoff/`. A whole run takes about 20 minutes on 8 cores, most of it the three whole-circuit
-conversions.
+in `signoff/`. A whole run takes about 16 minutes on 8 cores, most of it the three whole-circuit
+conversions, which run side by side.
 
 ## Open items
 
