@@ -13,15 +13,17 @@ Vota ic_ota 0 0.3
 
 .control
 set num_threads=1
-save i(Vint) i(Vsum) i(Vdump)
+save i(Vint) i(Vsum) i(Vdump) i(Vota)
 dc Vdda 1.14 1.32 0.18
 let ptat = i(Vint)
 let sink = -(i(Vsum) + i(Vdump))
 let mu = ptat / sink
 let p_shift_pct = 100 * (ptat[1] / ptat[0] - 1)
 let sink_shift_pct = 100 * (sink[1] / sink[0] - 1)
+let ctat = i(Vota)
+let c_shift_pct = abs(100 * (ctat[1] / ctat[0] - 1))
 let mu_low = mu[0]
 let mu_shift_ppm = 1e6 * (mu[1] - mu[0])
-print p_shift_pct sink_shift_pct mu_low mu_shift_ppm
+print p_shift_pct sink_shift_pct c_shift_pct mu_low mu_shift_ppm
 .endc
 .end

@@ -97,9 +97,11 @@ corner and commit; every figure here comes from the schematic.
      - serious
      - MP5 and both C copies are left uncascoded, with their drains at fixed voltages, so a
        supply step moves every one of their source-drain voltages alike. A cascode on MP5 was
-       tried first and blocked start-up, because vcasp comes from the running core.
-     - ``core_supply`` at 37 C (fa498b3): C copy against its source over 1.14 to 1.32 V moves
-       0.03% (sink with P and C 0.08%, of which the P part dominates).
+       tried first and blocked start-up, because vcasp comes from the running core. The same
+       sweep shows the P path moving 0.2%, which is listed under ``supply_shift``.
+     - Project row ``ctat_copy_supply`` (``core_supply`` at 37 C, every corner): a C copy moves
+       0.066% (tt), 0.070% (slow_cold) and 0.054% (fast_hot) from 1.14 to 1.32 V, about 0.1 C,
+       against the 0.1% the row allows.
    * - S2
      - A model that uses one net switching charge for both supplies cannot see a pair charge
        that changes with supply; 0.2 fC of change is 3.9 packets at 37 C, over the 0.3 C row.

@@ -280,7 +280,8 @@ XRa4_3 ra4_2 ra4_3 vssa current_core_runit
 XRa4_4 ra4_3 vssa vssa current_core_runit
 XMPb vcasp vcasp vdda vdda sg13_lv_pmos w=0.15u l=10u
 XMPd n1b n1b vdda current_core_pstack
-* 4/10 x 4 stacks: 0.21% sigma a copy from the kit's mismatch at gm/Id = 11.4 (tt)
+* One 4/10 x 4 stack: gm/Id = 11.4 /V from .op at tt and 100 nA, sigma_VT = 2.2 mV*um/sqrt(160 um^2),
+* sigma_I/I = sqrt((11.4 * 0.174 mV)^2 + 0.026%^2 + (4 nm/4 um/2)^2 + (2 nm/40 um)^2) = 0.21%
 XMPi xi n1b vdda current_core_pstack
 XMPic ip_int vcasp xi vdda sg13_lv_pmos w=4u l=1u
 XMPs xs n1b vdda current_core_pstack

@@ -40,6 +40,7 @@ fb01777, with the bench and corner that made it. Rows that are not met or not bu
 | ota_phase_margin | at least 55 deg | 82.8 deg (87.2 tt, 90.4 slow_cold) | ota_loop, fast_hot |
 | core_phase_margin | at least 55 deg | 69.3 deg (82.6 tt, 91.1 slow_cold) | core_loop, fast_hot |
 | core_startup | within 1% by 200 us | 4.1e-5 % | startup, slow_cold |
+| ctat_copy_supply (the project's own) | at most 0.1% | 0.070% (0.066 tt, 0.054 fast_hot) | core_supply, slow_cold at 37 C |
 | temperature_error | within 2.0 C | not built (model) | model |
 | supply_shift | at most 0.3 C | not built (model); the core sweep gives about 0.41 C at tt | model |
 | model_agreement | within 2 counts | not built (model) | agreement |
