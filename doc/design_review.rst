@@ -109,8 +109,13 @@ corner and commit; every figure here comes from the schematic.
      - The model is not built yet. Its block simulations must take the sink current, summing
        node leakage and net switching charge, timing included, at 1.14 and 1.32 V and over 0 to
        70 C with the real integrator connected, and use them in the supply and temperature rows.
+       A first look with the summing node held at 0.6 V by a source and bs from two inverters
+       (``pair_charge``, tt, 92b98e9, swept over 1.14 and 1.32 V at 0, 37 and 70 C): the pair
+       charge is 0.012 fC at 1.14 V and 0.018 fC at 1.32 V at 37 C, so it moves 0.006 fC, about
+       0.12 count or 0.01 C over 3,970 pairs. The real integrator and the latch's own timing
+       are not in that run.
      - Later work: the ``supply_shift`` and ``temperature_error`` rows (open).
 
 R6 was shown with a copy of the conversion deck from which the reference instance, its sources
-and its measures were deleted, run by hand at tt on fa498b3 with the step capped at 200 ns; that
+and its measures were deleted, run outside signoff at tt on fa498b3 with the step capped at 200 ns; that
 copy is not kept in the project.
