@@ -99,7 +99,7 @@ corner and commit; every figure here comes from the schematic.
        supply step moves every one of their source-drain voltages alike. A cascode on MP5 was
        tried first and blocked start-up, because vcasp comes from the running core. The same
        sweep shows the P path moving 0.2%, which is listed under ``supply_shift``.
-     - Project row ``ctat_copy_supply`` (``core_supply`` at 37 C, every corner): a C copy moves
+     - Project row ``ctat_copy_supply`` (``core_supply`` at 37 C, every corner, CI at 0299f5f): a C copy moves
        0.066% (tt), 0.070% (slow_cold) and 0.054% (fast_hot) from 1.14 to 1.32 V, about 0.1 C,
        against the 0.1% the row allows.
    * - S2

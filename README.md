@@ -27,8 +27,8 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff run` at commit
-fb01777, with the bench and corner that made it. Rows that are not met or not built yet stand in
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of CI at
+commit 0299f5f, with the bench and corner that made it. Rows that are not met or not built yet stand in
 `signoff/pending`.
 
 | Row | Limit | Result | Bench, corner |
@@ -42,7 +42,7 @@ fb01777, with the bench and corner that made it. Rows that are not met or not bu
 | core_startup | within 1% by 200 us | 4.1e-5 % | startup, slow_cold |
 | ctat_copy_supply (the project's own) | at most 0.1% | 0.070% (0.066 tt, 0.054 fast_hot) | core_supply, slow_cold at 37 C |
 | temperature_error | within 2.0 C | not built (model) | model |
-| supply_shift | at most 0.3 C | not built (model); the core sweep gives about 0.41 C at tt | model |
+| supply_shift | at most 0.3 C | not built (model); the core_supply sweep at 37 C gives about 0.41 C at tt | model |
 | model_agreement | within 2 counts | not built (model) | agreement |
 | body_range_error (stretch) | within 0.5 C | not built (model) | model |
 | thermal_noise (stretch) | at most 0.05 C rms | not built | noise |
@@ -115,7 +115,7 @@ make test     # what CI runs before sign-off: the RTL build and the Python tests
 ```
 
 `.ci/run` installs the packages, runs `make test` and then `signoff run` on every configuration
-in `signoff/`. A whole run takes about 16 minutes on 8 cores, most of it the three whole-circuit
+in `signoff/`. A whole run took about 25 minutes on 8 cores at commit 0299f5f, most of it the three whole-circuit
 conversions, which run side by side.
 
 ## Open items

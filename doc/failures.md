@@ -37,4 +37,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Conversion run too slow.** The first whole-circuit deck ran `tran 5n`, which also capped the step at 5 ns, and took about 13 minutes for 266 us at tt. Most of the time now goes to the clock edges, where the comparator, the clock buffers and the logic bridges switch; a run takes 12 to 15 minutes a corner.
 - **Timestep too small at clock edges.** Whole-circuit runs stopped at a clock edge, at a time that moved with every change of step cap or option (tt at 143, 199 or 181 us, slow_cold at 68 or 35 us, fast_hot at 184.5 us), with ngspice naming Q1 or n1 of the core, which were quiet at that moment. The runs that got through gave the same counts to the last digit, so the failure is numerical. More transient iterations a timepoint (itl4 = 200) with the step capped at 50 ns got through all three corners; neither itl4 = 100, nor a 200 ns cap, nor trapezoidal integration, nor dropping rshunt, nor a two-inverter clock buffer in front of the logic bridge did. The root cause is not found, so a design change that brings it back is possible; the conversion bench's log then says where it stopped.
-- **Reading shift over supply above 0.3 C (open).** The `core_supply` sweep at 37 C gives a mu shift of 626 ppm at tt (about 0.41 C), 610 ppm at slow_cold and 833 ppm at fast_hot for 1.14 to 1.32 V. A C copy moves by 0.05 to 0.07% only (about 0.1 C), so uncascoding MP5 and its copies together did what it should. The P path moves by 0.2%: the ratio IC1/IC2 of the PTAT pair shifts with supply, which points to leakage into n2 (64 collector-substrate junctions of Q2 and the start-up switch) and to the Early effect of the pair at 1.6 to 12.5 nA a unit. Cascoding MP1 and MP2 on vcasp did not change it. A later split at tt and 37 C (a copy of the core_supply deck run outside signoff, on 92b98e9) shows the R1 current rising 0.094% and the Q1 emitter current 0.158%, while the two mirror devices hold their currents to 0.001%. Ra is as large as R1, so the Q1 to Q2 emitter current ratio goes into P one to one. The start-up switch's drain leakage (108 to 117 pA) gives 0.02% of the 0.2%, and the P copy path adds 0.05%. The supply_shift row stays open.
+- **Reading shift over supply above 0.3 C (open).** The `core_supply` sweep at 37 C (schematic, 92b98e9) gives a mu shift of 626 ppm at tt (about 0.41 C), 610 ppm at slow_cold and 833 ppm at fast_hot for 1.14 to 1.32 V. A C copy moves by 0.05 to 0.07% only (about 0.1 C), so uncascoding MP5 and its copies together did what it should. The P path moves by 0.2%: the ratio IC1/IC2 of the PTAT pair shifts with supply, which points to leakage into n2 (64 collector-substrate junctions of Q2 and the start-up switch) and to the Early effect of the pair at 1.6 to 12.5 nA a unit. Cascoding MP1 and MP2 on vcasp did not change it. A later split at tt and 37 C (a copy of the core_supply deck run outside signoff, on 92b98e9) shows the R1 current rising 0.094% and the Q1 emitter current 0.158%, while the two mirror devices hold their currents to 0.001%. Ra is as large as R1, so the Q1 to Q2 emitter current ratio goes into P one to one. The start-up switch's drain leakage (108 to 117 pA) gives 0.02% of the 0.2%, and the P copy path adds 0.05%. The supply_shift row stays open.
