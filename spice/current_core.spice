@@ -17,9 +17,10 @@ XM2 a1 g d s sg13_lv_pmos w=2u l=10u
 XR1 a b vssa rhigh w=0.5u l=40u
 .ends current_core_runit
 
-* Trim LSB segment
+* Trim LSB segment, three eighths of a unit: about 1.2 C a step, so that half a step and the
+* curvature left after trim stay inside 1.5 C
 .subckt current_core_rtrim a b vssa
-XR1 a b vssa rhigh w=0.5u l=10u
+XR1 a b vssa rhigh w=0.5u l=15u
 .ends current_core_rtrim
 
 .subckt current_core_inv vdda vssa in out
@@ -29,90 +30,90 @@ XMN out in vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
 .subckt current_core vdda vssa en trim3 trim2 trim1 trim0 ip_int ip_sum ic_sum ic_ota
 XIen vdda vssa en en_b current_core_inv
-Xpair vdda vssa en en_b vb n1 n2 current_core_pair
-Xbias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 ip_int ip_sum ic_sum ic_ota current_core_bias
+Xpair vdda vssa en en_b vb n1 n2 vcasn current_core_pair
+Xbias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 vcasn ip_int ip_sum ic_sum ic_ota current_core_bias
 .ends current_core
 
 * The core_loop testbench breaks the loop at n2 between these two halves, where every path of
 * the loop, the Miller capacitor's too, crosses once.
-.subckt current_core_pair vdda vssa en en_b vb n1 n2
+.subckt current_core_pair vdda vssa en en_b vb n1 n2 vcasn
 
 * PTAT PAIR
 * Q1 and Q2 are repeated unit instances because the kit draws IS mismatch per instance.
 * selft=0: self-heating is negligible at 12.5 nA a unit and stalls the solver near zero current.
-XQ1_1 n1 vb e1 vssa npn13G2 Nx=1 selft=0
-XQ1_2 n1 vb e1 vssa npn13G2 Nx=1 selft=0
-XQ1_3 n1 vb e1 vssa npn13G2 Nx=1 selft=0
-XQ1_4 n1 vb e1 vssa npn13G2 Nx=1 selft=0
-XQ1_5 n1 vb e1 vssa npn13G2 Nx=1 selft=0
-XQ1_6 n1 vb e1 vssa npn13G2 Nx=1 selft=0
-XQ1_7 n1 vb e1 vssa npn13G2 Nx=1 selft=0
-XQ1_8 n1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_1 c1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_2 c1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_3 c1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_4 c1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_5 c1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_6 c1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_7 c1 vb e1 vssa npn13G2 Nx=1 selft=0
+XQ1_8 c1 vb e1 vssa npn13G2 Nx=1 selft=0
 
-XQ2_1 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_2 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_3 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_4 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_5 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_6 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_7 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_8 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_9 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_10 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_11 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_12 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_13 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_14 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_15 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_16 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_17 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_18 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_19 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_20 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_21 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_22 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_23 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_24 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_25 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_26 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_27 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_28 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_29 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_30 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_31 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_32 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_33 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_34 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_35 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_36 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_37 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_38 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_39 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_40 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_41 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_42 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_43 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_44 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_45 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_46 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_47 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_48 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_49 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_50 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_51 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_52 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_53 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_54 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_55 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_56 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_57 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_58 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_59 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_60 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_61 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_62 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_63 n2 vb e2 vssa npn13G2 Nx=1 selft=0
-XQ2_64 n2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_1 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_2 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_3 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_4 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_5 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_6 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_7 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_8 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_9 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_10 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_11 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_12 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_13 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_14 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_15 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_16 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_17 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_18 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_19 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_20 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_21 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_22 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_23 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_24 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_25 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_26 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_27 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_28 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_29 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_30 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_31 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_32 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_33 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_34 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_35 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_36 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_37 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_38 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_39 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_40 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_41 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_42 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_43 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_44 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_45 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_46 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_47 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_48 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_49 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_50 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_51 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_52 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_53 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_54 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_55 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_56 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_57 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_58 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_59 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_60 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_61 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_62 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_63 c2 vb e2 vssa npn13G2 Nx=1 selft=0
+XQ2_64 c2 vb e2 vssa npn13G2 Nx=1 selft=0
 
 * R1: dVBE = 55 mV at 27 C across four units gives P = 104 nA
 XR1_1 e2 r1_1 vssa current_core_runit
@@ -132,6 +133,19 @@ XRa2_2 ra2_1 ra2_2 vssa current_core_runit
 XRa2_3 ra2_2 ra2_3 vssa current_core_runit
 XRa2_4 ra2_3 vssa vssa current_core_runit
 
+* COLLECTOR CASCODES
+* The pair's collectors sit a little under VB whatever the supply. With n1 and n2 following vdda
+* the 64 Q2 collectors leaked more with supply than the eight of Q1, and P rose 0.2% from 1.14
+* to 1.32 V.
+XMNc1 n1 vcasn c1 vssa sg13_lv_nmos w=1u l=1u                  $ 25 x the density of XMNcd, 0.15 V under VB
+XMNc2 n2 vcasn c2 vssa sg13_lv_nmos w=1u l=1u
+* vcasn is one HBT diode plus one NMOS diode above ground, fed by a C copy so that it comes up
+* with MP5 during start-up, before the pair conducts.
+XMPcb1 vcasn_p n2 vdda vdda sg13_lv_pmos w=0.5u l=10u          $ C/4
+XMPcb2 vcasn n2 vcasn_p vdda sg13_lv_pmos w=0.5u l=10u
+XMNcd vcasn vcasn vcasn_q vssa sg13_lv_nmos w=5u l=1u
+XQcd vcasn_q vcasn_q vssa vssa npn13G2 Nx=1 selft=0
+
 * PTAT MIRROR
 XMP1 n1 n1 vdda current_core_pshort
 XMP2 n2 n1 vdda current_core_pshort
@@ -143,26 +157,33 @@ XMPkd2 ka2 ka2 ka1 vdda sg13_lv_pmos w=0.15u l=10u
 XMPk kick vb ka2 vdda sg13_lv_pmos w=0.15u l=10u
 XMNk kick vb vssa vssa sg13_lv_nmos w=1u l=1u
 XMNkoff kick en_b vssa vssa sg13_lv_nmos w=0.3u l=0.5u
-XMNs n2 kick vssa vssa sg13_lv_nmos w=0.3u l=1u
+* Minimum length for the highest threshold, source on e2 so that the running core holds it
+* at -0.1 V gate drive: a 0.3/1 switch to ground leaked 2.8 nA into n2 at ff, 70 C.
+XMNs n2 kick e2 vssa sg13_lv_nmos w=0.15u l=0.13u
 
 * POWER-DOWN
 XMPen1 n1 en vdda vdda sg13_lv_pmos w=0.3u l=0.3u
 XMPen2 n2 en vdda vdda sg13_lv_pmos w=0.3u l=0.3u
+* Minimum length for the highest threshold, source on e1 for negative gate drive while running:
+* a 0.3/0.3 switch to ground took 1.4 nA from VB at ff, 70 C, 2% of C.
+XMNen vb en_b e1 vssa sg13_lv_nmos w=0.15u l=0.13u
 
 * WIRE LOADS
 XCw1 n1 vssa cparasitic c=10f
+XCw5 c1 vssa cparasitic c=5f
+XCw6 c2 vssa cparasitic c=10f
+XCw7 vcasn vssa cparasitic c=5f
 XCw2 n2 vssa cparasitic c=10f
 XCw3 e2 vssa cparasitic c=5f
 XCw4 kick vssa cparasitic c=2f
 .ends current_core_pair
 
-.subckt current_core_bias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 ip_int ip_sum ic_sum ic_ota
+.subckt current_core_bias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 vcasn ip_int ip_sum ic_sum ic_ota
 
 * VB DRIVER
 * MP5 and the C copies stay uncascoded: their drains sit at fixed voltages, so a supply step moves
 * every source-drain voltage alike and the copies keep C. A cascode here also needs vcasp to start.
 XMP5 vb n2 vdda current_core_pshort
-XMNen vb en_b vssa vssa sg13_lv_nmos w=0.3u l=0.3u
 
 * COMPENSATION
 * Miller capacitor: the loop's unity gain is (gm1 - gm2)/Cc, some tens of kHz, under the n1
@@ -251,11 +272,12 @@ XRt2_4 rt2_3 t1 vssa current_core_rtrim
 XRt1_1 t1 rt1_1 vssa current_core_rtrim
 XRt1_2 rt1_1 t0 vssa current_core_rtrim
 XRt0_1 t0 vssa vssa current_core_rtrim
-* wide switches: four closed in series stay under 0.05% of R2
-XMt3 t3 trim3_b t2 vssa sg13_lv_nmos w=4u l=0.3u
-XMt2 t2 trim2_b t1 vssa sg13_lv_nmos w=4u l=0.3u
-XMt1 t1 trim1_b t0 vssa sg13_lv_nmos w=4u l=0.3u
-XMt0 t0 trim0_b vssa vssa sg13_lv_nmos w=4u l=0.3u
+* Wide switches: four closed in series stay under 0.05% of R2. Minimum length, because a 0.3u
+* switch left open leaked 4 nA past its segments at ff, 70 C.
+XMt3 t3 trim3_b t2 vssa sg13_lv_nmos w=4u l=0.13u
+XMt2 t2 trim2_b t1 vssa sg13_lv_nmos w=4u l=0.13u
+XMt1 t1 trim1_b t0 vssa sg13_lv_nmos w=4u l=0.13u
+XMt0 t0 trim0_b vssa vssa sg13_lv_nmos w=4u l=0.13u
 XIt3 vdda vssa trim3 trim3_b current_core_inv
 XIt2 vdda vssa trim2 trim2_b current_core_inv
 XIt1 vdda vssa trim1 trim1_b current_core_inv
@@ -266,20 +288,22 @@ XIt0 vdda vssa trim0 trim0_b current_core_inv
 * copies hang on, so their gate capacitance stays out of the core loop. One unit (P/8) feeds a weak
 * diode, so vcasp tracks vdda and the copies keep their source-drain voltage over supply.
 * A scale error of the replica is the same on both P copies, and the trim takes it out.
-XQ4_1 n1b vb e4 vssa npn13G2 Nx=1 selft=0
-XQ4_2 n1b vb e4 vssa npn13G2 Nx=1 selft=0
-XQ4_3 n1b vb e4 vssa npn13G2 Nx=1 selft=0
-XQ4_4 n1b vb e4 vssa npn13G2 Nx=1 selft=0
-XQ4_5 n1b vb e4 vssa npn13G2 Nx=1 selft=0
-XQ4_6 n1b vb e4 vssa npn13G2 Nx=1 selft=0
-XQ4_7 n1b vb e4 vssa npn13G2 Nx=1 selft=0
+XQ4_1 c4 vb e4 vssa npn13G2 Nx=1 selft=0
+XQ4_2 c4 vb e4 vssa npn13G2 Nx=1 selft=0
+XQ4_3 c4 vb e4 vssa npn13G2 Nx=1 selft=0
+XQ4_4 c4 vb e4 vssa npn13G2 Nx=1 selft=0
+XQ4_5 c4 vb e4 vssa npn13G2 Nx=1 selft=0
+XQ4_6 c4 vb e4 vssa npn13G2 Nx=1 selft=0
+XQ4_7 c4 vb e4 vssa npn13G2 Nx=1 selft=0
 XQ4_8 vcasp vb e4 vssa npn13G2 Nx=1 selft=0
 XRa4_1 e4 ra4_1 vssa current_core_runit
 XRa4_2 ra4_1 ra4_2 vssa current_core_runit
 XRa4_3 ra4_2 ra4_3 vssa current_core_runit
 XRa4_4 ra4_3 vssa vssa current_core_runit
-XMPb vcasp vcasp vdda vdda sg13_lv_pmos w=0.15u l=10u
-XMPd n1b n1b vdda current_core_pstack
+XMNc4 n1b vcasn c4 vssa sg13_lv_nmos w=1u l=1u                 $ same as the pair's cascodes
+XMPb vcasp vcasp vdda vdda sg13_lv_pmos w=0.15u l=60u         $ 0.25 V across the copy stacks
+XMPd xd n1b vdda current_core_pstack
+XMPdc n1b vcasp xd vdda sg13_lv_pmos w=4u l=1u
 * One 4/10 x 4 stack: gm/Id = 11.4 /V from .op at tt and 100 nA, sigma_VT = 2.2 mV*um/sqrt(160 um^2),
 * sigma_I/I = sqrt((11.4 * 0.174 mV)^2 + 0.026%^2 + (4 nm/4 um/2)^2 + (2 nm/40 um)^2) = 0.21%
 XMPi xi n1b vdda current_core_pstack
@@ -301,4 +325,5 @@ XCw6 ic_ota vssa cparasitic c=10f
 XCw8 n1b vssa cparasitic c=10f
 XCw9 n2 vssa cparasitic c=5f
 XCw10 e4 vssa cparasitic c=5f
+XCw11 c4 vssa cparasitic c=5f
 .ends current_core_bias
