@@ -26,3 +26,40 @@ clean:
 
 plots: conversion
 	$(PYTHON) doc/plots.py build/signoff/zamtherm.sim.conversion/spec/conversion/tt/conversion_wave doc/conversion_tt.png
+
+# Rerun after every change to the current core or the sink: the trim search reads this curve.
+# Its bench runs at tt alone, so its configuration lives under build/, out of CI's reach.
+.PHONY: nominal
+nominal: layout
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/zamtherm.toml"' 'name = "nominal"' '' '[[bench]]' 'name = "nominal_curve"' \
+	  'command = "python3 model/nominal_curve.py simulate"' 'cell = ["current_core", "packet_switches"]' > build/nominal.toml
+	$(PYTHON) model/nominal_curve.py write --config build/nominal.toml
+
+# Layout of the current core. It needs gdstk from PyPI (pip install gdstk), which .ci/run must
+# install beside numpy and pytest.
+.PHONY: layout
+layout:
+	$(PYTHON) layout/current_core.py build/layout/current_core.gds
+
+# Crossings of the specification's ranges, run once outside CI. Their configurations live under
+# build/, because CI runs every configuration in signoff/; one for each crossing, so that the
+# runs can go side by side.
+CROSSING_BENCHES := core_op startup core_loop ota_loop reset_clear pair_charge core_supply trim_search conversion
+JOBS ?= 6
+
+.PHONY: crossings
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@crossing() { printf '%s\n' 'include = "signoff/zamtherm.toml"' "name = \"crossing_$$1\"" '' '[[corner]]' \
+	    "name = \"$$1\"" "process = \"$$2\"" "vdd = $$3" "temp = $$4" "res = \"$$5\"" "cap = \"$$5\"" "hbt = \"$$5\"" \
+	    > build/crossings/$$1.toml; }; \
+	  crossing ss_high_cold ss 1.32 0 wcs; \
+	  crossing ff_low_hot ff 1.14 70 bcs; \
+	  crossing ff_wcs_low_cold ff 1.14 0 wcs; \
+	  crossing ss_bcs_high_hot ss 1.32 70 bcs
+	@for corner in ss_high_cold ff_low_hot ff_wcs_low_cold ss_bcs_high_hot; do \
+	  for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'at=; [ $$1 = core_supply ] && at="--at temp=37"; \
+	    signoff sim build/crossings/$$0.toml $$1 --corner $$0 $$at > build/crossings/$$1.$$0.log 2>&1; true'
+	@grep -h -v '^Not a sign-off' build/crossings/*.log

@@ -1,6 +1,9 @@
 core_loop: current core regulating loop, broken at n2 (Tian double injection)
-Xpair vdda 0 en en_b vb n1 n2drv vcasn current_core_pair
-Xbias vdda 0 en_b trim3 trim2 trim1 trim0 vb n2load vcasn ip_int ip_sum ic_sum ic_ota current_core_bias
+Xpair vdda 0 en en_b vb n1 n2drv vcasn e1 e2 c1 c2 current_core_pair
+Xbias vdda 0 en_b trim3 trim2 trim1 trim0 vb n2load vcasn cz ip_int ip_sum ic_sum ic_ota current_core_bias
+
+* WIRING OF THE DRAWN CORE
+Xloads 0 vb n1 n2load vcasn e1 e2 c1 c2 cz current_core_loads
 
 * PROBE
 Vprobe n2load n2drv dc 0 ac 0

@@ -12,14 +12,14 @@ Vota ic_ota 0 0.3
 
 .control
 set num_threads=1
-save i(Vint) i(Vsum) i(Vcsum) i(Vdda) v(xcore.vb) v(xcore.xpair.e1) v(xcore.xpair.e2)
+save i(Vint) i(Vsum) i(Vcsum) i(Vdda) v(xcore.vb) v(xcore.e1) v(xcore.e2)
 op
 let p_na = i(Vint) * 1e9
 let c_na = i(Vcsum) * 1e9
 let mu = i(Vint) / (i(Vsum) + i(Vcsum))
 let vb_mv = v(xcore.vb) * 1e3
-let vbe_q1_mv = (v(xcore.vb) - v(xcore.xpair.e1)) * 1e3
-let vbe_q2_mv = (v(xcore.vb) - v(xcore.xpair.e2)) * 1e3
+let vbe_q1_mv = (v(xcore.vb) - v(xcore.e1)) * 1e3
+let vbe_q2_mv = (v(xcore.vb) - v(xcore.e2)) * 1e3
 let core_ua = -i(Vdda) * 1e6
 print p_na c_na mu vb_mv vbe_q1_mv vbe_q2_mv core_ua
 .endc

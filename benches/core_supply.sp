@@ -23,7 +23,7 @@ let sink_shift_pct = 100 * (sink[1] / sink[0] - 1)
 let ctat = i(Vota)
 let c_shift_pct = abs(100 * (ctat[1] / ctat[0] - 1))
 let mu_low = mu[0]
-let mu_shift_ppm = 1e6 * (mu[1] - mu[0])
+let mu_shift_ppm = abs(1e6 * (mu[1] - mu[0]))
 print p_shift_pct sink_shift_pct c_shift_pct mu_low mu_shift_ppm
 .endc
 .end

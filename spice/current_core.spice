@@ -30,13 +30,13 @@ XMN out in vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 
 .subckt current_core vdda vssa en trim3 trim2 trim1 trim0 ip_int ip_sum ic_sum ic_ota
 XIen vdda vssa en en_b current_core_inv
-Xpair vdda vssa en en_b vb n1 n2 vcasn current_core_pair
-Xbias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 vcasn ip_int ip_sum ic_sum ic_ota current_core_bias
+Xpair vdda vssa en en_b vb n1 n2 vcasn e1 e2 c1 c2 current_core_pair
+Xbias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 vcasn cz ip_int ip_sum ic_sum ic_ota current_core_bias
 .ends current_core
 
 * The core_loop testbench breaks the loop at n2 between these two halves, where every path of
 * the loop, the Miller capacitor's too, crosses once.
-.subckt current_core_pair vdda vssa en en_b vb n1 n2 vcasn
+.subckt current_core_pair vdda vssa en en_b vb n1 n2 vcasn e1 e2 c1 c2
 
 * PTAT PAIR
 * Q1 and Q2 are repeated unit instances because the kit draws IS mismatch per instance.
@@ -168,17 +168,9 @@ XMPen2 n2 en vdda vdda sg13_lv_pmos w=0.3u l=0.3u
 * a 0.3/0.3 switch to ground took 1.4 nA from VB at ff, 70 C, 2% of C.
 XMNen vb en_b e1 vssa sg13_lv_nmos w=0.15u l=0.13u
 
-* WIRE LOADS
-XCw1 n1 vssa cparasitic c=10f
-XCw5 c1 vssa cparasitic c=5f
-XCw6 c2 vssa cparasitic c=10f
-XCw7 vcasn vssa cparasitic c=5f
-XCw2 n2 vssa cparasitic c=10f
-XCw3 e2 vssa cparasitic c=5f
-XCw4 kick vssa cparasitic c=2f
 .ends current_core_pair
 
-.subckt current_core_bias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 vcasn ip_int ip_sum ic_sum ic_ota
+.subckt current_core_bias vdda vssa en_b trim3 trim2 trim1 trim0 vb n2 vcasn cz ip_int ip_sum ic_sum ic_ota
 
 * VB DRIVER
 * MP5 and the C copies stay uncascoded: their drains sit at fixed voltages, so a supply step moves
@@ -315,15 +307,4 @@ XMPsc ip_sum vcasp xs vdda sg13_lv_pmos w=4u l=1u
 XMCs ic_sum n2 vdda current_core_pshort
 XMCo ic_ota n2 vdda current_core_pshort
 
-* WIRE LOADS
-XCw1 vb vssa cparasitic c=15f
-XCw2 vcasp vssa cparasitic c=10f
-XCw3 ip_int vssa cparasitic c=10f
-XCw4 ip_sum vssa cparasitic c=5f
-XCw5 ic_sum vssa cparasitic c=5f
-XCw6 ic_ota vssa cparasitic c=10f
-XCw8 n1b vssa cparasitic c=10f
-XCw9 n2 vssa cparasitic c=5f
-XCw10 e4 vssa cparasitic c=5f
-XCw11 c4 vssa cparasitic c=5f
 .ends current_core_bias

@@ -1,0 +1,741 @@
+import argparse
+import os
+import pathlib
+
+import gdstk
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+PSD = (14, 0)
+SALBLOCK = (28, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+PORT_PIN = (50, 2)
+PORT_TEXT = (50, 25)
+
+PORTS = ["vdda", "vssa", "en", "trim3", "trim2", "trim1", "trim0", "ip_int", "ip_sum", "ic_sum", "ic_ota"]
+
+# NPN ARRAY
+# Groups fill the array from the centre outward in fours, so each group sits symmetrically about
+# the centre. The last group fills what is left.
+NPN_GROUPS = [  # name, units, collector, base, emitter
+    ("Q1", 8, "c1", "vb", "e1"),
+    ("Q4", 7, "c4", "vb", "e4"),
+    ("Q4_8", 1, "vcasp", "vb", "e4"),
+    ("Qcd", 1, "vcasn_q", "vcasn_q", "vssa"),
+    ("Q2", 64, "c2", "vb", "e2"),
+]
+NPN_CORE = (14, 6)  # columns, rows inside the dummy ring
+NPN_DUMMY = ("dummy", 0, "vssa", "vssa", "vssa")
+
+# RESISTOR ARRAY
+RES_UNIT = (0.5, 40.0)  # rhigh w, l in um
+RES_GROUPS = [  # name, units in series, first net, last net
+    ("R1", 4, "e2", "e2a"),
+    ("Ra1", 4, "e1", "vssa"),
+    ("Ra2", 4, "e2a", "vssa"),
+    ("Ra4", 4, "e4", "vssa"),
+    ("Rz", 10, "cz", "vb"),
+    ("R2", 51, "vb", "t3"),
+]
+TRIM_SEGMENT = 0.375  # of the unit length
+TRIM_CHAIN = [  # name, segments in series, first net, last net
+    ("Rt3", 8, "t3", "t2"),
+    ("Rt2", 4, "t2", "t1"),
+    ("Rt1", 2, "t1", "t0"),
+    ("Rt0", 1, "t0", "vssa"),
+]
+TRIM_STACK = 2  # segments in one column
+RES_DUMMIES = 2  # columns at each end
+
+# MOS DEVICES
+# Every gate of a series stack is its own entry, so a stack can be spread over a row; the
+# nodes of a stack alternate between the top and the bottom of the row. A device marked "p_"
+# or "n_" lies on its side, with its bottom net at the left end, because its gate is too long
+# for a row.
+MOS = {  # name: (type, w, l, gates, bottom net, gate net, top net)
+    "MPd_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPd_12"),
+    "MPd_2": ("p", 4.0, 10.0, 1, "MPd_23", "n1b", "MPd_12"),
+    "MPd_3": ("p", 4.0, 10.0, 1, "MPd_23", "n1b", "MPd_34"),
+    "MPd_4": ("p", 4.0, 10.0, 1, "xd", "n1b", "MPd_34"),
+    "MPi_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPi_12"),
+    "MPi_2": ("p", 4.0, 10.0, 1, "MPi_23", "n1b", "MPi_12"),
+    "MPi_3": ("p", 4.0, 10.0, 1, "MPi_23", "n1b", "MPi_34"),
+    "MPi_4": ("p", 4.0, 10.0, 1, "xi", "n1b", "MPi_34"),
+    "MPs_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPs_12"),
+    "MPs_2": ("p", 4.0, 10.0, 1, "MPs_23", "n1b", "MPs_12"),
+    "MPs_3": ("p", 4.0, 10.0, 1, "MPs_23", "n1b", "MPs_34"),
+    "MPs_4": ("p", 4.0, 10.0, 1, "xs", "n1b", "MPs_34"),
+    "MPdc": ("p", 4.0, 1.0, 1, "xd", "vcasp", "n1b"),
+    "MPic": ("p", 4.0, 1.0, 1, "xi", "vcasp", "ip_int"),
+    "MPsc": ("p", 4.0, 1.0, 1, "xs", "vcasp", "ip_sum"),
+    "MP1_a": ("p", 2.0, 10.0, 1, "vdda", "n1", "MP1_mid"),
+    "MP1_b": ("p", 2.0, 10.0, 1, "n1", "n1", "MP1_mid"),
+    "MP2_a": ("p", 2.0, 10.0, 1, "vdda", "n1", "MP2_mid"),
+    "MP2_b": ("p", 2.0, 10.0, 1, "n2", "n1", "MP2_mid"),
+    "MP5_a": ("p", 2.0, 10.0, 1, "vdda", "n2", "MP5_mid"),
+    "MP5_b": ("p", 2.0, 10.0, 1, "vb", "n2", "MP5_mid"),
+    "MCs_a": ("p", 2.0, 10.0, 1, "vdda", "n2", "MCs_mid"),
+    "MCs_b": ("p", 2.0, 10.0, 1, "ic_sum", "n2", "MCs_mid"),
+    "MCo_a": ("p", 2.0, 10.0, 1, "vdda", "n2", "MCo_mid"),
+    "MCo_b": ("p", 2.0, 10.0, 1, "ic_ota", "n2", "MCo_mid"),
+    "MPcb_a": ("p", 0.5, 10.0, 1, "vdda", "n2", "MPcb_mid"),
+    "MPcb_b": ("p", 0.5, 10.0, 1, "vcasn", "n2", "MPcb_mid"),
+    "MPb": ("p_", 0.15, 60.0, 1, "vdda", "vcasp", "vcasp"),
+    "MPkd1": ("p", 0.15, 10.0, 1, "vdda", "ka1", "ka1"),
+    "MPkd2": ("p", 0.15, 10.0, 1, "ka1", "ka2", "ka2"),
+    "MPk": ("p", 0.15, 10.0, 1, "ka2", "vb", "kick"),
+    "MPen1": ("p", 0.3, 0.3, 1, "vdda", "en", "n1"),
+    "MPen2": ("p", 0.3, 0.3, 1, "vdda", "en", "n2"),
+    "Ien_p": ("p", 0.3, 0.13, 1, "vdda", "en", "en_b"),
+    "It3_p": ("p", 0.3, 0.13, 1, "vdda", "trim3", "trim3_b"),
+    "It2_p": ("p", 0.3, 0.13, 1, "vdda", "trim2", "trim2_b"),
+    "It1_p": ("p", 0.3, 0.13, 1, "vdda", "trim1", "trim1_b"),
+    "It0_p": ("p", 0.3, 0.13, 1, "vdda", "trim0", "trim0_b"),
+    "Mt3": ("n", 4.0, 0.13, 1, "t2", "trim3_b", "t3"),
+    "Mt2": ("n", 4.0, 0.13, 1, "t1", "trim2_b", "t2"),
+    "Mt1": ("n", 4.0, 0.13, 1, "t0", "trim1_b", "t1"),
+    "Mt0": ("n", 4.0, 0.13, 1, "vssa", "trim0_b", "t0"),
+    "MNc1": ("n", 1.0, 1.0, 1, "c1", "vcasn", "n1"),
+    "MNc2": ("n", 1.0, 1.0, 1, "c2", "vcasn", "n2"),
+    "MNc4": ("n", 1.0, 1.0, 1, "c4", "vcasn", "n1b"),
+    "MNcd": ("n", 5.0, 1.0, 1, "vcasn_q", "vcasn", "vcasn"),
+    "MNk": ("n", 1.0, 1.0, 1, "vssa", "vb", "kick"),
+    "MNkoff": ("n", 0.3, 0.5, 1, "vssa", "en_b", "kick"),
+    "MNs": ("n", 0.15, 0.13, 1, "e2", "kick", "n2"),
+    "MNen": ("n", 0.15, 0.13, 1, "e1", "en_b", "vb"),
+    "Ien_n": ("n", 0.15, 0.13, 1, "vssa", "en", "en_b"),
+    "It3_n": ("n", 0.15, 0.13, 1, "vssa", "trim3", "trim3_b"),
+    "It2_n": ("n", 0.15, 0.13, 1, "vssa", "trim2", "trim2_b"),
+    "It1_n": ("n", 0.15, 0.13, 1, "vssa", "trim1", "trim1_b"),
+    "It0_n": ("n", 0.15, 0.13, 1, "vssa", "trim0", "trim0_b"),
+}
+MOS_ROWS = [  # bottom row first; "tap" is a well or substrate tie
+    ["tap", "MP1_a", "MP2_a", "MP2_b", "MP1_b", "tap", "MP5_a", "MCs_a", "MCo_a", "MCo_b", "MCs_b",
+     "MP5_b", "tap", "MPdc", "MPic", "MPsc", "tap", "MPcb_a", "MPcb_b", "MPkd1", "MPkd2", "MPk",
+     "MPen1", "MPen2", "Ien_p", "It3_p", "It2_p", "It1_p", "It0_p", "tap"],
+    ["tap", "Mt3", "Mt2", "Mt1", "Mt0", "tap", "MNc1", "MNc4", "MNc2", "MNcd", "tap", "MNk", "MNkoff",
+     "MNs", "MNen", "Ien_n", "It3_n", "It2_n", "It1_n", "It0_n", "tap"],
+    ["tap", "MPi_1", "MPd_1", "MPs_1", "MPs_2", "MPd_2", "MPi_2", "tap",
+     "MPi_3", "MPd_3", "MPs_3", "MPs_4", "MPd_4", "MPi_4", "tap"],
+    ["tap", "MPb", "tap"],
+]
+CAP_ROW = 1  # the rows from this one up sit right of the capacitor
+
+# MILLER CAPACITOR
+CAP = (50.0, 50.0, "n2", "cz")  # w, l, top plate, bottom plate
+
+# ROUTING
+GRID = 0.005
+TRACK_PITCH = 0.55
+TRACK_WIDTH = 0.26
+STUB_WIDTH = 0.29  # as wide as the via pads, so no notch forms between them
+PAD = 0.29  # metal around a via, 0.05 on every side
+TRUNK_PITCH = 0.7
+TRUNK_WIDTH = 0.3
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via_stack(cell, x, y, low, high, long_pads=False):
+    """Vias from metal low to metal high, with pads; inner pads long enough for the area rule."""
+    for level in range(low, high + 1):
+        if long_pads and low < level < high:
+            rect(cell, METAL[level], x - 0.26, y - PAD / 2, x + 0.26, y + PAD / 2)
+        else:
+            square(cell, METAL[level], x, y, PAD)
+    for level in range(low, high):
+        square(cell, VIA[level], x, y, 0.19)
+
+
+# CHANNELS
+class Channel:
+    """Horizontal tracks on one metal, reached by vertical stubs on the metal below."""
+
+    def __init__(self, key, track_level, first_y, direction):
+        self.key = key
+        self.track_level = track_level
+        self.first_y = first_y
+        self.direction = direction
+        self.pins = []
+        self.track_y = {}
+        self.spans = {}
+
+    def add(self, net, x, y):
+        self.pins.append((net, snap(x), snap(y)))
+
+    def nets(self):
+        return {pin[0] for pin in self.pins}
+
+    def tracks(self):
+        return len(set(self.track_y.values()))
+
+    def assign(self, global_nets):
+        """Left-edge packing: local nets share a track where they do not overlap."""
+        for net, x, _ in self.pins:
+            low, high = self.spans.get(net, (x, x))
+            self.spans[net] = (min(low, x), max(high, x))
+        order = sorted(self.spans, key=lambda net: (net in global_nets, self.spans[net][0], net))
+        ends = []
+        for net in order:
+            low, high = self.spans[net]
+            if net in global_nets:
+                high = float("inf")
+            for index, end in enumerate(ends):
+                if end + 1.0 < low:
+                    ends[index] = high
+                    break
+            else:
+                index = len(ends)
+                ends.append(high)
+            self.track_y[net] = snap(self.first_y + self.direction * index * TRACK_PITCH)
+
+    def draw(self, cell, trunks):
+        stub = METAL[self.track_level - 1]
+        track = METAL[self.track_level]
+        for net, x, y in self.pins:
+            ty = self.track_y[net]
+            if ty != y:
+                rect(cell, stub, x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, ty)
+            via_stack(cell, x, ty, self.track_level - 1, self.track_level)
+        for net, (low, high) in self.spans.items():
+            ty = self.track_y[net]
+            if net in trunks:
+                high = trunks[net].x
+                trunks[net].reach(ty)
+                via_stack(cell, high, ty, self.track_level, 4, long_pads=True)
+            if high > low:
+                rect(cell, track, low, ty - TRACK_WIDTH / 2, high, ty + TRACK_WIDTH / 2)
+
+
+class Trunk:
+    """A vertical Metal4 line at the right of the blocks that joins one net's tracks."""
+
+    def __init__(self, net):
+        self.net = net
+        self.x = None
+        self.low = None
+        self.high = None
+
+    def reach(self, y):
+        self.low = y if self.low is None else min(self.low, y)
+        self.high = y if self.high is None else max(self.high, y)
+
+    def draw(self, cell):
+        high = max(self.high, self.low + 1.0)
+        rect(cell, METAL[4], self.x - TRUNK_WIDTH / 2, self.low - PAD / 2,
+             self.x + TRUNK_WIDTH / 2, high + PAD / 2)
+
+
+def room(tracks, key, nets):
+    """Depth of a channel: its track count from the first pass, at most one track a net."""
+    return tracks.get(key, len(nets)) * TRACK_PITCH
+
+
+def place_trunks(trunks, spans, first_x):
+    """Trunks whose spans do not overlap share a column; columns go right from first_x."""
+    columns = []
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        low, high = spans[net]
+        high = max(high, low + 1.0)  # as Trunk.draw makes it
+        for index, end in enumerate(columns):
+            if end + 1.0 < low:
+                columns[index] = high
+                break
+        else:
+            index = len(columns)
+            columns.append(high)
+        trunks[net].x = snap(first_x + index * TRUNK_PITCH)
+    return first_x + (len(columns) - 1) * TRUNK_PITCH
+
+
+# KIT CELLS
+def kit_cells(library):
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+    path = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    if not path.is_file():
+        raise SystemExit(f"kit cells not found: {path}")
+    kit = gdstk.read_gds(str(path))
+    wanted = {"npn13G2", "ptap1", "ntap1"}
+    cells = {}
+    names = set()
+    for cell in kit.cells:
+        if cell.name in wanted:
+            for part in [cell] + cell.dependencies(True):
+                if part.name not in names:
+                    library.add(part)
+                    names.add(part.name)
+            cells[cell.name] = cell
+    missing = wanted - set(cells)
+    if missing:
+        raise SystemExit(f"kit cells missing from {path}: {sorted(missing)}")
+    return cells
+
+
+# NPN ARRAY
+NPN_PITCH_X = 6.7
+NPN_HEIGHT = 7.11
+
+
+def npn_placement():
+    columns, rows = NPN_CORE
+    if columns % 2 or rows % 2:
+        raise SystemExit("the npn core needs an even number of columns and rows")
+    units = sum(group[1] for group in NPN_GROUPS)
+    if units > columns * rows:
+        raise SystemExit(f"{units} npn units do not fit a {columns} x {rows} core")
+
+    # orbits of four positions mirrored about both axes, nearest the centre first
+    quarter = [(i, j) for i in range(columns // 2) for j in range(rows // 2)]
+    quarter.sort(key=lambda p: (((p[0] + 0.5) * NPN_PITCH_X) ** 2 + ((p[1] + 0.5) * NPN_HEIGHT) ** 2, p))
+    orbits = []
+    for i, j in quarter:
+        left, right = columns // 2 - 1 - i, columns // 2 + i
+        low, high = rows // 2 - 1 - j, rows // 2 + j
+        orbits.append([(left, low), (right, high), (right, low), (left, high)])
+
+    # the small groups and the spare places go in fours to orbits spread from the centre out,
+    # each group's fours as far apart as the others allow; the last group fills the rest
+    queue = [group for group in NPN_GROUPS[:-1] for _ in range(group[1])]
+    queue += [NPN_DUMMY] * (columns * rows - units)
+    fours = [queue[k:k + 4] for k in range(0, len(queue), 4)]
+    leaders = [four[0][0] for four in fours]
+    order = sorted(range(len(fours)), key=lambda k: (leaders[:k].count(leaders[k]) / leaders.count(leaders[k]), k))
+    picked = sorted({int((k + 0.5) * len(orbits) / len(fours)) for k in range(len(fours))})
+    placement = {}
+    for rank, k in zip(picked, order):
+        for position, group in zip(orbits[rank], fours[k]):
+            placement[position] = group
+    filler = NPN_GROUPS[-1]
+    for orbit in orbits:
+        for position in orbit:
+            placement.setdefault(position, filler)
+    return placement
+
+
+def npn_array(top, cells, base_y):
+    columns, rows = NPN_CORE
+    placement = npn_placement()
+    grid = {}
+    for c in range(columns + 2):
+        for r in range(rows + 2):
+            grid[(c, r)] = placement.get((c - 1, r - 1), NPN_DUMMY)
+
+    # each row of units has its collector tracks over its upper half and the others below
+    upper = max(len({grid[(c, r)][2] for c in range(columns + 2)}) for r in range(rows + 2))
+    lower = max(len({n for c in range(columns + 2) for n in grid[(c, r)][3:5]}) for r in range(rows + 2))
+    pitch = snap(max(NPN_HEIGHT + 0.6, 3.2 + (upper + lower - 1) * TRACK_PITCH + 0.5))
+    first = snap(base_y + 1.6 + (lower - 1) * TRACK_PITCH + 0.5)
+    x0 = NPN_PITCH_X / 2 + 1.0
+    channels = []
+    for r in range(rows + 2):
+        y = snap(first + r * pitch)
+        above = Channel(f"npn{r}_above", 3, y + 1.6, 1)
+        below = Channel(f"npn{r}_below", 3, y - 1.6, -1)
+        for c in range(columns + 2):
+            x = snap(x0 + c * NPN_PITCH_X)
+            top.add(gdstk.Reference(cells["npn13G2"], (x, y)))
+            _, _, collector, base, emitter = grid[(c, r)]
+
+            # collector and base strips are Metal1: up to Metal2 at x + 0.6
+            square(top, VIA[1], x + 0.6, y + 1.13, 0.19)
+            rect(top, METAL[2], x + 0.6 - PAD / 2, y + 1.03, x + 0.6 + PAD / 2, y + 1.275)
+            above.add(collector, x + 0.6, y + 1.03)
+            square(top, VIA[1], x + 0.6, y - 1.14, 0.19)
+            rect(top, METAL[2], x + 0.6 - PAD / 2, y - 1.285, x + 0.6 + PAD / 2, y - 1.04)
+            below.add(base, x + 0.6, y - 1.04)
+            below.add(emitter, x - 0.5, y - 0.7)
+        channels += [below, above]
+    right = x0 + (columns + 1) * NPN_PITCH_X + NPN_PITCH_X / 2
+    height = first + (rows + 1) * pitch + 1.6 + (upper - 1) * TRACK_PITCH + 0.5
+    return channels, right, height
+
+
+# RESISTOR ARRAY
+def resistor_columns():
+    """Interdigitated order of the unit columns and the stacked trim columns."""
+    entries = []
+    for index, (name, units, _, _) in enumerate(RES_GROUPS):
+        for k in range(units):
+            entries.append(((k + 0.5) / units, index, name))
+    segments = sum(chain[1] for chain in TRIM_CHAIN)
+    trim_columns = -(-segments // TRIM_STACK)
+    for k in range(trim_columns):
+        entries.append(((k + 0.5) / trim_columns, len(RES_GROUPS), "trim"))
+    entries.sort()
+    dummies = ["dummy"] * RES_DUMMIES
+    return dummies + [name for _, _, name in entries] + dummies
+
+
+def rhigh_unit(top, x, y, w, length):
+    """One rhigh body and its heads; implants and EXTBlock cover the whole array."""
+    rect(top, GATPOLY, x, y - 0.43, x + w, y)
+    rect(top, GATPOLY, x, y + length, x + w, y + length + 0.43)
+    rect(top, POLYRES, x, y, x + w, y + length)
+    rect(top, SALBLOCK, x - 0.2, y, x + w + 0.2, y + length)
+    for head in (y - 0.28, y + length + 0.28):
+        rect(top, CONT, x + 0.07, head - 0.08, x + w - 0.07, head + 0.08)
+        rect(top, METAL[1], x + 0.02, head - 0.13, x + w - 0.02, head + 0.13)
+    return y - 0.15, y + length + 0.15
+
+
+def resistor_pins(columns):
+    """(column, side, net) of every column end, and the trim stack's inner nodes."""
+    pins = []
+    for name, units, first, last in RES_GROUPS:
+        members = [i for i, column in enumerate(columns) if column == name]
+        nodes = [first] + [f"{name}_{k}" for k in range(1, units)] + [last]
+        for k, i in enumerate(members):
+            ends = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
+            pins += [(i, "bottom", ends[0]), (i, "top", ends[1])]
+
+    # the trim chain runs up the first stack, down the next and so on
+    nodes = [TRIM_CHAIN[0][2]]
+    for name, count, _, last in TRIM_CHAIN:
+        nodes += [f"{name}_{k}" for k in range(1, count)] + [last]
+    stacks = {}
+    for k, i in enumerate(i for i, column in enumerate(columns) if column == "trim"):
+        joints = []
+        for position in range(TRIM_STACK + 1):
+            n = min(k * TRIM_STACK + position, len(nodes) - 1)
+            joints.append(nodes[n])
+        if k % 2:
+            joints.reverse()
+        stacks[i] = joints
+        pins += [(i, "bottom", joints[0]), (i, "top", joints[-1])]
+    for i, column in enumerate(columns):
+        if column == "dummy":
+            pins += [(i, "bottom", "vssa"), (i, "top", "vssa")]
+    return pins, stacks
+
+
+def resistor_array(top, base_y, tracks):
+    w, length = RES_UNIT
+    pitch = snap(w + 0.9)
+    segment = snap(length * TRIM_SEGMENT)
+    gap = 1.1
+    columns = resistor_columns()
+    pins, stacks = resistor_pins(columns)
+    x0 = 1.0
+
+    bottom_nets = {net for _, side, net in pins if side == "bottom"}
+    y0 = snap(base_y + room(tracks, "res_bottom", bottom_nets) + 1.5)
+    stack_height = TRIM_STACK * segment + (TRIM_STACK - 1) * gap
+    body_top = y0 + max(length, stack_height)
+    bottom = Channel("res_bottom", 2, y0 - 1.1, -1)
+    upper = Channel("res_top", 2, body_top + 1.1, 1)
+    taps = []
+
+    heads = {}
+    for i, column in enumerate(columns):
+        x = snap(x0 + i * pitch)
+        if column != "trim":
+            heads[i] = [rhigh_unit(top, x, y0, w, length)]
+            continue
+        heads[i] = [rhigh_unit(top, x, snap(y0 + s * (segment + gap)), w, segment) for s in range(TRIM_STACK)]
+        joints = stacks[i]
+        for s in range(TRIM_STACK - 1):
+            rect(top, METAL[1], x + 0.02, heads[i][s][1] - 0.13, x + w - 0.02, heads[i][s + 1][0] + 0.13)
+        for s in range(TRIM_STACK):
+            if joints[s] == joints[s + 1]:
+                # a segment past the end of the chain is shorted, so it stays a dummy
+                rect(top, METAL[1], x + 0.02, heads[i][s][0], x + w - 0.02, heads[i][s][1])
+        for s in range(1, TRIM_STACK):
+            net = joints[s]
+            inner = net.startswith(tuple(chain[0] + "_" for chain in TRIM_CHAIN))
+            if not inner and net not in (joints[0], joints[-1]):
+                channel = Channel(f"res_tap{i}_{s}", 2, snap((heads[i][s - 1][1] + heads[i][s][0]) / 2), 1)
+                channel.add(net, x + w / 2, channel.first_y)
+                taps.append(channel)
+
+    x_end = x0 + (len(columns) - 1) * pitch + w
+    for layer in (PSD, NSD, EXTBLOCK):
+        rect(top, layer, x0 - 0.2, y0 - 0.61, x_end + 0.2, body_top + 0.61)
+
+    for i, side, net in pins:
+        x = snap(x0 + i * pitch + w / 2)
+        if side == "bottom":
+            bottom.add(net, x, heads[i][0][0])
+        else:
+            upper.add(net, x, heads[i][-1][1])
+    top_nets = {net for _, side, net in pins if side == "top"}
+    height = body_top + 1.1 + room(tracks, "res_top", top_nets) + 0.5
+    return [bottom, upper] + taps, x_end, height
+
+
+# MOS DEVICES
+def mos_extent(w, l, gates):
+    """Left edge of the gate bar, right edge and height, from the Activ's lower left corner."""
+    left = min(0.0, (w - 0.3) / 2)
+    right = max(w + 0.18, left + 0.3)
+    height = 0.74 + gates * l + (gates - 1) * 0.3
+    return left - 0.5, right, height
+
+
+def mos_unit(top, x, y, w, l, gates, side=False):
+    """A MOS with its channel up the row, or along it when on its side; returns its bottom, gate
+    and top pin points."""
+    def draw(layer, a0, b0, a1, b1):
+        if side:
+            rect(top, layer, x + b0, y + a0, x + b1, y + a1)
+        else:
+            rect(top, layer, x + a0, y + b0, x + a1, y + b1)
+
+    def point(a, b):
+        return (x + b, y + a) if side else (x + a, y + b)
+
+    left = min(0.0, (w - 0.3) / 2)
+    span = max(w, 0.3)
+    _, _, height = mos_extent(w, l, gates)
+    draw(ACTIV, 0, 0, w, height)
+    if w < 0.3:
+        draw(ACTIV, left, 0, left + 0.3, 0.3)
+        draw(ACTIV, left, height - 0.3, left + 0.3, height)
+
+    # gates joined by a poly bar at one side, contacted at the first gate
+    bar = (left - 0.5, left - 0.2)
+    gate_low, gate_high = 0.37, height - 0.37
+    for g in range(gates):
+        g0 = gate_low + g * (l + 0.3)
+        draw(GATPOLY, bar[0], g0, w + 0.18, g0 + l)
+    if side:
+        contact = gate_low + l / 2
+    else:
+        contact = gate_low + (0.15 if l >= 0.3 else l / 2)
+    draw(GATPOLY, bar[0], min(gate_low, contact - 0.15), bar[1], max(gate_high, contact + 0.15))
+    middle = (bar[0] + bar[1]) / 2
+    draw(CONT, middle - 0.08, contact - 0.08, middle + 0.08, contact + 0.08)
+    draw(METAL[1], middle - 0.13, contact - 0.13, middle + 0.13, contact + 0.13)
+
+    # source and drain contact rows
+    count = max(1, int((span - 0.14 + 0.2) // 0.36))
+    first = left + (span - (count * 0.16 + (count - 1) * 0.2)) / 2
+    for row in (0.15, height - 0.15):
+        for k in range(count):
+            draw(CONT, first + k * 0.36, row - 0.08, first + k * 0.36 + 0.16, row + 0.08)
+        draw(METAL[1], first - 0.05, row - 0.13, first + count * 0.36 - 0.15, row + 0.13)
+    centre = left + span / 2
+    return point(centre, 0.15), point(middle, contact), point(centre, height - 0.15)
+
+
+def tap_column(top, cells, kind, x, y, height):
+    """Well or substrate ties stacked up the row, joined on Metal1; returns the pin point."""
+    cell = cells["ntap1" if kind == "p" else "ptap1"]
+    count = max(1, int((height - 0.78) // 6.0) + 1)
+    step = (height - 0.78) / max(1, count - 1)
+    for k in range(count):
+        top.add(gdstk.Reference(cell, (x, snap(y + k * step))))
+    rect(top, METAL[1], x + 0.14, y + 0.09, x + 0.64, y + (count - 1) * step + 0.69)
+    return x + 0.39, y + 0.39
+
+
+def mos_footprint(name):
+    """Width along the row, height, device origin in the slot, and the top of its Activ."""
+    kind, w, l, gates = MOS[name][:4]
+    bar_left, right, height = mos_extent(w, l, gates)
+    if kind.endswith("_"):
+        activ_top = -bar_left + max(w, min(0.0, (w - 0.3) / 2) + 0.3)
+        return height + 0.6, right - bar_left + 1.0 + 0.78, (0.3, -bar_left), activ_top
+    return right - bar_left, height, (-bar_left, 0.0), height
+
+
+def side_ties(top, cells, kind, x, y, length):
+    """Ties along the far side of a device that lies on its side, at most 15 um apart."""
+    count = max(2, int(length // 15.0) + 2)
+    step = (length - 3.0) / (count - 1)
+    cell = cells["ntap1" if kind == "p" else "ptap1"]
+    pins = []
+    for k in range(count):
+        tie_x = snap(x + 1.0 + k * step)
+        top.add(gdstk.Reference(cell, (tie_x, y)))
+        pins.append((tie_x + 0.39, y + 0.39))
+    return pins
+
+
+def mos_rows(top, cells, base_y, tracks, beside_x):
+    """Rows from base_y up, those from CAP_ROW on starting at beside_x."""
+    channels = []
+    y = base_y
+    right = 0
+    for number, row in enumerate(MOS_ROWS):
+        devices = [name for name in row if name != "tap"]
+        kinds = {MOS[name][0][0] for name in devices}
+        if len(kinds) != 1:
+            raise SystemExit(f"a MOS row mixes types: {row}")
+        kind = kinds.pop()
+        supply = "vdda" if kind == "p" else "vssa"
+        height = max(mos_footprint(name)[1] for name in devices)
+        bottom_nets = {supply} | {net for name in devices for net in MOS[name][4:6]}
+        top_nets = {MOS[name][6] for name in devices} | {supply}
+        if number == CAP_ROW:
+            cap_y = snap(y + 1.0)
+        base_x = beside_x if number >= CAP_ROW else 1.0
+        row_y = snap(y + room(tracks, f"mos{number}_bottom", bottom_nets) + 1.3)
+        bottom = Channel(f"mos{number}_bottom", 2, row_y - 0.8, -1)
+        upper = Channel(f"mos{number}_top", 2, row_y + height + 0.8, 1)
+
+        # devices between ties; pSD covers each run of PMOS between two ties
+        x = base_x
+        run = None
+        for name in row:
+            if name == "tap":
+                if run is not None and kind == "p":
+                    rect(top, PSD, run[0] - 0.1, row_y - 0.18, x, row_y + run[1] + 0.3)
+                run = None
+                x += 0.7
+                pin = tap_column(top, cells, kind, x, row_y, height)
+                bottom.add(supply, *pin)
+                x += 0.78 + 1.0
+                continue
+            kind_name, w, l, gates, low_net, gate_net, high_net = MOS[name]
+            width, _, (dx, dy), activ_top = mos_footprint(name)
+            run = (x if run is None else run[0], max(activ_top, 0 if run is None else run[1]))
+            side = kind_name.endswith("_")
+            low, gate, high = mos_unit(top, snap(x + dx), snap(row_y + dy), w, l, gates, side=side)
+            bottom.add(low_net, *low)
+            bottom.add(gate_net, *gate)
+            upper.add(high_net, *high)
+            if side:
+                for pin in side_ties(top, cells, kind, x + dx, snap(row_y + activ_top + 1.0), width - 0.6):
+                    upper.add(supply, *pin)
+            x = snap(x + width + 0.3)
+        if run is not None:
+            raise SystemExit(f"a MOS row must end with a tie: {row}")
+        if kind == "p":
+            rect(top, NWELL, base_x - 0.5, row_y - 0.6, x + 0.3, row_y + height + 0.6)
+        right = max(right, x)
+        channels += [bottom, upper]
+        y = row_y + height + 0.8 + room(tracks, f"mos{number}_top", top_nets) + 0.7
+    return channels, right, y, cap_y
+
+
+# MILLER CAPACITOR
+def mim_cap(top, x, y, w, l):
+    """cap_cmim as the kit draws it: Metal5 bottom plate, TopMetal1 top plate on Vmim."""
+    rect(top, MIM, x, y, x + w, y + l)
+    rect(top, METAL[5], x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
+    rect(top, TOPMETAL1, x + 0.43, y + 0.43, x + w - 0.43, y + l - 0.43)
+    via_x = 0.85
+    while via_x + 0.42 <= w - 0.85 + 1e-6:
+        via_y = 0.85
+        while via_y + 0.42 <= l - 0.85 + 1e-6:
+            rect(top, VMIM, x + via_x, y + via_y, x + via_x + 0.42, y + via_y + 0.42)
+            via_y += 1.26
+        via_x += 1.26
+
+
+def draw(tracks):
+    library = gdstk.Library("current_core", unit=1e-6, precision=1e-9)
+    top = library.new_cell("current_core")
+    cells = kit_cells(library)
+
+    # BLOCKS
+    # npn array at the bottom, resistors above it, then the capacitor with the MOS rows at its
+    # right; every track runs right to the trunks, the capacitor's on Metal5 and TopMetal1
+    cap_w, cap_l, cap_top, cap_bottom = CAP
+    channels, npn_right, y = npn_array(top, cells, 0.0)
+    res_channels, res_right, y = resistor_array(top, y + 1.0, tracks)
+    cap_x = 1.6
+    mos_channels, mos_right, _, cap_y = mos_rows(top, cells, y + 1.0, tracks, snap(cap_x + cap_w + 4.0))
+    channels += res_channels + mos_channels
+    block_right = max(npn_right, res_right, mos_right)
+
+    # NETS THAT LEAVE THEIR CHANNEL
+    seen = {}
+    for channel in channels:
+        for net in channel.nets():
+            seen[net] = seen.get(net, 0) + 1
+    global_nets = {net for net, count in seen.items() if count > 1} | set(PORTS) | {cap_top, cap_bottom}
+    for channel in channels:
+        channel.assign(global_nets)
+    trunks = {net: Trunk(net) for net in global_nets}
+
+    spans = {}
+    for channel in channels:
+        for net, ty in channel.track_y.items():
+            if net in trunks:
+                low, high = spans.get(net, (ty, ty))
+                spans[net] = (min(low, ty), max(high, ty))
+    bottom_y = snap(cap_y + 3.0)
+    top_y = snap(cap_y + cap_l - 3.0)
+    for net, ty in ((cap_bottom, bottom_y), (cap_top, top_y)):
+        low, high = spans.get(net, (ty, ty))
+        spans[net] = (min(low, ty), max(high, ty))
+    for net in PORTS:
+        if net not in spans:
+            raise SystemExit(f"port {net} reaches no device")
+    place_trunks(trunks, spans, snap(block_right + 2.0))
+
+    # CAPACITOR
+    mim_cap(top, cap_x, cap_y, cap_w, cap_l)
+    bottom_x = trunks[cap_bottom].x
+    rect(top, METAL[5], cap_x + cap_w, bottom_y - 0.5, bottom_x + PAD / 2, bottom_y + 0.5)
+    via_stack(top, bottom_x, bottom_y, 4, 5)
+    trunks[cap_bottom].reach(bottom_y)
+    top_x = trunks[cap_top].x
+    rect(top, TOPMETAL1, cap_x + cap_w - 1.0, top_y - 0.82, top_x + 0.82, top_y + 0.82)
+    rect(top, TOPVIA1, top_x - 0.21, top_y - 0.21, top_x + 0.21, top_y + 0.21)
+    square(top, METAL[5], top_x, top_y, 0.62)
+    via_stack(top, top_x, top_y, 4, 5)
+    trunks[cap_top].reach(top_y)
+
+    # ROUTING
+    for channel in channels:
+        channel.draw(top, trunks)
+    for trunk in trunks.values():
+        trunk.draw(top)
+
+    # PORTS
+    for net in PORTS:
+        trunk = trunks[net]
+        rect(top, PORT_PIN, trunk.x - TRUNK_WIDTH / 2, trunk.low, trunk.x + TRUNK_WIDTH / 2, trunk.low + 0.5)
+        top.add(gdstk.Label(net, (trunk.x, trunk.low + 0.25), layer=PORT_PIN[0], texttype=PORT_PIN[1]))
+        top.add(gdstk.Label(net, (trunk.x, trunk.low + 0.25), layer=PORT_TEXT[0], texttype=PORT_TEXT[1]))
+
+    return library, top, {channel.key: channel.tracks() for channel in channels}
+
+
+def build(path):
+    # the first pass only counts the tracks of each channel, the second packs the blocks to them
+    _, _, tracks = draw({})
+    library, top, _ = draw(tracks)
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"current_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes the layout of current_core as GDS.")
+    parser.add_argument("output")
+    args = parser.parse_args()
+    build(args.output)
+
+
+if __name__ == "__main__":
+    main()

@@ -10,6 +10,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Core loop unstable (phase margin -107 degrees at tt).** Three causes: MP5's gm (1.1 uS) was below the pair's net transconductance (gm1 - gm2 = 2.6 uS), so the Miller zero lay in the right half plane below crossover; MP5's stage gain of about 6 gave little pole splitting; and the five large mirror stacks on n1 put the mirror pole at 35 kHz. The fix: equal emitter degeneration Ra under Q1 and Q2 (gm1 - gm2 falls to about 0.5 uS), small loop mirrors, the large P copies moved to a replica branch (Q4) of their own, and a 1.3 MOhm nulling resistor with a 3.75 pF Miller capacitor. The margin is now 82 to 93 degrees over the three corners.
 - **Bias copy four times too large.** A single 1/10 device was meant to give P/4 but carried P, because a 4/40 stack has the same W/L. The copy became a narrow stack, and was later removed with the pin it fed.
 
+- **P copies 5 to 11% under their diode at fast corners.** The copies' stacks had 0.12 to 0.14 V across them, at the edge of saturation, while the diode stack had its full 0.48 V, so P/C followed the MOS corner (0.97 to 1.07 at 37 C). The diode branch now has a cascode of its own on vcasp, so every stack of the P path sees the same source-drain voltage, and MPb is 0.15/60, which gives the stacks 0.25 to 0.37 V.
+- **Start-up switch leaking into n2.** The 0.3/1 switch leaked 0.8 nA at ff, 37 C and 2.8 nA at ff, 70 C into n2, which moved the pair's current ratio by up to 3% and made P/C follow the MOS corner. Long lv NMOS have the lowest threshold (0.07 V at ff, 70 C for 0.15/4, 0.34 V for 0.15/0.13), so a stack of two 0.15/4 devices still leaked 0.9 nA. The switch is now one 0.15/0.13 device with its source on e2, which the running core holds 0.11 V above its gate: 5 pA at ff, 70 C.
+- **Power-down switch and open trim switches leaking at 70 C.** The 0.3/0.3 switch on VB took 1.4 nA from VB (2% of C) and an open 4/0.3 trim switch passed 4 nA around its segments at ff, 70 C, which left 1.3 to 3 C after trim at the fast corners. The VB switch is a minimum-length device with its source on e1, and the trim switches are 4/0.13.
+- **Reading shift over supply from the pair's collectors.** With n1 and n2 following vdda, the 64 collectors of Q2 leaked more with the rising collector-base voltage than the eight of Q1 (substrate and collector-base parasitics), so the pair's ratio and P rose 0.2% from 1.14 to 1.32 V. A trial with 56 dummy collectors on n1 balanced it (R1 current 29 ppm instead of 827 ppm) but added 56 HBTs and about 1.2 pF on n1. NMOS cascodes on vcasn now hold the collectors of Q1, Q2 and the Q4 replica about 0.15 V under VB at every supply; vcasn is one HBT diode and one NMOS diode fed by a C copy, so it comes up with MP5 during start-up. mu now moves 12 to 156 ppm from 1.14 to 1.32 V at 37 C (was 390 to 863 ppm).
+- **Untrimmed spread still wider than the trim reach (open).** After the fixes above the corners without mismatch sit within -2.0% to +0.6% in P/C, but the 20 fixed seeds spread the untrimmed reading by 7.5 C one sigma (one seed at -25 C). Split runs at 37 C, tt, with one group of devices drawn at a time: Q1 3.9 C (through dVBE and again through the Q4 replica, because the replica copies Q1's VBE under only 52 mV of degeneration), Q4 and its vcasp unit 2.1 C, Ra 1.9 C, MP1 and MP2 1.5 C, the C copies 1.0 C, the P copies 1.0 C, R1 0.9 C, Q2 0.8 C. No change of the core's topology was tried here; see the design review, case F1.
+- **Nominal slow_cold corner at 1.4 C after trim.** With no mismatch, the trim search at slow_cold picks code 9 and reads -0.5 C at 37 C and -1.4 C at 70 C. The wcs HBT corner alone leaves +0.8 C at 0 C and -0.9 C at 70 C after a continuous trim: its lower IS raises VBE by about 12 mV, a PTAT shift of C that a trim of R2, which scales C, removes only at 37 C, and its lower beta adds base current to the C copies (about 40% of the residue).
+
 ## Packet switches
 
 - **Input cascode in triode.** The low-voltage cascode biased from a separate P/4 copy went into triode because the kit's long lv NMOS threshold is only about 0.16 V. The input became two stacked diodes, so the sink's drain matches the diode's.
