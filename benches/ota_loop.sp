@@ -9,6 +9,17 @@ Xcomparator vdda 0 0 vdda vint vcm decision decision_b comparator
 Vprobe vint out dc 0 ac 0
 Iprobe 0 vint dc 0 ac 0
 
+* OPERATING POINT
+* With the drawn core at ss and 0 C, every continuation of ngspice (gmin stepping, source
+* stepping, the transient start) failed for this loop: the self-biased core has a state with
+* no current beside the running one, and the 47 dummy HBTs of the drawn core, at zero bias,
+* give their internal nodes conductances far below the rest of the matrix, so the solver
+* called the matrix singular there. The core's nodes start near the running state, and the
+* pivot threshold admits those small entries.
+.options pivrel=1e-6
+.nodeset v(xcore.vb)=0.65 v(xcore.cz)=0.65 v(xcore.n1)={vdd-0.51} v(xcore.n2)={vdd-0.51}
++ v(xcore.c1)=0.51 v(xcore.c2)=0.51 v(xcore.e1)=0.05 v(xcore.e2)=0.1 v(xcore.vcasn)=0.85
+
 * DC feedback for the operating point only, open long before crossover (2 MOhm at 0.3 Hz).
 * The shift sets vint at the middle or at either end of its dither window.
 .param vint_shift=0
