@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed once before design work, by reading and hand calculation from the kit's
 model cards, and a second set of cases was raised later against the plan and the specification.
+A third set (F1 to F4) was raised against the first whole circuit, and the mended core was given
+with the specification to a fresh reviewer for one more round (V1 to V5) before it was drawn.
 This table keeps every case that held, with what was done about it. Runs are named by bench,
-corner and commit; every figure here comes from the schematic.
+corner and commit, and say whether the current core was the schematic or the drawn and
+extracted one; R1 to S2 come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +118,224 @@ corner and commit; every figure here comes from the schematic.
        0.12 count or 0.01 C over 3,970 pairs. The real integrator and the latch's own timing
        are not in that run.
      - Later work: the ``supply_shift`` and ``temperature_error`` rows (open).
+   * - F1
+     - The untrimmed reading spreads wider than the 4-bit trim reaches: P/C at 37 C followed the
+       MOS corner (1.043 tt, 1.057 slow_cold, 0.983 fast_hot, 0.972 ff with wcs passives, 1.069
+       ss with bcs passives; fast_hot about 10 C low) and 20 seeds at tt spread mu by 0.0082
+       one sigma (about 5.5 C), against a reach of +5.3 / -6.5 C in 0.8 C steps.
+     - serious
+     - Corners mended at their causes (doc/failures.md, current core): the P copies' stacks
+       sat at the edge of saturation while their diode did not, the start-up switch leaked
+       2.8 nA into n2 at ff and 70 C, the power-down switch 1.4 nA from VB and an open trim
+       switch 4 nA around its segments. P/C at 37 C is now 1.116 (tt), 1.105 (slow_cold) and
+       1.114 (fast_hot), within -1.0% to 0%. The trim LSB is three eighths of a unit (about
+       1.2 C a step, about 9 C either way). Mismatch is not mended: the split runs put Q1 (3.9 C,
+       counted twice through the Q4 replica), Q4 (2.1 C), Ra (1.9 C) and MP1/MP2 (1.5 C) first;
+       two attempts are recorded in doc/failures.md.
+     - ``core_op`` at 37 C, drawn core, 403a51a (corners). Open: rows ``trimmed_error_37`` and
+       ``trim_reach_used`` (``trim_search``, 20 seeds at every corner) in ``signoff/pending``.
+   * - F2
+     - mu moved 626 ppm (tt), 610 ppm (slow_cold), 833 ppm (fast_hot) and 1155 ppm (ff with
+       wcs passives) from 1.14 to 1.32 V at 37 C, over the 0.3 C of the specification.
+     - serious
+     - The 64 collectors of Q2 leaked more with the rising collector-base voltage than the
+       eight of Q1. NMOS cascodes on vcasn now hold the collectors of Q1, Q2 and the Q4 replica
+       about 0.15 V under VB at every supply; the start-up and power-down switches no longer
+       leak into n2 and VB.
+     - Project row ``core_supply_shift`` (absolute, every corner): 87 ppm (tt), 74 ppm
+       (slow_cold), 104 ppm (fast_hot), ``core_supply`` at 37 C, drawn core, 403a51a; the
+       crossings below.
+   * - F3
+     - The whole-circuit transient stopped with "Timestep too small" at single timepoints: at
+       ss, 1.32 V, 0 C at the first clock edge, and part-way at tt with other source impedances.
+     - serious
+     - ngspice stepped from the corner of a clock edge 1.5 to 5 ns at once, so the clock
+       buffer, the comparator and its latch switched inside one step, and Newton could run
+       away to NaN, from which no shorter retry recovers. Zero-volt pulse sources, tied to
+       nothing, now put a breakpoint every 0.25 ns through both edges of every clock period.
+       The failure count over twelve clock phases is in the table below (3 of 48 before,
+       0 of 48 after).
+     - ``conversion`` rows at every corner; ``benches/clock_phases.sh`` (table below);
+       crossing table.
+   * - F4
+     - CI took 24 minutes on 8 cores, 21 of them in the three conversions side by side.
+     - moderate
+     - The reference core and sink, from which mu is taken, left the transient: the deck is
+       read twice, and the reference's currents come from an operating point of its own in
+       the first reading.
+     - ``conversion``, drawn core, 403a51a, three corners side by side with other runs on the
+       same 8 cores: 891 s (tt), 634 s (slow_cold), 663 s (fast_hot); CI times in the README.
+   * - V1
+     - The mended core still spreads by about 5.7 C one sigma under mismatch on the drawn core,
+       beyond the trim.
+     - serious
+     - The same case as F1; open.
+     - Rows ``trimmed_error_37`` and ``trim_reach_used`` (open).
+   * - V2
+     - With the supply held and en rising, the core took 2 to 9 ms to start: the kick is
+       released by VB at about 0.1 V, before Q1 conducts. The control waits only 256 us.
+     - serious
+     - Open. A release by a copy of the pair's own current started the core within 200 us at
+       three corners, but left ``ota_loop`` and ``conversion`` without an operating point at
+       slow_cold, so it was not kept (doc/failures.md).
+     - Project row ``core_enable`` (``enable``, every corner), open in ``signoff/pending``:
+       not started 420 us after en at tt and slow_cold, drawn core, 403a51a.
+   * - V3
+     - After the one-point trim the slope is wrong at the wcs HBT corner: its lower IS raises
+       VBE by about 12 mV, a PTAT shift of C that a trim of R2 removes only at 37 C, and its
+       lower beta adds base current to the C copies.
+     - serious
+     - Open. With no mismatch the slow_cold corner reads -1.4 C at 70 C after trim; the wcs
+       HBT corner alone leaves +0.8 / -0.9 C at 0 / 70 C after a continuous trim.
+     - Row ``trimmed_error_37`` (open).
+   * - V4
+     - The schematic's HBTs have self-heating off (selft=0) and the extracted netlist has the
+       kit's default (on), so the two are not the same circuit; with selft=0 the schematic's
+       ``.op`` failed at ss, 0 C, naming Q1.
+     - moderate
+     - No change to the rows: every whole-circuit row and the trim search run the drawn core,
+       with self-heating on. At 12.5 nA a unit the heating is far below a millikelvin. The
+       schematic is used for LVS only.
+     - ``lvs`` of ``signoff/current_core.toml``.
+   * - V5
+     - Gate current of the three P copy stacks is drawn from n1b, so the P diode carries 0.2
+       to 1% more than the copies.
+     - minor
+     - No change: a common scale error of every P copy, taken out by the trim at 37 C; its
+       change over temperature is part of the trimmed error.
+     - Row ``trimmed_error_37``.
+
+Crossings
+---------
+
+Each bench of the blocks ran once at the crossings of the specification's ranges, outside CI,
+on the drawn and extracted core (``make crossings``, which writes one configuration a crossing
+under build/, tree of 403a51a): ss at 1.32 V and 0 C; ff at 1.14 V and 70 C; ff MOS with wcs
+resistors, capacitors and HBTs at 1.14 V and 0 C; ss MOS with bcs at 1.32 V and 70 C. The trim
+search ran its 20 seeds at each. ``core_supply`` sweeps 1.14 to 1.32 V at 37 C at every
+crossing, so there only the process and passive corners differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Bench (figure, limit)
+     - ss, 1.32 V, 0 C
+     - ff, 1.14 V, 70 C
+     - ff, wcs, 1.14 V, 0 C
+     - ss, bcs, 1.32 V, 70 C
+     - Result
+   * - ``conversion`` (count error, 3 counts)
+     - 1.27
+     - 0.20
+     - 0.81
+     - 0.71
+     - met
+   * - ``conversion`` (supply current, 3 uA)
+     - 0.94 uA
+     - 1.83 uA
+     - 0.96 uA
+     - 1.77 uA
+     - met
+   * - ``core_op`` (mu at the crossing's temperature)
+     - 0.4716
+     - 0.5735
+     - 0.4696
+     - 0.5753
+     - (no limit)
+   * - ``startup`` (settle error at 200 us, 1%)
+     - 0.0015%
+     - 8e-7%
+     - 0.0018%
+     - 0.0004%
+     - met
+   * - ``core_loop`` (phase margin, 55 deg)
+     - 87.1
+     - 64.6
+     - 87.1
+     - 64.3
+     - met
+   * - ``ota_loop`` (phase margin, 55 deg)
+     - no value: 3 of 12 operating points not found
+     - 81.1
+     - 90.5
+     - no value: 8 of 12 operating points not found
+     - missed at two crossings
+   * - ``reset_clear`` (residue of 100 mV after one pulse)
+     - 0.23 mV
+     - 0.14 mV
+     - 0.18 mV
+     - 0.18 mV
+     - (no limit)
+   * - ``pair_charge`` (net charge of one on and off pair)
+     - 0.014 fC
+     - 0.022 fC
+     - 0.020 fC
+     - 0.016 fC
+     - (no limit)
+   * - ``core_supply`` (mu shift, 300 ppm; C copy, 0.1%)
+     - 74 ppm; 0.054%
+     - 104 ppm; 0.054%
+     - 151 ppm; 0.052%
+     - 13 ppm; 0.056%
+     - met
+   * - ``trim_search`` (worst trimmed error of 20 seeds, 1.5 C; draws outside)
+     - 9.18 C; 3 of 20
+     - 6.85 C; 1 of 20
+     - 10.75 C; 6 of 20
+     - 5.50 C; 2 of 20
+     - missed (F1)
+   * - ``trim_search`` (untrimmed error, range and sigma)
+     - -16.7 to +8.7 C, 5.8
+     - -14.7 to +9.7 C, 5.6
+     - -18.3 to +7.3 C, 5.9
+     - -13.3 to +11.1 C, 5.6
+     - 
+   * - ``trim_search`` (reach used, 80%; draws outside)
+     - 6 of 20
+     - 5 of 20
+     - 6 of 20
+     - 3 of 20
+     - missed (F1)
+
+The missed ``ota_loop`` runs are the operating-point failure of doc/failures.md ("No operating
+point for the OTA loop with the drawn core"): the node sets and pivot threshold that converge all
+twelve points at the three corners of CI leave 3 of 12 without an operating point at ss, 1.32 V,
+0 C, and 8 of 12 at ss with bcs, 1.32 V, 70 C. Node sets at the hot VB, and the dummies taken out
+of the extracted netlist, did not converge them either. The same crossings convert correctly in
+the transient, so the circuit runs there; the loop gain of the OTA is not measured there. It
+stands in ``signoff/pending``.
+
+Clock phases
+------------
+
+The whole-circuit deck before and after the edge breakpoints of F3, over twelve clock phases
+(the clock delayed by 0 to 77 ns in steps of 7 ns) of the first 30 us, on the drawn core
+(``benches/clock_phases.sh``, conversion runs assembled by ``signoff sim`` on the tree of
+403a51a; the deck before is the one of 7396880).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Failed before
+     - Failed after
+   * - tt
+     - 1 of 12 (phase 6, at 23.04 us)
+     - 0 of 12
+   * - slow_cold
+     - 1 of 12 (phase 3, at 2.02 us)
+     - 0 of 12
+   * - fast_hot
+     - 0 of 12
+     - 0 of 12
+   * - ss, 1.32 V, 0 C
+     - 1 of 12 (phase 1, at 2.01 us)
+     - 0 of 12
+
+Three failures in 48 short runs before, none in 48 after; over the 512 edges of a whole
+conversion that rate is about 0.55 failures a run before the fix (3 in 1440 us against 266 us a run). The full 266 us conversions after the fix
+also ran at the three corners and the four crossings (table above).
 
 R6 was shown with a copy of the conversion deck from which the reference instance, its sources
 and its measures were deleted, run outside signoff at tt on fa498b3 with the step capped at 200 ns; that

@@ -58,19 +58,19 @@ here (`doc/conversion_tt.png`, drawn by `doc/plots.py` from the tt run of the sa
 
 ## Operating point
 
-`.op` of the current core with its outputs held at their working voltages (bench `core_op`,
-schematic, tt, commit fb01777). P and C are the currents of one copy. Q1's units run at 9 to 21 nA
-and Q2's at 1.1 to 2.6 nA over the corners and 0 to 70 C, with VBE between 0.42 and 0.60 V. That is
-below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted, so every temperature
-figure rests on the card's extrapolation there.
+`.op` of the drawn and extracted current core with its outputs held at their working voltages
+(bench `core_op`, tt, commit 403a51a). P and C are the currents of one copy. Over the three
+corners at their own temperatures (0 to 70 C) the VBE of Q1 and Q2 lie between 0.42 and 0.60 V
+(`core_op`, same commit). That is below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted, so
+every temperature figure rests on the card's extrapolation there.
 
 | Temperature | P | C | mu | VB | VBE of Q1 / Q2 | Core and copies from vdda |
 |---|---|---|---|---|---|---|
-| 0 C | 74.0 nA | 89.0 nA | 0.454 | 645 mV | 595 / 545 mV | 0.69 uA |
-| 37 C | 92.9 nA | 89.0 nA | 0.510 | 592 mV | 534 / 477 mV | 0.79 uA |
-| 70 C | 112.9 nA | 88.8 nA | 0.560 | 544 mV | 480 / 416 mV | 0.90 uA |
+| 0 C | 78.5 nA | 87.4 nA | 0.473 | 645 mV | 595 / 545 mV | 0.72 uA |
+| 37 C | 97.5 nA | 87.4 nA | 0.527 | 591 mV | 534 / 477 mV | 0.82 uA |
+| 70 C | 117.0 nA | 87.0 nA | 0.574 | 543 mV | 479 / 416 mV | 0.92 uA |
 
-The sensitivity is 0.0015 of mu per C, about 12.4 counts per C in an 8192-cycle conversion.
+The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle conversion.
 
 ## Ports
 
@@ -96,6 +96,9 @@ The sensitivity is 0.0015 of mu per C, about 12.4 counts per C in an 8192-cycle 
 | `spice/packet_switches.spice` | cascoded long-channel sink mirroring P + C, steering pair, make-before-break drivers |
 | `spice/zamtherm.spice` | the macro: the four blocks, the control's clock buffer, and the control, which the testbench runs from compiled RTL through d_cosim |
 | `rtl/zamtherm_control.sv` | en synchroniser, sequencer (idle, settle, clear, convert) and saturating packet counter |
+| `spice/current_core_loads.spice` | the drawn core's extracted wire loads per net, for block benches that run the core's schematic |
+| `layout/current_core.py` | the current core drawn with gdstk: common-centroid npn13G2 array with a ring of dummies, one interdigitated rhigh array with dummies, common-centroid mirrors, Miller capacitor, labelled ports |
+| `model/trim.py`, `model/nominal_curve.py` | the trim procedure (code nearest to the nominal curve at 37 C) and the generator of the nominal transfer curve it reads |
 
 The conversion sequence is: en passes two flops; while it is low the integrator is held in reset
 and valid stays low. After rst or a rising en the control waits SETTLE cycles (256) with the
@@ -112,7 +115,13 @@ that judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 ```
 make          # one typical whole-circuit conversion; prints the count and mu
 make test     # what CI runs before sign-off: the RTL build and the Python tests
+make layout   # the current core's GDS under build/layout (needs gdstk from PyPI)
+make nominal  # the nominal transfer curve that the trim search reads (model/nominal_curve.csv)
+make crossings  # every block's bench once at the four crossings of the ranges, outside CI
 ```
+
+`benches/clock_phases.sh` counts how often the whole-circuit transient fails over twelve clock
+phases of its first 30 us, from a conversion run that `signoff sim` has assembled.
 
 `.ci/run` installs the packages, runs `make test` and then `signoff run` on every configuration
 in `signoff/`. A whole run took about 25 minutes on 8 cores at commit 0299f5f, most of it the three whole-circuit

@@ -17,7 +17,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Untrimmed spread still wider than the trim reach (open).** After the fixes above the corners without mismatch sit within -1.0% to 0% in P/C at 37 C (`core_op`, drawn core), but the 20 fixed seeds spread the untrimmed reading by 7.5 C one sigma on the schematic (one seed at -25 C) and 5.7 C on the drawn core. Split runs at 37 C, tt, schematic, with one group of devices drawn at a time: Q1 3.9 C (through dVBE and again through the Q4 replica, because the replica copies Q1's VBE under only 52 mV of degeneration), Q4 and its vcasp unit 2.1 C, Ra 1.9 C, MP1 and MP2 1.5 C, the C copies 1.0 C, the P copies 1.0 C, R1 0.9 C, Q2 0.8 C. Attempt 1 was the corner fixes above with the trim LSB cut to three eighths of a unit (about 1.2 C a step): the corners came within reach, the mismatch spread did not shrink. Attempt 2 took the P copies off the replica and hung them on n1, so that Q1 counts once: the loop's phase margin fell to 30 degrees at fast_hot with the 3.75 pF Miller capacitor (71 degrees needed a 90 by 90 um one), and some mismatch draws found no operating point or a wrong state, so it was not kept. The next attempts are a larger pair (16 to 128 units), base-current compensation of the C copies and a PTAT-shaped trim; see the design review, case F1.
 - **Nominal slow_cold corner at 1.4 C after trim.** With no mismatch, the trim search at slow_cold picks code 9 and reads -0.5 C at 37 C and -1.4 C at 70 C. The wcs HBT corner alone leaves +0.8 C at 0 C and -0.9 C at 70 C after a continuous trim: its lower IS raises VBE by about 12 mV, a PTAT shift of C that a trim of R2, which scales C, removes only at 37 C, and its lower beta adds base current to the C copies (about 40% of the residue).
 - **Core not started after en rises (open).** With the supply held and en rising at 20 us, the current core had not started 420 us later at tt and slow_cold (`enable`, drawn core, final current 44 pA and 17 pA). The start-up kick is released by VB through a 1/1 NMOS, which already sinks the starved pull-up's few nA at VB of about 0.1 V, before Q1 conducts, so the core is left almost without current and climbs out by its own loop gain; the review measured 2 to 9 ms. A supply ramp starts it (the `startup` row), because the ramp couples the kick up. A release by a copy of the pair's own current (one pull-up diode, a P/7 copy on n1 into an NMOS mirror that pulls the kick low) started the core within 200 us at tt, slow_cold and fast_hot (0.63% off final at slow_cold, where VB waited near 0.46 V for 60 us), but with it the operating points of `ota_loop` and of `conversion` at slow_cold could not be found by any continuation of ngspice, even with node sets, so it was not kept. The `core_enable` row stays open.
-- **No operating point for the OTA loop with the drawn core at ss, 0 C.** `ota_loop` at slow_cold ran into the 30-minute time-out in CI: every continuation of ngspice (gmin stepping, source stepping, the transient start) failed, naming the internal nodes of the drawn core's dummy HBTs. The self-biased core has a state with no current beside the running one, and the 47 dummies, all terminals at vssa, have internal nodes whose conductances lie far below the rest of the matrix. Removing the dummies from the extracted netlist let the first point converge, but not all twelve. Node sets near the running core's voltages together with a pivot threshold of 1e-6 converge all twelve points in 40 s; either one alone did not. The deck now carries both.
+- **No operating point for the OTA loop with the drawn core at ss, 0 C.** `ota_loop` at slow_cold ran into the 30-minute time-out in CI: every continuation of ngspice (gmin stepping, source stepping, the transient start) failed, naming the internal nodes of the drawn core's dummy HBTs. The self-biased core has a state with no current beside the running one, and the 47 dummies, all terminals at vssa, have internal nodes whose conductances lie far below the rest of the matrix. Removing the dummies from the extracted netlist let the first point converge, but not all twelve. Node sets near the running core's voltages together with a pivot threshold of 1e-6 converge all twelve points in 40 s; either one alone did not. The deck now carries both. At two crossings they are not enough (3 of 12 points fail at ss, 1.32 V, 0 C and 8 of 12 at ss with bcs, 1.32 V, 70 C), nor are node sets at the hot VB or the netlist without dummies; this stays open.
 
 ## Packet switches
 
@@ -45,5 +45,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Whole circuit
 
 - **Conversion run too slow.** The first whole-circuit deck ran `tran 5n`, which also capped the step at 5 ns, and took about 13 minutes for 266 us at tt. Most of the time now goes to the clock edges, where the comparator, the clock buffers and the logic bridges switch; a run takes 12 to 15 minutes a corner.
-- **Timestep too small at clock edges.** Whole-circuit runs stopped at a clock edge, at a time that moved with every change of step cap or option (tt at 143, 199 or 181 us, slow_cold at 68 or 35 us, fast_hot at 184.5 us), with ngspice naming Q1 or n1 of the core, which were quiet at that moment. The runs that got through gave the same counts to the last digit, so the failure is numerical. More transient iterations a timepoint (itl4 = 200) with the step capped at 50 ns got through all three corners; neither itl4 = 100, nor a 200 ns cap, nor trapezoidal integration, nor dropping rshunt, nor a two-inverter clock buffer in front of the logic bridge did. The root cause is not found, so a design change that brings it back is possible; the conversion bench's log then says where it stopped.
-- **Reading shift over supply above 0.3 C (open).** The `core_supply` sweep at 37 C (schematic, 92b98e9) gives a mu shift of 626 ppm at tt (about 0.41 C), 610 ppm at slow_cold and 833 ppm at fast_hot for 1.14 to 1.32 V. A C copy moves by 0.05 to 0.07% only (about 0.1 C), so uncascoding MP5 and its copies together did what it should. The P path moves by 0.2%: the ratio IC1/IC2 of the PTAT pair shifts with supply, which points to leakage into n2 (64 collector-substrate junctions of Q2 and the start-up switch) and to the Early effect of the pair at 1.6 to 12.5 nA a unit. Cascoding MP1 and MP2 on vcasp did not change it. A later split at tt and 37 C (a copy of the core_supply deck run outside signoff, on 92b98e9) shows the R1 current rising 0.094% and the Q1 emitter current 0.158%, while the two mirror devices hold their currents to 0.001%. Ra is as large as R1, so the Q1 to Q2 emitter current ratio goes into P one to one. The start-up switch's drain leakage (108 to 117 pA) gives 0.02% of the 0.2%, and the P copy path adds 0.05%. The supply_shift row stays open.
+- **Timestep too small at clock edges.** Whole-circuit runs stopped at a clock edge, at a time that moved with every change of step cap or option (tt at 143, 199 or 181 us, slow_cold at 68 or 35 us, fast_hot at 184.5 us), with ngspice naming Q1 or n1 of the core, which were quiet at that moment. The runs that got through gave the same counts to the last digit, so the failure is numerical. More transient iterations a timepoint (itl4 = 200) with the step capped at 50 ns got through all three corners; neither itl4 = 100, nor a 200 ns cap, nor trapezoidal integration, nor dropping rshunt, nor a two-inverter clock buffer in front of the logic bridge did. Those options only moved the failing timepoints. The cause: ngspice stepped from the corner of a clock edge 1.5 to 5 ns at once, so the clock buffer, the comparator and its latch switched inside one step and Newton could run away to NaN, from which no shorter retry recovers; the node it named was only where the NaN first showed. Zero-volt pulse sources tied to nothing now put a breakpoint every 0.25 ns through both edges of every clock period. Over twelve clock phases of the first 30 us (`benches/clock_phases.sh`, drawn core, 403a51a) the deck failed 3 of 48 runs before (tt, slow_cold and ss at 1.32 V, 0 C, one each) and none after; the table is in the design review, case F3.
+- **Reference core in the transient.** The reference core and sink that give mu ran beside the macro through the whole 266 us transient although their currents are static. The deck is now read twice: the reference alone for an operating point, then the macro alone for the transient. Three conversions side by side on 8 cores took about 20 minutes each in CI at 883ccba; now they took 891 s (tt), 634 s (slow_cold) and 663 s (fast_hot) side by side with other runs on the same 8 cores (drawn core, 403a51a).
+- **Reading shift over supply above 0.3 C.** The `core_supply` sweep at 37 C (schematic, 92b98e9) gives a mu shift of 626 ppm at tt (about 0.41 C), 610 ppm at slow_cold and 833 ppm at fast_hot for 1.14 to 1.32 V. A C copy moves by 0.05 to 0.07% only (about 0.1 C), so uncascoding MP5 and its copies together did what it should. The P path moves by 0.2%: the ratio IC1/IC2 of the PTAT pair shifts with supply, which points to leakage into n2 (64 collector-substrate junctions of Q2 and the start-up switch) and to the Early effect of the pair at 1.6 to 12.5 nA a unit. Cascoding MP1 and MP2 on vcasp did not change it. A later split at tt and 37 C (a copy of the core_supply deck run outside signoff, on 92b98e9) shows the R1 current rising 0.094% and the Q1 emitter current 0.158%, while the two mirror devices hold their currents to 0.001%. Ra is as large as R1, so the Q1 to Q2 emitter current ratio goes into P one to one. The start-up switch's drain leakage (108 to 117 pA) gives 0.02% of the 0.2%, and the P copy path adds 0.05%. Mended in the core (see Current core: cascoded pair collectors): mu now moves 87 ppm (tt), 74 ppm (slow_cold) and 104 ppm (fast_hot), `core_supply` at 37 C, drawn core, 403a51a. The supply_shift row itself stays open until the model is built.
