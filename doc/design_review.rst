@@ -179,7 +179,7 @@ extracted one; R1 to S2 come from the schematic.
        three corners, but left ``ota_loop`` and ``conversion`` without an operating point at
        slow_cold, so it was not kept (doc/failures.md).
      - Project row ``core_enable`` (``enable``, every corner), open in ``signoff/pending``:
-       not started 420 us after en at tt and slow_cold, drawn core, 403a51a.
+       not started 420 us after en at tt, slow_cold and fast_hot, drawn core, CI at 27ff10f.
    * - V3
      - After the one-point trim the slope is wrong at the wcs HBT corner: its lower IS raises
        VBE by about 12 mV, a PTAT shift of C that a trim of R2 removes only at 37 C, and its

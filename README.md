@@ -27,32 +27,59 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of CI at
-commit 0299f5f, with the bench and corner that made it. Rows that are not met or not built yet stand in
+Every figure below is from the `signoff run` of CI on a clean clone of commit 27ff10f, with the
+bench and corner that made it. The current core is the drawn and extracted one (C only) in every
+row; the other blocks are schematics. Rows that are not met or not built stand in
 `signoff/pending`.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
-| supply_current | at most 3 uA | 1.213 uA | conversion, tt |
-| supply_current_range | at most 3 uA | 1.874 uA (0.913 at slow_cold) | conversion, fast_hot |
-| conversion_typical | within 2 counts | 0.22 count (127 against 256 mu = 126.78) | conversion, tt |
-| conversion_corners | within 3 counts | 1.08 counts (0.31 at slow_cold) | conversion, fast_hot |
-| ota_phase_margin | at least 55 deg | 82.8 deg (87.2 tt, 90.4 slow_cold) | ota_loop, fast_hot |
-| core_phase_margin | at least 55 deg | 69.3 deg (82.6 tt, 91.1 slow_cold) | core_loop, fast_hot |
-| core_startup | within 1% by 200 us | 4.1e-5 % | startup, slow_cold |
-| ctat_copy_supply (the project's own) | at most 0.1% | 0.070% (0.066 tt, 0.054 fast_hot) | core_supply, slow_cold at 37 C |
+| supply_current | at most 3 uA | 1.230 uA | conversion, tt |
+| supply_current_range | at most 3 uA | 1.860 uA (0.927 at slow_cold) | conversion, fast_hot |
+| conversion_typical | within 2 counts | 0.69 count (132 against 256 mu = 131.31) | conversion, tt |
+| conversion_corners | within 3 counts | 1.29 counts (0.17 at fast_hot) | conversion, slow_cold |
+| ota_phase_margin | at least 55 deg | 78.6 deg (86.2 tt, 81.3 fast_hot) | ota_loop, slow_cold |
+| core_phase_margin | at least 55 deg | 64.6 deg (78.3 tt, 87.0 slow_cold) | core_loop, fast_hot |
+| core_startup | within 1% by 200 us | 0.0019 % | startup, slow_cold |
+| core_startup, drawn core alone (`signoff/current_core.toml`) | within 1% by 200 us | met at every corner | startup |
+| ctat_copy_supply (the project's own) | at most 0.1% | 0.054% (0.054 tt, 0.054 fast_hot) | core_supply, slow_cold at 37 C |
+| core_supply_shift (the project's own) | at most 300 ppm | 104 ppm (87 tt, 74 slow_cold) | core_supply, fast_hot at 37 C |
+| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.31 C worst; 5 of 60 draws outside | trim_search, slow_cold sample 15 |
+| trim_reach_used (the project's own) | at most 80% | missed: 16 of 60 draws outside | trim_search, every corner |
+| core_enable (the project's own) | within 1% 200 us after en | missed: the core had not started 420 us after en (44, 17 and 65 pA) | enable, every corner |
 | temperature_error | within 2.0 C | not built (model) | model |
-| supply_shift | at most 0.3 C | not built (model); the core_supply sweep at 37 C gives about 0.41 C at tt | model |
+| supply_shift | at most 0.3 C | not built (model); the core and sink alone move mu by at most 104 ppm (about 0.07 C) | model |
 | model_agreement | within 2 counts | not built (model) | agreement |
 | body_range_error (stretch) | within 0.5 C | not built (model) | model |
 | thermal_noise (stretch) | at most 0.05 C rms | not built | noise |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, and no negative slack | not built | flow |
 
+The trim search (same CI run, drawn core, 20 fixed seeds a corner) reads mu from the DC currents
+of the core and sink at the 16 codes at 37 C, picks the code nearest to the nominal curve, and
+reads 0, 37 and 70 C with it:
+
+| Corner | Untrimmed error, range | One sigma | Draws beyond 1.5 C after trim | Worst after trim | Draws at code 0 or 15 |
+|---|---|---|---|---|---|
+| tt | -14.8 to +10.2 C | 5.6 C | 1 of 20 | 6.88 C | 3 of 20 |
+| slow_cold | -16.7 to +8.6 C | 5.7 C | 3 of 20 | 9.31 C | 3 of 20 |
+| fast_hot | -14.7 to +9.8 C | 5.5 C | 1 of 20 | 6.75 C | 3 of 20 |
+
+The drawn core passes KLayout's DRC with zero errors and LVS matches, with a planted fault (every npn
+unit's emitter stub drawn at its base's offset) that LVS catches (`signoff/current_core.toml`, same CI run); it is 149 by 212 um
+(31,554 um2). The picture below is drawn by `doc/layout_plot.py` from the GDS of `make layout`.
+
+![Current core layout](doc/current_core_layout.png)
+
+In that CI run the three whole-circuit conversions ran side by side in 756 s (tt), 576 s
+(slow_cold) and 602 s (fast_hot); the whole of `.ci/run` took 823 s on 8 cores. One `ota_loop`
+operating point was found only by ngspice's transient fallback, which signoff notes.
+
 The conversion runs the whole macro on transistors with the control as RTL, 256 cycles from
 reset. The integrator dithers around vcm, and bs changes only at rising clock edges and holds
 for whole periods, so every packet is one clock period long; at mu near 0.5 they come in pairs
-here (`doc/conversion_tt.png`, drawn by `doc/plots.py` from the tt run of the same commit).
+here (`doc/conversion_tt.png`, drawn by `doc/plots.py` from the tt conversion of the same CI run
+at 27ff10f).
 
 ![Integrator output, summing node and packets at tt](doc/conversion_tt.png)
 
@@ -123,9 +150,9 @@ make crossings  # every block's bench once at the four crossings of the ranges, 
 `benches/clock_phases.sh` counts how often the whole-circuit transient fails over twelve clock
 phases of its first 30 us, from a conversion run that `signoff sim` has assembled.
 
-`.ci/run` installs the packages, runs `make test` and then `signoff run` on every configuration
-in `signoff/`. A whole run took about 25 minutes on 8 cores at commit 0299f5f, most of it the three whole-circuit
-conversions, which run side by side.
+`.ci/run` installs the packages, runs `make test`, draws the core with `make layout` and then runs
+`signoff run` on every configuration in `signoff/`. A whole run took 823 s on 8 cores at commit
+27ff10f, most of it the trim search's 60 draws and the three whole-circuit conversions.
 
 ## Open items
 
