@@ -57,6 +57,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="voltage-injection and current-injection files, in pairs")
     parser.add_argument("--name", default="phase_margin_deg")
+    parser.add_argument("--least-gain-db", type=float, default=None,
+                        help="fail a state whose loop gain at the lowest frequency is below this: "
+                             "its operating point is not the working one")
     args = parser.parse_args(argv)
     if len(args.runs) % 2:
         parser.error("probe files come in pairs")
@@ -68,7 +71,12 @@ def main(argv=None):
         f2, v2, i2 = read_probe(current_file)
         if f1.shape != f2.shape or not np.allclose(f1, f2):
             raise ValueError(f"{voltage_file} and {current_file} have different frequency points")
-        result = phase_margin(f1, loop_gain((v1, i1), (v2, i2)))
+        gain = loop_gain((v1, i1), (v2, i2))
+        low = 20.0 * np.log10(np.abs(gain[0]))
+        if args.least_gain_db is not None and low < args.least_gain_db:
+            raise ValueError(f"{voltage_file}: loop gain {low:.1f} dB at {f1[0]:g} Hz, below "
+                             f"{args.least_gain_db:g} dB: the operating point is not the working one")
+        result = phase_margin(f1, gain)
         worst = result if worst is None else min(worst, result)
 
     margin, crossover = worst

@@ -256,7 +256,7 @@ crossing, so there only the process and passive corners differ.
      - 64.3
      - met
    * - ``ota_loop`` (phase margin, 55 deg)
-     - no value: 3 of 12 operating points not found
+     - no value: 3 of 12 operating points not found, and one more unsettled (37 dB)
      - 81.1
      - 90.5
      - no value: 8 of 12 operating points not found
@@ -299,8 +299,8 @@ crossing, so there only the process and passive corners differ.
      - missed (F1)
 
 The missed ``ota_loop`` runs are the operating-point failure of doc/failures.md ("No operating
-point for the OTA loop with the drawn core"): the node sets and pivot threshold that converge all
-twelve points at the three corners of CI leave 3 of 12 without an operating point at ss, 1.32 V,
+point for the OTA loop with the drawn core"): the node sets and pivot threshold that converge the
+points at the three corners of CI (all but one at slow_cold) leave 3 of 12 without an operating point at ss, 1.32 V,
 0 C, and 8 of 12 at ss with bcs, 1.32 V, 70 C. Node sets at the hot VB, and the dummies taken out
 of the extracted netlist, did not converge them either. The same crossings convert correctly in
 the transient, so the circuit runs there; the loop gain of the OTA is not measured there. It

@@ -116,3 +116,23 @@ def test_worst_of_probed_states(tmp_path, capsys, order):
 def test_odd_probe_files_fail(tmp_path):
     with pytest.raises(SystemExit):
         loop_gain.main([str(tmp_path / "only_one")])
+
+
+@pytest.mark.parametrize("order", [(1e4, 3.0), (3.0, 1e4)])
+def test_state_without_working_gain_fails(tmp_path, order):
+    """A state whose loop gain at the lowest frequency is 3 (9.5 dB) fails a 60 dB floor, in
+    either order, and the floor passes the 1e4 (80 dB) state alone."""
+    frequency = np.logspace(1, 8, 701)
+    files = []
+    for index, dc in enumerate(order):
+        gain = two_pole(frequency, dc, 10.0 if dc > 100 else 1e6, 1e7)
+        source, load = 1.0, 0.5
+        (v1, i1), (v2, i2) = probe_runs(gain * (load + source), load, source)
+        voltage_file, current_file = tmp_path / f"v{index}", tmp_path / f"i{index}"
+        write_probe(voltage_file, frequency, v1, i1)
+        write_probe(current_file, frequency, v2, i2)
+        files.append((str(voltage_file), str(current_file), dc))
+    with pytest.raises(ValueError, match="below 60 dB"):
+        loop_gain.main([name for v, i, _ in files for name in (v, i)] + ["--least-gain-db", "60"])
+    working = [name for v, i, dc in files if dc > 100 for name in (v, i)]
+    loop_gain.main(working + ["--least-gain-db", "60"])

@@ -38,7 +38,7 @@ row; the other blocks are schematics. Rows that are not met or not built stand i
 | supply_current_range | at most 3 uA | 1.860 uA (0.927 at slow_cold) | conversion, fast_hot |
 | conversion_typical | within 2 counts | 0.69 count (132 against 256 mu = 131.31) | conversion, tt |
 | conversion_corners | within 3 counts | 1.29 counts (0.17 at fast_hot) | conversion, slow_cold |
-| ota_phase_margin | at least 55 deg | 78.6 deg (86.2 tt, 81.3 fast_hot) | ota_loop, slow_cold |
+| ota_phase_margin | at least 55 deg | open: 81.2 deg at fast_hot and 86.2 at tt; at slow_cold one of the six states had an unsettled operating point (2 dB of loop gain) that this run took as 78.6 deg, and the bench now refuses it; 89.8 deg over the other five | ota_loop, fast_hot |
 | core_phase_margin | at least 55 deg | 64.6 deg (78.3 tt, 87.0 slow_cold) | core_loop, fast_hot |
 | core_startup | within 1% by 200 us | 0.0019 % | startup, slow_cold |
 | core_startup, drawn core alone (`signoff/current_core.toml`) | within 1% by 200 us | met at every corner | startup |
@@ -73,7 +73,8 @@ unit's emitter stub drawn at its base's offset) that LVS catches (`signoff/curre
 
 In that CI run the three whole-circuit conversions ran side by side in 756 s (tt), 576 s
 (slow_cold) and 602 s (fast_hot); the whole of `.ci/run` took 823 s on 8 cores. One `ota_loop`
-operating point was found only by ngspice's transient fallback, which signoff notes.
+operating point was found only by ngspice's transient fallback, which signoff notes; that state was not
+at its working point (see ota_phase_margin above and doc/failures.md).
 
 The conversion runs the whole macro on transistors with the control as RTL, 256 cycles from
 reset. The integrator dithers around vcm, and bs changes only at rising clock edges and holds
