@@ -3,8 +3,8 @@ conversion: whole macro, 256-cycle conversion from reset, against 256 mu of a re
 .model zamtherm_control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zamtherm_control_256"]
 
 * The deck is read twice. The first reading holds the reference alone for its operating point,
-* and the control block then reads it again without the reference for the conversion, because
-* a static copy of the core and sink in the transient adds about 40% to every Newton iteration.
+* and the control block then reads it again without the reference for the conversion: its
+* currents are static, so carrying a second core and sink through the transient only cost time.
 .param reference=1
 
 .if (reference == 1)

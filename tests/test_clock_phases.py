@@ -53,3 +53,10 @@ def test_deck_without_control_model_fails(tmp_path):
     deck.write_text("plain\nR1 a 0 1k\n.end\n")
     result = phases(assembled(tmp_path), deck, tmp_path / "p")
     assert result.returncode == 2 and "no model of the control" in result.stderr
+
+
+def test_deck_whose_clock_cannot_be_shifted_fails(tmp_path):
+    deck = tmp_path / "fixed_clock.sp"
+    deck.write_text((CASES / "phases_rc.sp").read_text().replace(".param clock_start=1u", ".param clock_start=2u"))
+    result = phases(assembled(tmp_path), deck, tmp_path / "p")
+    assert result.returncode == 2 and "no clock starting at 1u" in result.stderr
