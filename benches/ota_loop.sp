@@ -1,21 +1,31 @@
 ota_loop: integrator loop broken at the OTA output (Tian double injection), real loads
 Xamp vdda 0 vcm sum out ic_ota integrator_ota_amp
 Xfeedback vdda 0 sum vint 0 integrator_ota_feedback
-Xcore vdda 0 vdda vdda 0 0 0 sum pc pc ic_ota current_core
+Xcore vdda 0 vdda vdda 0 0 0 sum pc pc copy current_core
 Xswitches vdda 0 pc bs bs_b sum vcm packet_switches
 Xcomparator vdda 0 0 vdda vint vcm decision decision_b comparator
+
+* OTA BIAS
+* The OTA's bias pin takes the current of the core's C copy through a current-controlled source
+* bounded to 30 to 300 nA, with the copy's drain held at 0.3 V, within 20 mV of the bias diode.
+* Biased straight from the drawn core, the OTA found no operating point at ss, 0 C: while gmin
+* stepping moved the core through currents far from its own, the OTA followed them and ran to
+* NaN. With an independent bias the same loop converged at once. The bound never acts at a
+* working point (the copy carries 70 to 116 nA at the corners and crossings, core_op), and the
+* control section stops the run if it does.
+Vcopy copy 0 0.3
+Bbias vdda ic_ota I = min(max(i(Vcopy), 30n), 300n)
 
 * PROBE
 Vprobe vint out dc 0 ac 0
 Iprobe 0 vint dc 0 ac 0
 
 * OPERATING POINT
-* With the drawn core at ss and 0 C, every continuation of ngspice (gmin stepping, source
-* stepping, the transient start) failed for this loop: the self-biased core has a state with
-* no current beside the running one, and the 47 dummy HBTs of the drawn core, at zero bias,
-* give their internal nodes conductances far below the rest of the matrix, so the solver
-* called the matrix singular there. The core's nodes start near the running state, and the
-* pivot threshold admits those small entries.
+* The self-biased core has a state with no current beside the running one, and the 47 dummy
+* HBTs of the drawn core, at zero bias, give their internal nodes conductances far below the
+* rest of the matrix. The core's nodes start near the running state, and the pivot threshold
+* admits those small entries. Without the two, ngspice fell back to its transient start for 3 of
+* the 12 points at ss, 0 C even with the bounded OTA bias above.
 .options pivrel=1e-6
 .nodeset v(xcore.vb)=0.65 v(xcore.cz)=0.65 v(xcore.n1)={vdd-0.51} v(xcore.n2)={vdd-0.51}
 + v(xcore.c1)=0.51 v(xcore.c2)=0.51 v(xcore.e1)=0.05 v(xcore.e2)=0.1 v(xcore.vcasn)=0.85
@@ -46,6 +56,12 @@ foreach packet 0 1
     alterparam packet_on=$packet
     alterparam vint_shift=$shift
     reset
+    op
+    let bias_na = i(Vcopy) * 1e9
+    if bias_na < 35 or bias_na > 280
+      echo "Error: C copy $&bias_na nA, at the bound of the OTA bias"
+      quit 1
+    end
     alter @Vprobe[acmag]=1
     alter @Iprobe[acmag]=0
     ac dec 40 10 100meg
