@@ -131,7 +131,12 @@ extracted one; R1 to S2 come from the schematic.
        1.114 (fast_hot), within -1.0% to 0%. The trim LSB is three eighths of a unit (about
        1.2 C a step, about 9 C either way). Mismatch is not mended: the split runs put Q1 (3.9 C,
        counted twice through the Q4 replica), Q4 (2.1 C), Ra (1.9 C) and MP1/MP2 (1.5 C) first;
-       two attempts are recorded in doc/failures.md.
+       three attempts are recorded in doc/failures.md. The third fed the P copies' diode from
+       MP1 through a copy and an NMOS turnaround, so that Q1 counts once: 4.8 C one sigma over the
+       16 of 20 draws that ran at tt (5.7 C before), draws still out of reach, four draws without
+       an operating point and less loop margin, so it was not kept. With four trim bits on R2,
+       1.5 C after trim allows a step of about 1.2 C and a spread of about 2.9 C one sigma; the
+       pair alone gives about 2.8 C, so the rows stay open with that analysis.
      - ``core_op`` at 37 C, drawn core, 403a51a (corners). Open: rows ``trimmed_error_37`` and
        ``trim_reach_used`` (``trim_search``, 20 seeds at every corner) in ``signoff/pending``.
    * - F2
@@ -255,12 +260,12 @@ crossing, so there only the process and passive corners differ.
      - 87.1
      - 64.3
      - met
-   * - ``ota_loop`` (phase margin, 55 deg)
-     - no value: 3 of 12 operating points not found, and one more unsettled (37 dB)
-     - 81.1
-     - 90.5
-     - no value: 8 of 12 operating points not found
-     - missed at two crossings
+   * - ``ota_loop`` (phase margin, 55 deg; tree of f973567)
+     - 89.6
+     - 81.0
+     - 90.4
+     - 81.2
+     - met
    * - ``reset_clear`` (residue of 100 mV after one pulse)
      - 0.23 mV
      - 0.14 mV
@@ -298,13 +303,11 @@ crossing, so there only the process and passive corners differ.
      - 3 of 20
      - missed (F1)
 
-The missed ``ota_loop`` runs are the operating-point failure of doc/failures.md ("No operating
-point for the OTA loop with the drawn core"): the node sets and pivot threshold that converge the
-points at the three corners of CI (all but one at slow_cold) leave 3 of 12 without an operating point at ss, 1.32 V,
-0 C, and 8 of 12 at ss with bcs, 1.32 V, 70 C. Node sets at the hot VB, and the dummies taken out
-of the extracted netlist, did not converge them either. The same crossings convert correctly in
-the transient, so the circuit runs there; the loop gain of the OTA is not measured there. It
-stands in ``signoff/pending``.
+The ``ota_loop`` row of this table ran again on the tree of f973567, after the bench took the
+OTA's bias from the core's C copy through a bounded current-controlled source (doc/failures.md,
+"No operating point for the OTA loop with the drawn core"). Before that, 3 of its 12 operating
+points were not found at ss, 1.32 V, 0 C and 8 of 12 at ss with bcs, 1.32 V, 70 C; every
+point now converges without ngspice's transient fallback.
 
 Clock phases
 ------------
