@@ -31,10 +31,10 @@ while [ "$k" -lt "$phases" ]; do
     sed -n "/$mark/,\$p" "$deck" | sed -e "s#\$ROOT#$root#g" \
         -e "s/^\(\.param clock_start=\)1u/\1{1u+${delay}n}/" \
         -e "s/pulse(0 {vdd} 1u 5n 5n/pulse(0 {vdd} {1u+${delay}n} 5n 5n/" \
-        -e "s/^tran 20n 266u /tran 20n $stop /" >> "$d/run.sp"
+        -e "s/^tran 20n [0-9]*u /tran 20n $stop /" >> "$d/run.sp"
     # a deck whose clock or stop did not take the edit would run unshifted: refuse it
     grep -q "^tran 20n $stop " "$d/run.sp" && grep -q "{1u+${delay}n}" "$d/run.sp" || {
-        echo "clock_phases: $deck has no 'tran 20n 266u' or no clock starting at 1u to shift" >&2; exit 2; }
+        echo "clock_phases: $deck has no 'tran 20n' stop or no clock starting at 1u to shift" >&2; exit 2; }
     k=$((k + 1))
 done
 # one ngspice each, as many side by side as the caller allows (JOBS, default 4)

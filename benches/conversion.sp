@@ -27,8 +27,12 @@ Xdut vdda 0 vdd 0 clk vcm vdd rst vdd 0 0 0
 + zamtherm
 
 * SUPPLIES
-Vdda vdda 0 {vdd}
-Vdd vdd 0 {vdd}
+* The macro powers up from zero in 10 us, and rst holds the control until 100 us, by which the
+* core's currents are within 0.1% of final at every corner (startup bench: 83 us at slow_cold).
+* The transient starts from zero (uic) because ngspice found no operating point of the whole
+* macro with the supply up at ss, 0 C: gmin and source stepping and its transient start failed.
+Vdda vdda 0 pwl(0 0 10u {vdd})
+Vdd vdd 0 pwl(0 0 10u {vdd})
 
 * CLOCK, COMMON MODE AND RESET
 .param clock_start=1u
@@ -36,7 +40,7 @@ Vclk clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n 495n 1u)
 Rclk clk_source clk 1k
 Vvcm vcm_source 0 0.6
 Rvcm vcm_source vcm 10k
-Vrst rst 0 pwl(0 0 50n 0 55n {vdd} 250n {vdd} 255n 0)
+Vrst rst 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
 
 * EDGE BREAKPOINTS
 * Zero-volt pulses, tied to nothing else, put a breakpoint every 0.25 ns through both clock
@@ -74,14 +78,14 @@ reset
 save v(vdd) v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset) v(valid) i(Vdda)
 + v(count12) v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
 + v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 20n 266u 0 50n
+tran 20n 366u 0 50n uic
 wrdata conversion_wave v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset)
 meas tran t_start when v(xdut.int_reset)=0.6 fall=1
 meas tran t_valid when v(valid)=0.6 rise=1
 meas tran idd avg i(Vdda) from=t_start to=t_valid
 let last = length(time) - 1
 echo "cycles 256" > conversion_raw
-let vdd_level = v(vdd)[0]
+let vdd_level = v(vdd)[last]
 echo "vdd $&vdd_level" >> conversion_raw
 echo "t_start $&t_start" >> conversion_raw
 echo "t_valid $&t_valid" >> conversion_raw

@@ -44,8 +44,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wave")
     parser.add_argument("output")
-    parser.add_argument("--start", type=float, default=4e-6)
-    parser.add_argument("--stop", type=float, default=24e-6)
+    parser.add_argument("--start", type=float, default=110e-6)
+    parser.add_argument("--stop", type=float, default=130e-6)
     args = parser.parse_args(argv)
     conversion_plot(args.wave, args.output, args.start, args.stop)
     return 0

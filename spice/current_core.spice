@@ -151,11 +151,14 @@ XMP1 n1 n1 vdda current_core_pshort
 XMP2 n2 n1 vdda current_core_pshort
 
 * START-UP
-* kick follows the inverse of vb; two diodes starve the pull-up to a few nA once vb is up
-XMPkd1 ka1 ka1 vdda vdda sg13_lv_pmos w=0.15u l=10u
-XMPkd2 ka2 ka2 ka1 vdda sg13_lv_pmos w=0.15u l=10u
-XMPk kick vb ka2 vdda sg13_lv_pmos w=0.15u l=10u
-XMNk kick vb vssa vssa sg13_lv_nmos w=1u l=1u
+* kick is released by current the pair conducts, a small copy of MP1 against the starved pull-up,
+* and not by VB: released at VB of 0.1 V, the core took 2 to 9 ms to start after en rose.
+XMPkd ka ka vdda vdda sg13_lv_pmos w=0.15u l=10u                 $ one diode: kick rises to 0.7 V at ss, 0 C
+XMPk kick vb ka vdda sg13_lv_pmos w=0.15u l=10u
+XMPkc1 kc1 n1 vdda vdda sg13_lv_pmos w=0.3u l=10u              $ P/7, far above the pull-up once running
+XMPkc2 kd n1 kc1 vdda sg13_lv_pmos w=0.3u l=10u
+XMNkd kd kd vssa vssa sg13_lv_nmos w=0.5u l=2u
+XMNk kick kd vssa vssa sg13_lv_nmos w=0.5u l=2u
 XMNkoff kick en_b vssa vssa sg13_lv_nmos w=0.3u l=0.5u
 * Minimum length for the highest threshold, source on e2 so that the running core holds it
 * at -0.1 V gate drive: a 0.3/1 switch to ground leaked 2.8 nA into n2 at ff, 70 C.
