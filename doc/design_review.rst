@@ -180,11 +180,13 @@ extracted one; R1 to S2 come from the schematic.
      - With the supply held and en rising, the core took 2 to 9 ms to start: the kick is
        released by VB at about 0.1 V, before Q1 conducts. The control waits only 256 us.
      - serious
-     - Open. A release by a copy of the pair's own current started the core within 200 us at
-       three corners, but left ``ota_loop`` and ``conversion`` without an operating point at
-       slow_cold, so it was not kept (doc/failures.md).
-     - Project row ``core_enable`` (``enable``, every corner), open in ``signoff/pending``:
-       not started 420 us after en at tt, slow_cold and fast_hot, drawn core, CI at 27ff10f.
+     - The kick is released by a P/7 copy of MP1 into an NMOS mirror, so it holds until the
+       pair conducts. It first left ``ota_loop`` and ``conversion`` without an operating point
+       at slow_cold; the OTA-loop bench now biases the OTA through a bounded copy of the C copy,
+       and the conversion powers up from zero supply with rst held to 100 us (doc/failures.md).
+     - Project row ``core_enable`` (``enable``, every corner): within 1% of final 23, 55 and
+       99 us after en at fast_hot, tt and slow_cold, and met at the four crossings, drawn core,
+       tree of 5636ee2.
    * - V3
      - After the one-point trim the slope is wrong at the wcs HBT corner: its lower IS raises
        VBE by about 12 mV, a PTAT shift of C that a trim of R2 removes only at 37 C, and its
@@ -230,17 +232,23 @@ crossing, so there only the process and passive corners differ.
      - ff, wcs, 1.14 V, 0 C
      - ss, bcs, 1.32 V, 70 C
      - Result
-   * - ``conversion`` (count error, 3 counts)
-     - 1.27
-     - 0.20
-     - 0.81
+   * - ``conversion`` (count error, 3 counts; tree of 5636ee2)
+     - 1.26
+     - 1.17
+     - 0.74
      - 0.71
      - met
-   * - ``conversion`` (supply current, 3 uA)
-     - 0.94 uA
-     - 1.83 uA
-     - 0.96 uA
-     - 1.77 uA
+   * - ``conversion`` (supply current, 3 uA; tree of 5636ee2)
+     - 0.95 uA
+     - 1.86 uA
+     - 0.98 uA
+     - 1.81 uA
+     - met
+   * - ``enable`` (settle error 200 us after en, 1%; tree of 5636ee2)
+     - 0.00043%
+     - 9e-7%
+     - 0.00026%
+     - 4e-6%
      - met
    * - ``core_op`` (mu at the crossing's temperature)
      - 0.4716
@@ -248,17 +256,17 @@ crossing, so there only the process and passive corners differ.
      - 0.4696
      - 0.5753
      - (no limit)
-   * - ``startup`` (settle error at 200 us, 1%)
-     - 0.0015%
-     - 8e-7%
-     - 0.0018%
-     - 0.0004%
+   * - ``startup`` (settle error at 200 us, 1%; tree of 5636ee2)
+     - 0.000016%
+     - 5e-7%
+     - 0.0000037%
+     - 7e-7%
      - met
-   * - ``core_loop`` (phase margin, 55 deg)
-     - 87.1
-     - 64.6
-     - 87.1
-     - 64.3
+   * - ``core_loop`` (phase margin, 55 deg; tree of 5636ee2)
+     - 86.7
+     - 63.8
+     - 86.6
+     - 63.6
      - met
    * - ``ota_loop`` (phase margin, 55 deg; tree of f973567)
      - 89.6
@@ -278,11 +286,11 @@ crossing, so there only the process and passive corners differ.
      - 0.020 fC
      - 0.016 fC
      - (no limit)
-   * - ``core_supply`` (mu shift, 300 ppm; C copy, 0.1%)
-     - 74 ppm; 0.054%
-     - 104 ppm; 0.054%
-     - 151 ppm; 0.052%
-     - 13 ppm; 0.056%
+   * - ``core_supply`` (mu shift, 300 ppm; C copy, 0.1%; tree of 5636ee2)
+     - 72 ppm; 0.055%
+     - 104 ppm; 0.055%
+     - 151 ppm; 0.053%
+     - 12 ppm; 0.056%
      - met
    * - ``trim_search`` (worst trimmed error of 20 seeds, 1.5 C; draws outside)
      - 9.18 C; 3 of 20
@@ -303,6 +311,11 @@ crossing, so there only the process and passive corners differ.
      - 3 of 20
      - missed (F1)
 
+The rows marked with a commit ran again after the change that commit brings: the conversion
+(which now powers the macro up from zero supply), the enable, start-up, core loop and core supply
+benches on the tree of 5636ee2, with the start-up released by the pair current. The trim search,
+core_op, reset_clear and pair_charge rows are from the tree of 403a51a, before that change. Before it, the conversion read 1.27, 0.20, 0.81
+and 0.71 counts and 0.94, 1.83, 0.96 and 1.77 uA at the four crossings (tree of 403a51a).
 The ``ota_loop`` row of this table ran again on the tree of f973567, after the bench took the
 OTA's bias from the core's C copy through a bounded current-controlled source (doc/failures.md,
 "No operating point for the OTA loop with the drawn core"). Before that, 3 of its 12 operating

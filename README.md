@@ -27,26 +27,27 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone of commit 27ff10f, with the
-bench and corner that made it. The current core is the drawn and extracted one (C only) in every
-row; the other blocks are schematics. Rows that are not met or not built stand in
-`signoff/pending`.
+Every figure below names its run: `signoff sim` of one bench at one corner on the tree of commit
+5636ee2 (f973567 for the OTA loop at the crossings), with the current core drawn and extracted
+(C only) in every row and the other blocks as schematics. `core_loop` alone runs the core's two
+schematic halves with the drawn core's wiring loads, because it breaks the core's loop. Rows that
+are not met or not built stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
-| supply_current | at most 3 uA | 1.230 uA | conversion, tt |
-| supply_current_range | at most 3 uA | 1.860 uA (0.927 at slow_cold) | conversion, fast_hot |
-| conversion_typical | within 2 counts | 0.69 count (132 against 256 mu = 131.31) | conversion, tt |
-| conversion_corners | within 3 counts | 1.29 counts (0.17 at fast_hot) | conversion, slow_cold |
-| ota_phase_margin | at least 55 deg | open: 81.2 deg at fast_hot and 86.2 at tt; at slow_cold one of the six states had an unsettled operating point (2 dB of loop gain) that this run took as 78.6 deg, and the bench now refuses it; 89.8 deg over the other five | ota_loop, fast_hot |
-| core_phase_margin | at least 55 deg | 64.6 deg (78.3 tt, 87.0 slow_cold) | core_loop, fast_hot |
-| core_startup | within 1% by 200 us | 0.0019 % | startup, slow_cold |
-| core_startup, drawn core alone (`signoff/current_core.toml`) | within 1% by 200 us | met at every corner | startup |
-| ctat_copy_supply (the project's own) | at most 0.1% | 0.054% (0.054 tt, 0.054 fast_hot) | core_supply, slow_cold at 37 C |
-| core_supply_shift (the project's own) | at most 300 ppm | 104 ppm (87 tt, 74 slow_cold) | core_supply, fast_hot at 37 C |
-| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.31 C worst; 5 of 60 draws outside | trim_search, slow_cold sample 15 |
-| trim_reach_used (the project's own) | at most 80% | missed: 16 of 60 draws outside | trim_search, every corner |
-| core_enable (the project's own) | within 1% 200 us after en | missed: the core had not started 420 us after en (44, 17 and 65 pA) | enable, every corner |
+| supply_current | at most 3 uA | 1.250 uA | conversion, tt |
+| supply_current_range | at most 3 uA | 1.910 uA (0.936 at slow_cold) | conversion, fast_hot |
+| conversion_typical | within 2 counts | 0.68 count | conversion, tt |
+| conversion_corners | within 3 counts | 1.28 counts (1.13 at fast_hot) | conversion, slow_cold |
+| ota_phase_margin | at least 55 deg | 81.1 deg (86.1 tt, 89.4 slow_cold; 81.0 to 90.4 at the crossings) | ota_loop, fast_hot |
+| core_phase_margin | at least 55 deg | 63.9 deg (77.8 tt, 86.6 slow_cold) | core_loop, fast_hot |
+| core_startup | within 1% by 200 us | 0.00014 % | startup, slow_cold |
+| core_startup, drawn core alone (`signoff/current_core.toml`) | within 1% by 200 us | met at every corner (0.00014 % worst, slow_cold) | startup |
+| ctat_copy_supply (the project's own) | at most 0.1% | 0.055% (0.054 tt, 0.055 slow_cold) | core_supply, fast_hot at 37 C |
+| core_supply_shift (the project's own) | at most 300 ppm | 104 ppm (86 tt, 72 slow_cold) | core_supply, fast_hot at 37 C |
+| core_enable (the project's own) | within 1% 200 us after en | 0.00042 % (within 1% after 99 us; 55 us at tt, 23 us at fast_hot) | enable, slow_cold |
+| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 7.73 C worst, 3 of 20 draws outside | trim_search, tt sample 4 |
+| trim_reach_used (the project's own) | at most 80% | missed: 7 of 20 draws outside | trim_search, tt |
 | temperature_error | within 2.0 C | not built (model) | model |
 | supply_shift | at most 0.3 C | not built (model); the core and sink alone move mu by at most 104 ppm (about 0.07 C) | model |
 | model_agreement | within 2 counts | not built (model) | agreement |
@@ -55,32 +56,40 @@ row; the other blocks are schematics. Rows that are not met or not built stand i
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, and no negative slack | not built | flow |
 
-The trim search (same CI run, drawn core, 20 fixed seeds a corner) reads mu from the DC currents
-of the core and sink at the 16 codes at 37 C, picks the code nearest to the nominal curve, and
-reads 0, 37 and 70 C with it:
+The trim search reads mu from the DC currents of the core and sink at the 16 codes at 37 C,
+picks the code nearest to the nominal curve, and reads 0, 37 and 70 C with it. On the tree of
+5636ee2 at tt (20 fixed seeds) the untrimmed error spans -15.5 to +11.7 C, 7.3 C one sigma. The
+same seeds draw other values once devices are added, so the figures of the earlier core are kept
+beside it; they are from the CI run of 27ff10f, before the start-up change. Two more sets of 20
+seeds (`--seed 2` and `--seed 3`, tt) read 6.7 and 8.4 C one sigma with the start-up of 5636ee2
+(over the 19 and 18 draws whose DC sweep found an operating point) and 5.4 and 5.3 C without it
+(19 and 20). The start-up is not the cause: its kick sits at 0.5 mV in the worst
+draw, and on the schematic core the same 20 draws read exactly the same (6.5 C) with the start-up's
+only path into the core (the switch from n2 to e2) disconnected, against 7.6 C for the schematic
+of the earlier start-up. The draws differ between the netlists, and the cause of the difference
+on the extracted core is not traced.
 
 | Corner | Untrimmed error, range | One sigma | Draws beyond 1.5 C after trim | Worst after trim | Draws at code 0 or 15 |
 |---|---|---|---|---|---|
-| tt | -14.8 to +10.2 C | 5.6 C | 1 of 20 | 6.88 C | 3 of 20 |
-| slow_cold | -16.7 to +8.6 C | 5.7 C | 3 of 20 | 9.31 C | 3 of 20 |
-| fast_hot | -14.7 to +9.8 C | 5.5 C | 1 of 20 | 6.75 C | 3 of 20 |
+| tt, 5636ee2 | -15.5 to +11.7 C | 7.3 C | 3 of 20 | 7.73 C | see trim_reach_used |
+| tt, 27ff10f | -14.8 to +10.2 C | 5.6 C | 1 of 20 | 6.88 C | 3 of 20 |
+| slow_cold, 27ff10f | -16.7 to +8.6 C | 5.7 C | 3 of 20 | 9.31 C | 3 of 20 |
+| fast_hot, 27ff10f | -14.7 to +9.8 C | 5.5 C | 1 of 20 | 6.75 C | 3 of 20 |
 
-The drawn core passes KLayout's DRC with zero errors and LVS matches, with a planted fault (every npn
-unit's emitter stub drawn at its base's offset) that LVS catches (`signoff/current_core.toml`, same CI run); it is 149 by 212 um
-(31,554 um2). The picture below is drawn by `doc/layout_plot.py` from the GDS of `make layout`.
+The drawn core passes KLayout's DRC with zero errors and LVS matches (`signoff run
+signoff/current_core.toml --only drc,lvs` on the tree of 5636ee2); it is 150 by 211 um (31,620 um2).
+A planted fault (every npn unit's emitter stub drawn at its base's offset) is caught by LVS in CI.
+The picture below is drawn by `doc/layout_plot.py` from the GDS of `make layout`.
 
 ![Current core layout](doc/current_core_layout.png)
 
-In that CI run the three whole-circuit conversions ran side by side in 756 s (tt), 576 s
-(slow_cold) and 602 s (fast_hot); the whole of `.ci/run` took 823 s on 8 cores. One `ota_loop`
-operating point was found only by ngspice's transient fallback, which signoff notes; that state was not
-at its working point (see ota_phase_margin above and doc/failures.md).
-
-The conversion runs the whole macro on transistors with the control as RTL, 256 cycles from
-reset. The integrator dithers around vcm, and bs changes only at rising clock edges and holds
-for whole periods, so every packet is one clock period long; at mu near 0.5 they come in pairs
-here (`doc/conversion_tt.png`, drawn by `doc/plots.py` from the tt conversion of the same CI run
-at 27ff10f).
+The conversion runs the whole macro on transistors with the control as RTL. It powers the macro up
+from zero supply in 10 us and holds rst until 100 us while the core starts, as a power-on reset
+would, then converts 256 cycles. The integrator dithers around vcm, and bs changes only at rising
+clock edges and holds for whole periods, so every packet is one clock period long; at mu near 0.5
+they come in pairs here (`doc/conversion_tt.png`, drawn by `doc/plots.py` from the tt conversion
+on the tree of 5636ee2). The three conversions took 841 s (tt), 815 s (slow_cold) and 822 s
+(fast_hot), run side by side with other benches.
 
 ![Integrator output, summing node and packets at tt](doc/conversion_tt.png)
 
@@ -118,7 +127,7 @@ The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle
 
 | File | Block |
 |---|---|
-| `spice/current_core.spice` | PTAT pair with degeneration, PMOS mirror, VB driver with Miller compensation, R2 with the 4-bit trim, replica branch and cascoded P copies, C copies, start-up, power-down |
+| `spice/current_core.spice` | PTAT pair with degeneration, PMOS mirror, VB driver with Miller compensation, R2 with the 4-bit trim, replica branch and cascoded P copies, C copies, start-up released by a copy of the pair current, power-down |
 | `spice/integrator_ota.spice` | two-stage Miller OTA with self-cascode NMOS, 2 pF Cint, CMOS reset switch and its buffer |
 | `spice/comparator.spice` | gated clock buffer, StrongARM latch, NOR set-reset latch, 2 pF on vcm |
 | `spice/packet_switches.spice` | cascoded long-channel sink mirroring P + C, steering pair, make-before-break drivers |
@@ -149,7 +158,8 @@ make crossings  # every block's bench once at the four crossings of the ranges, 
 ```
 
 `benches/clock_phases.sh` counts how often the whole-circuit transient fails over twelve clock
-phases of its first 30 us, from a conversion run that `signoff sim` has assembled.
+phases, by default up to 30 us into the conversion, from a conversion run that `signoff sim` has
+assembled.
 
 `.ci/run` installs the packages, runs `make test`, draws the core with `make layout` and then runs
 `signoff run` on every configuration in `signoff/`. A whole run took 823 s on 8 cores at commit
