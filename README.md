@@ -27,11 +27,13 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 
 ## Results
 
-Every figure below names its run: `signoff sim` of one bench at one corner on the tree of commit
-5636ee2 (f973567 for the OTA loop at the crossings), with the current core drawn and extracted
-(C only) in every row and the other blocks as schematics. `core_loop` alone runs the core's two
-schematic halves with the drawn core's wiring loads, because it breaks the core's loop. Rows that
-are not met or not built stand in `signoff/pending`.
+Every figure below is from the `signoff run` of CI on a clean clone of commit 261e4e5, with the
+bench and corner that made it; CI gives each row's worst corner. The values in brackets come from
+`signoff sim` of one bench at one corner on the tree of 5636ee2, the same circuit (f973567 for the
+OTA loop at the crossings). The current core is drawn and extracted (C only) in every row and the
+other blocks are schematics; `core_loop` alone runs the core's two schematic halves with the drawn
+core's wiring loads, because it breaks the core's loop. Rows that are not met or not built stand in
+`signoff/pending`.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
@@ -46,8 +48,8 @@ are not met or not built stand in `signoff/pending`.
 | ctat_copy_supply (the project's own) | at most 0.1% | 0.055% (0.054 tt, 0.055 slow_cold) | core_supply, fast_hot at 37 C |
 | core_supply_shift (the project's own) | at most 300 ppm | 104 ppm (86 tt, 72 slow_cold) | core_supply, fast_hot at 37 C |
 | core_enable (the project's own) | within 1% 200 us after en | 0.00042 % (within 1% after 99 us; 55 us at tt, 23 us at fast_hot) | enable, slow_cold |
-| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 7.73 C worst, 3 of 20 draws outside | trim_search, tt sample 4 |
-| trim_reach_used (the project's own) | at most 80% | missed: 7 of 20 draws outside | trim_search, tt |
+| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.89 C worst; 13 of 58 draws outside, 2 draws without an operating point | trim_search, slow_cold |
+| trim_reach_used (the project's own) | at most 80% | missed: 19 of 58 draws outside | trim_search, every corner |
 | temperature_error | within 2.0 C | not built (model) | model |
 | supply_shift | at most 0.3 C | not built (model); the core and sink alone move mu by at most 104 ppm (about 0.07 C) | model |
 | model_agreement | within 2 counts | not built (model) | agreement |
@@ -57,13 +59,11 @@ are not met or not built stand in `signoff/pending`.
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, and no negative slack | not built | flow |
 
 The trim search reads mu from the DC currents of the core and sink at the 16 codes at 37 C,
-picks the code nearest to the nominal curve, and reads 0, 37 and 70 C with it. On the tree of
-5636ee2 at tt (20 fixed seeds) the untrimmed error spans -15.5 to +11.7 C, 7.3 C one sigma. The
-same seeds draw other values once devices are added, so the figures of the earlier core are kept
-beside it; they are from the CI run of 27ff10f, before the start-up change. Two more sets of 20
-seeds (`--seed 2` and `--seed 3`, tt) read 6.7 and 8.4 C one sigma with the start-up of 5636ee2
-(over the 19 and 18 draws whose DC sweep found an operating point) and 5.4 and 5.3 C without it
-(19 and 20). The start-up is not the cause: its kick sits at 0.5 mV in the worst
+picks the code nearest to the nominal curve, and reads 0, 37 and 70 C with it. The table gives the
+CI run of 261e4e5 and, for comparison, the CI run of 27ff10f, before the start-up change. Two
+more sets of 20 seeds (`--seed 2` and `--seed 3`, tt) read 6.7 and 8.4 C one sigma with the
+start-up of 5636ee2 (over the 19 and 18 draws whose DC sweep found an operating point) and 5.4 and
+5.3 C without it (19 and 20). The start-up is not the cause: its kick sits at 0.5 mV in the worst
 draw, and on the schematic core the same 20 draws read exactly the same (6.5 C) with the start-up's
 only path into the core (the switch from n2 to e2) disconnected, against 7.6 C for the schematic
 of the earlier start-up. The draws differ between the netlists, and the cause of the difference
@@ -71,7 +71,9 @@ on the extracted core is not traced.
 
 | Corner | Untrimmed error, range | One sigma | Draws beyond 1.5 C after trim | Worst after trim | Draws at code 0 or 15 |
 |---|---|---|---|---|---|
-| tt, 5636ee2 | -15.5 to +11.7 C | 7.3 C | 3 of 20 | 7.73 C | see trim_reach_used |
+| tt, 261e4e5 | -15.6 to +11.7 C | 7.3 C | 3 of 20 | 7.77 C | 4 of 20 |
+| slow_cold, 261e4e5 | -17.4 to +10.2 C | 7.4 C | 7 of 20 | 9.89 C | 4 of 20 |
+| fast_hot, 261e4e5 | -15.6 to +11.3 C | 7.5 C | 3 of 18 (2 without an operating point) | 7.74 C | 4 of 18 |
 | tt, 27ff10f | -14.8 to +10.2 C | 5.6 C | 1 of 20 | 6.88 C | 3 of 20 |
 | slow_cold, 27ff10f | -16.7 to +8.6 C | 5.7 C | 3 of 20 | 9.31 C | 3 of 20 |
 | fast_hot, 27ff10f | -14.7 to +9.8 C | 5.5 C | 1 of 20 | 6.75 C | 3 of 20 |
@@ -162,8 +164,9 @@ phases, by default up to 30 us into the conversion, from a conversion run that `
 assembled.
 
 `.ci/run` installs the packages, runs `make test`, draws the core with `make layout` and then runs
-`signoff run` on every configuration in `signoff/`. A whole run took 823 s on 8 cores at commit
-27ff10f, most of it the trim search's 60 draws and the three whole-circuit conversions.
+`signoff run` on every configuration in `signoff/`. A whole run took 828 s on 8 cores at commit
+261e4e5, 759 s of it the spec group, where the trim search's 60 draws and the three whole-circuit
+conversions run side by side.
 
 ## Open items
 
