@@ -48,8 +48,8 @@ core's wiring loads, because it breaks the core's loop. Rows that are not met or
 | ctat_copy_supply (the project's own) | at most 0.1% | 0.055% (0.054 tt, 0.055 slow_cold) | core_supply, fast_hot at 37 C |
 | core_supply_shift (the project's own) | at most 300 ppm | 104 ppm (86 tt, 72 slow_cold) | core_supply, fast_hot at 37 C |
 | core_enable (the project's own) | within 1% 200 us after en | 0.00042 % (within 1% after 99 us; 55 us at tt, 23 us at fast_hot) | enable, slow_cold |
-| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.89 C worst; 13 of 58 draws outside, 2 draws without an operating point | trim_search, slow_cold |
-| trim_reach_used (the project's own) | at most 80% | missed: 19 of 58 draws outside | trim_search, every corner |
+| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.89 C worst; 13 of 60 draws outside (with the two fast_hot draws of the rerun below) | trim_search, slow_cold |
+| trim_reach_used (the project's own) | at most 80% | missed: 19 of 60 draws outside (same) | trim_search, every corner |
 | temperature_error | within 2.0 C | not built (model) | model |
 | supply_shift | at most 0.3 C | not built (model); the core and sink alone move mu by at most 104 ppm (about 0.07 C) | model |
 | model_agreement | within 2 counts | not built (model) | agreement |
@@ -60,7 +60,10 @@ core's wiring loads, because it breaks the core's loop. Rows that are not met or
 
 The trim search reads mu from the DC currents of the core and sink at the 16 codes at 37 C,
 picks the code nearest to the nominal curve, and reads 0, 37 and 70 C with it. The table gives the
-CI run of 261e4e5 and, for comparison, the CI run of 27ff10f, before the start-up change. Two
+CI run of 261e4e5 and, for comparison, the CI run of 27ff10f, before the start-up change. In the
+CI run two fast_hot draws found no operating point; with node sets and a pivot threshold in the
+trim search's deck (`signoff sim` at each corner, the tree after c7ea3e8) they converge, every
+other draw reads the same, and both new draws fall within 1.5 C and 80% of the reach. Two
 more sets of 20 seeds (`--seed 2` and `--seed 3`, tt) read 6.7 and 8.4 C one sigma with the
 start-up of 5636ee2 (over the 19 and 18 draws whose DC sweep found an operating point) and 5.4 and
 5.3 C without it (19 and 20). The start-up is not the cause: its kick sits at 0.5 mV in the worst
@@ -73,7 +76,7 @@ on the extracted core is not traced.
 |---|---|---|---|---|---|
 | tt, 261e4e5 | -15.6 to +11.7 C | 7.3 C | 3 of 20 | 7.77 C | 4 of 20 |
 | slow_cold, 261e4e5 | -17.4 to +10.2 C | 7.4 C | 7 of 20 | 9.89 C | 4 of 20 |
-| fast_hot, 261e4e5 | -15.6 to +11.3 C | 7.5 C | 3 of 18 (2 without an operating point) | 7.74 C | 4 of 18 |
+| fast_hot, 261e4e5 and the tree after c7ea3e8 | -15.6 to +11.3 C | 7.2 C | 3 of 20 | 7.74 C | 4 of 20 |
 | tt, 27ff10f | -14.8 to +10.2 C | 5.6 C | 1 of 20 | 6.88 C | 3 of 20 |
 | slow_cold, 27ff10f | -16.7 to +8.6 C | 5.7 C | 3 of 20 | 9.31 C | 3 of 20 |
 | fast_hot, 27ff10f | -14.7 to +9.8 C | 5.5 C | 1 of 20 | 6.75 C | 3 of 20 |

@@ -17,6 +17,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Untrimmed spread still wider than the trim reach (open).** After the fixes above the corners without mismatch sit within -1.0% to 0% in P/C at 37 C (`core_op`, drawn core), but the 20 fixed seeds spread the untrimmed reading by 7.5 C one sigma on the schematic (one seed at -25 C) and 5.7 C on the drawn core. Split runs at 37 C, tt, schematic, with one group of devices drawn at a time: Q1 3.9 C (through dVBE and again through the Q4 replica, because the replica copies Q1's VBE under only 52 mV of degeneration), Q4 and its vcasp unit 2.1 C, Ra 1.9 C, MP1 and MP2 1.5 C, the C copies 1.0 C, the P copies 1.0 C, R1 0.9 C, Q2 0.8 C. Attempt 1 was the corner fixes above with the trim LSB cut to three eighths of a unit (about 1.2 C a step): the corners came within reach, the mismatch spread did not shrink. Attempt 2 took the P copies off the replica and hung them on n1, so that Q1 counts once: the loop's phase margin fell to 30 degrees at fast_hot with the 3.75 pF Miller capacitor (71 degrees needed a 90 by 90 um one), and some mismatch draws found no operating point or a wrong state, so it was not kept. Attempt 3 kept the P copies on a diode of their own but fed it from MP1 instead of a replica: a copy of MP1 on n1 (2/10 x 2, as MP1), cascoded at vcasp, into an NMOS turnaround of two 4/10 x 4 stacks, with one HBT unit under four resistor units making vcasp. On the drawn core (`trim_search` at tt, 20 seeds, a working tree after 502e65a with the nominal curve made again for it) the spread fell from 5.7 C to 4.8 C one sigma over the 16 draws that ran, with draws still at +11.8 C and -8.6 C (codes 0 and 15, out of reach); P rose 14%, because the replica's diode had carried seven of its eight units' current. Four of the 20 draws found no operating point in the trim search's DC sweeps, which the replica design never did, and the core loop's margin at fast_hot fell from 64 to 59 degrees with the copy's gate on n1 (to 46 degrees when MP5 and the C copies were also made 4/10 x 4 stacks for their matching, because of the 1.4 pF more on n2). It was not kept. What the three attempts show: after a one-point trim of R2 with four bits, the trimmed error is about half a step plus the curvature and the PTAT residue of the wcs HBT corner (0.3 C and up to 0.9 C), so a step of at most about 1.2 C, a reach of about 9 C either way, and with 20% to spare over 60 draws (about 2.5 sigma) a spread of at most about 2.9 C one sigma. Estimated from the split runs, the pair alone (Q1 counted once, Q2, Ra, R1) gives about 2.8 C, and the mirrors add 1.5 to 2 C, so that spread needs roughly four times the area of every matched device (a 32 to 256 unit pair and mirror stacks four times larger, with their capacitance on the loop's nodes) or a trim of another kind than the four pins give; see the design review, case F1.
 - **Nominal slow_cold corner at 1.4 C after trim.** With no mismatch, the trim search at slow_cold picks code 9 and reads -0.5 C at 37 C and -1.4 C at 70 C. The wcs HBT corner alone leaves +0.8 C at 0 C and -0.9 C at 70 C after a continuous trim: its lower IS raises VBE by about 12 mV, a PTAT shift of C that a trim of R2, which scales C, removes only at 37 C, and its lower beta adds base current to the C copies (about 40% of the residue).
 - **Core not started after en rises.** With the supply held and en rising at 20 us, the current core had not started 420 us later at tt and slow_cold (`enable`, drawn core, CI at 27ff10f: final current 44 pA and 17 pA, and 65 pA at fast_hot). The start-up kick is released by VB through a 1/1 NMOS, which already sinks the starved pull-up's few nA at VB of about 0.1 V, before Q1 conducts, so the core is left almost without current and climbs out by its own loop gain; the review measured 2 to 9 ms. A supply ramp starts it (the `startup` row), because the ramp couples the kick up. A release by a copy of the pair's own current (one pull-up diode, a P/7 copy on n1 into an NMOS mirror that pulls the kick low) started the core within 200 us at tt, slow_cold and fast_hot (0.63% off final at slow_cold, where VB waited near 0.46 V for 60 us; `enable` on the schematic core, a working tree after 7396880 that was not committed), but with it the operating points of `ota_loop` and of `conversion` at slow_cold could not be found by any continuation of ngspice, even with node sets, so it was not kept at first. The operating-point failures were then traced to the OTA's bias (the entry below): both benches hung on ngspice finding the whole loop's operating point with the OTA biased from the core. The OTA-loop bench now biases the OTA through a bounded copy of the C copy's current, and the conversion bench powers the macro up from zero supply in 10 us without an operating point (uic), holding rst until 100 us, as a power-on reset would; with the supply up and this start-up, ngspice found no operating point of the whole macro at ss, 0 C, with or without node sets and a pivot threshold (it had found the one with the earlier start-up). With those benches the pair-current release is kept: on the drawn core, a tree of 5636ee2, the core is within 1% of final 23, 55 and 99 us after en at fast_hot, tt and slow_cold (`enable`) and the row is met at every corner and crossing; the conversion's count errors are 0.68, 1.28 and 1.13 counts at tt, slow_cold and fast_hot, and the OTA loop keeps 86.1 and 89.4 deg at tt and slow_cold. The release branch carries P/7, 9 to 22 nA over the corners.
+- **Trim search without an operating point for two draws.** In the CI run of 28eb989, fast_hot samples 13 and 15 found no operating point at code 8 (ngspice called the matrix singular at the base nodes of the drawn core's zero-bias dummy HBTs), so 58 of 60 draws were read. The trim search's deck now carries the node sets and pivot threshold of the OTA-loop bench: both draws converge, and every other draw reads the same (`trim_search` at tt, slow_cold and fast_hot, the tree after c7ea3e8).
 - **No operating point for the OTA loop with the drawn core at ss, 0 C.** `ota_loop` at slow_cold ran into the 30-minute time-out in the CI run of 7396880: every continuation of ngspice (gmin stepping, source stepping, the transient start) failed, naming the internal nodes of the drawn core's dummy HBTs. The self-biased core has a state with no current beside the running one, and the 47 dummies, all terminals at vssa, have internal nodes whose conductances lie far below the rest of the matrix. Removing the dummies from the extracted netlist let the first point converge, but not all twelve. Node sets near the running core's voltages together with a pivot threshold of 1e-6 converge eleven of the twelve points by gmin stepping in 40 s (copies of the CI deck of 7396880 run outside signoff), and the time-out is gone; either one alone converged fewer. The deck now carries both. The twelfth point is the open one below. At two crossings they are not enough either (3 of 12 points fail at ss, 1.32 V, 0 C and 8 of 12 at ss with bcs, 1.32 V, 70 C), nor are node sets at the hot VB or the netlist without dummies; this stays open. At slow_cold one of the twelve points (packet off, vint 0.15 V under sum) is in fact found only by ngspice's transient fallback, which ends with the 1e6 H feedback inductor unsettled (sum 1.05 V and vint 0.75 V against vcm 0.6 V): its loop gain is 2 dB at 10 Hz, crossing at 4.7 MHz, and it gave the 78.6 degrees that CI at 27ff10f took as the row's figure. The post-processor now refuses a state whose loop gain at its lowest frequency is under 60 dB (the working states read 84 to 90 dB), so the row has no value at slow_cold and stays open; node sets on sum, vint and out did not help. The cause was found later: the OTA takes its bias from the core's C copy, and while gmin stepping moved the core through currents far from its own the OTA followed them and ran to NaN. The same loop with the OTA biased by a fixed 70 nA converged at once, and a copy through a current-controlled source with no bound, or with only a lower one, did not. The bench now biases the OTA with the C copy's current through a current-controlled source bounded to 30 to 300 nA (the copy carries 70 to 116 nA at the corners and crossings) and stops if the bound acts; with the node sets and pivot threshold kept, all twelve points converge without the transient fallback at the three corners and the four crossings (`ota_loop`, drawn core, tree of f973567: 86.2 deg tt, 89.5 slow_cold, 81.1 fast_hot; 89.6, 81.0, 90.4 and 81.2 at the crossings). A damped inductor with a 40 ms transient fallback was tried first and converged fewer points.
 
 ## Packet switches
