@@ -21,14 +21,9 @@ Vprobe vint out dc 0 ac 0
 Iprobe 0 vint dc 0 ac 0
 
 * OPERATING POINT
-* The self-biased core has a state with no current beside the running one, and the 47 dummy
-* HBTs of the drawn core, at zero bias, give their internal nodes conductances far below the
-* rest of the matrix. The core's nodes start near the running state, and the pivot threshold
-* admits those small entries. Without the two, ngspice fell back to its transient start for 3 of
-* the 12 points at ss, 0 C even with the bounded OTA bias above.
-.options pivrel=1e-6
-.nodeset v(xcore.vb)=0.65 v(xcore.cz)=0.65 v(xcore.n1)={vdd-0.51} v(xcore.n2)={vdd-0.51}
-+ v(xcore.c1)=0.51 v(xcore.c2)=0.51 v(xcore.e1)=0.05 v(xcore.e2)=0.1 v(xcore.vcasn)=0.85
+* Node sets on the core and the pivot threshold. Without them ngspice fell back to its transient
+* start for 3 of the 12 points at ss, 0 C even with the bounded OTA bias above.
+.include $ROOT/benches/core_start.inc
 
 * DC feedback for the operating point only, open long before crossover (2 MOhm at 0.3 Hz).
 * The shift sets vint at the middle or at either end of its dither window.

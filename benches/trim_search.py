@@ -43,15 +43,6 @@ Vint ip_int 0 0.6
 Vsum sum 0 0.6
 Vdump dump 0 0.6
 Vota ic_ota 0 0.3
-
-* OPERATING POINT
-* Two of the 60 draws of the CI run of 28eb989 (fast_hot samples 13 and 15) found no operating
-* point at code 8: ngspice called the matrix singular at the base nodes of the drawn core's
-* zero-bias dummy HBTs. Node sets near the running core and the pivot threshold of the OTA-loop
-* bench converge both.
-.options pivrel=1e-6
-.nodeset v(xcore.vb)=0.65 v(xcore.cz)=0.65 v(xcore.n1)={vdd-0.51} v(xcore.n2)={vdd-0.51}
-+ v(xcore.c1)=0.51 v(xcore.c2)=0.51 v(xcore.e1)=0.05 v(xcore.e2)=0.1 v(xcore.vcasn)=0.85
 """
 
 
@@ -136,6 +127,9 @@ def deck(title, header, netlist, control):
             f".include {header}",
             f".include {netlist}",
             CIRCUIT,
+            # two of the 60 draws of the CI run of 28eb989 (fast_hot samples 13 and 15) found no
+            # operating point at code 8 without it
+            f".include {ROOT / 'benches' / 'core_start.inc'}",
             ".control",
             "set num_threads=1",
             "set numdgt=10",
