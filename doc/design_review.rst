@@ -187,6 +187,8 @@ extracted one; R1 to S2 come from the schematic.
      - Project row ``core_enable`` (``enable``, every corner): within 1% of final 23, 55 and
        99 us after en at fast_hot, tt and slow_cold, and met at the four crossings, drawn core,
        tree of 5636ee2.
+       While the kick is on, the C copies carry up to about 1 uA for a few us (fast_hot); the
+       control holds the integrator in reset until SETTLE has passed (waveform of ``enable``).
    * - V3
      - After the one-point trim the slope is wrong at the wcs HBT corner: its lower IS raises
        VBE by about 12 mV, a PTAT shift of C that a trim of R2 removes only at 37 C, and its
@@ -217,7 +219,7 @@ Crossings
 
 Each bench of the blocks ran once at the crossings of the specification's ranges, outside CI,
 on the drawn and extracted core (``make crossings``, which writes one configuration a crossing
-under build/, tree of 403a51a): ss at 1.32 V and 0 C; ff at 1.14 V and 70 C; ff MOS with wcs
+under build/; first on the tree of 403a51a, and again as each row says): ss at 1.32 V and 0 C; ff at 1.14 V and 70 C; ff MOS with wcs
 resistors, capacitors and HBTs at 1.14 V and 0 C; ss MOS with bcs at 1.32 V and 70 C. The trim
 search ran its 20 seeds at each. ``core_supply`` sweeps 1.14 to 1.32 V at 37 C at every
 crossing, so there only the process and passive corners differ.
@@ -250,10 +252,10 @@ crossing, so there only the process and passive corners differ.
      - 0.00026%
      - 4e-6%
      - met
-   * - ``core_op`` (mu at the crossing's temperature)
+   * - ``core_op`` (mu at the crossing's temperature; tree of 45147ca)
      - 0.4716
-     - 0.5735
-     - 0.4696
+     - 0.5737
+     - 0.4699
      - 0.5753
      - (no limit)
    * - ``startup`` (settle error at 200 us, 1%; tree of 5636ee2)
@@ -274,13 +276,13 @@ crossing, so there only the process and passive corners differ.
      - 90.4
      - 81.2
      - met
-   * - ``reset_clear`` (residue of 100 mV after one pulse)
+   * - ``reset_clear`` (residue of 100 mV after one pulse; tree of 45147ca)
      - 0.23 mV
      - 0.14 mV
      - 0.18 mV
      - 0.18 mV
      - (no limit)
-   * - ``pair_charge`` (net charge of one on and off pair)
+   * - ``pair_charge`` (net charge of one on and off pair; tree of 45147ca)
      - 0.014 fC
      - 0.022 fC
      - 0.020 fC
@@ -292,29 +294,32 @@ crossing, so there only the process and passive corners differ.
      - 151 ppm; 0.053%
      - 12 ppm; 0.056%
      - met
-   * - ``trim_search`` (worst trimmed error of 20 seeds, 1.5 C; draws outside)
-     - 9.18 C; 3 of 20
-     - 6.85 C; 1 of 20
-     - 10.75 C; 6 of 20
-     - 5.50 C; 2 of 20
+   * - ``trim_search`` (worst trimmed error of 20 seeds, 1.5 C; draws outside; tree of 45147ca)
+     - 9.76 C; 8 of 20
+     - 7.84 C; 3 of 20
+     - 11.32 C; 9 of 20
+     - 6.61 C; 3 of 20
      - missed (F1)
-   * - ``trim_search`` (untrimmed error, range and sigma)
-     - -16.7 to +8.7 C, 5.8
-     - -14.7 to +9.7 C, 5.6
-     - -18.3 to +7.3 C, 5.9
-     - -13.3 to +11.1 C, 5.6
+   * - ``trim_search`` (untrimmed error, range and sigma; tree of 45147ca)
+     - -17.4 to +10.2 C, 7.4
+     - -15.6 to +11.2 C, 7.2
+     - -18.8 to +9.0 C, 7.4
+     - -14.3 to +12.4 C, 7.2
      - 
-   * - ``trim_search`` (reach used, 80%; draws outside)
-     - 6 of 20
+   * - ``trim_search`` (reach used, 80%; draws outside; tree of 45147ca)
      - 5 of 20
-     - 6 of 20
-     - 3 of 20
+     - 7 of 20
+     - 5 of 20
+     - 8 of 20
      - missed (F1)
 
 The rows marked with a commit ran again after the change that commit brings: the conversion
 (which now powers the macro up from zero supply), the enable, start-up, core loop and core supply
-benches on the tree of 5636ee2, with the start-up released by the pair current. The trim search,
-core_op, reset_clear and pair_charge rows are from the tree of 403a51a, before that change. Before it, the conversion read 1.27, 0.20, 0.81
+benches on the tree of 5636ee2, with the start-up released by the pair current; the trim search,
+core_op, reset_clear and pair_charge on the tree of 45147ca (the same circuit, with every draw of the
+trim search finding its operating point). Every row of the table is from the current core. Before
+the start-up change the trim search read 9.18, 6.85, 10.75 and 5.50 C worst (3, 1, 6 and 2 draws
+outside) with 5.6 to 5.9 C one sigma; the draws differ between the two netlists (README). Before it, the conversion read 1.27, 0.20, 0.81
 and 0.71 counts and 0.94, 1.83, 0.96 and 1.77 uA at the four crossings (tree of 403a51a).
 The ``ota_loop`` row of this table ran again on the tree of f973567, after the bench took the
 OTA's bias from the core's C copy through a bounded current-controlled source (doc/failures.md,
