@@ -1,0 +1,5 @@
+module zamtherm_control (
+    input logic clk
+);
+  logic count
+endmodule

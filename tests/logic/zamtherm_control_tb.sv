@@ -1,0 +1,321 @@
+`timescale 1ns / 1ps
+
+module zamtherm_control_case #(
+    parameter int SETTLE = 256,
+    parameter int CYCLES = 8192,
+    parameter int SEED   = 1
+);
+
+  // Edges from the first one that samples en high to the one that raises valid, for the second
+  // synchroniser flop, the idle edge, SETTLE wait edges, the clear edge and CYCLES conversion edges.
+  localparam int Latency = SETTLE + CYCLES + 3;
+  localparam int Period = 1000;  // ns
+  localparam int CountMax = 8191;
+  localparam int ReportedFailures = 10;
+
+  logic        clk = 1'b0;
+  logic        rst;
+  logic        en;
+  logic        bs = 1'b0;
+  logic        int_reset;
+  logic        valid;
+  logic [12:0] count;
+
+  int          failures = 0;
+  int          checks = 0;
+  int          conversions = 0;
+  int          valid_pulses = 0;
+  int          edge_index = 0;
+  int          valid_mark = 0;
+  int          first_valid_edge = -1;
+  bit          done = 1'b0;
+
+  zamtherm_control #(
+      .SETTLE(SETTLE),
+      .CYCLES(CYCLES)
+  ) dut (
+      .clk(clk),
+      .rst(rst),
+      .en(en),
+      .bs(bs),
+      .int_reset(int_reset),
+      .valid(valid),
+      .count(count)
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= ReportedFailures)
+        $display("FAIL %m settle %0d cycles %0d: %s at edge %0d (%0t ps)", SETTLE, CYCLES, what,
+                 edge_index, $time);
+    end
+  endtask
+
+  // REFERENCE MODEL
+  // The model counts by position in the conversion period, not by state. age is the number of
+  // edges at which the sequencer has seen en high without a break.
+  bit [1:0] model_sync;
+  int       age;
+  bit       counted;  // the period that just ended lies in a window
+  int       window_sum;
+  bit       model_int_reset = 1'b1;
+  bit       model_valid = 1'b0;
+  int       model_count = 0;
+
+  task automatic model_reset();
+    model_sync      = 2'b00;
+    age             = 0;
+    counted         = 1'b0;
+    window_sum      = 0;
+    model_int_reset = 1'b1;
+    model_valid     = 1'b0;
+    model_count     = 0;
+  endtask
+
+  task automatic model_edge();
+    int phase;
+    int position;
+    if (counted && bs) window_sum++;
+    model_valid = 1'b0;
+    if (!model_sync[1]) begin
+      age             = 0;
+      counted         = 1'b0;
+      model_int_reset = 1'b1;
+    end else begin
+      age++;
+      phase = age - (SETTLE + 2);
+      if (phase < 0) begin
+        counted         = 1'b0;
+        model_int_reset = 1'b1;
+      end else begin
+        position = phase % (CYCLES + 1);
+        if (position == 0) window_sum = 0;
+        counted         = position < CYCLES;
+        model_int_reset = !counted;
+        if (position == CYCLES) begin
+          model_valid = 1'b1;
+          model_count = window_sum > CountMax ? CountMax : window_sum;
+        end
+      end
+    end
+    model_sync = {model_sync[0], en};
+  endtask
+
+  task automatic compare();
+    check(int_reset === model_int_reset, "int_reset against the model");
+    check(valid === model_valid, "valid against the model");
+    check(count === 13'(model_count), "count against the model");
+    if (valid === 1'b1) begin
+      valid_pulses++;
+      if (first_valid_edge < 0 && edge_index > valid_mark) first_valid_edge = edge_index;
+    end
+  endtask
+
+  // A finished case stops comparing, so that its checks add up in the summary.
+  always @(posedge clk) begin
+    edge_index++;
+    if (rst) model_reset();
+    else model_edge();
+    #1 if (!done) compare();
+  end
+
+  always @(posedge rst) begin
+    model_reset();
+    #1 compare();
+  end
+
+  // BS STREAM
+  // bs changes 10 ns after the rising edge and holds for the rest of the period.
+  typedef enum {
+    RANDOM,
+    HIGH,
+    LOW
+  } pattern_t;
+
+  pattern_t pattern = LOW;
+  int       density = 500;  // per mille of periods with bs high
+  int       seed = SEED;
+
+  always @(posedge clk) begin
+    #10;
+    case (pattern)
+      HIGH:    bs = 1'b1;
+      LOW:     bs = 1'b0;
+      default: bs = ($unsigned($random(seed)) % 1000) < density;
+    endcase
+  end
+
+  // SEQUENCE
+  // Every step ends 2 ns after a rising edge, once the model and the comparison have run.
+  task automatic step(input int edges);
+    repeat (edges) @(posedge clk);
+    #2;
+  endtask
+
+  task automatic step_to(input int edge_number);
+    step(edge_number - edge_index);
+  endtask
+
+  // Returns the first edge that samples the new level.
+  task automatic set_en(input bit level, output int first);
+    #298 en = level;
+    first            = edge_index + 1;
+    valid_mark       = edge_index;
+    first_valid_edge = -1;
+  endtask
+
+  task automatic check_latency(input int first, input string what);
+    step_to(first + Latency + 1);
+    check(first_valid_edge == first + Latency, what);
+  endtask
+
+  // Ends on the edge that loads count, and checks the count there.
+  task automatic end_conversion();
+    int waited = 0;
+    do begin
+      step(1);
+      waited++;
+    end while (!model_valid && waited <= Latency + CYCLES);
+    check(model_valid && valid === 1'b1 && count === 13'(model_count), "count at valid");
+    conversions++;
+  endtask
+
+  task automatic random_conversion(input int per_mille);
+    pattern = RANDOM;
+    density = per_mille;
+    end_conversion();
+  endtask
+
+  initial begin : run
+    int first;
+    int pulses;
+    logic [12:0] held;
+
+    // RESET AND IDLE
+    rst <= 1'b1;
+    en  <= 1'b0;
+    step(3);
+    #248 rst = 1'b0;
+    step(4);
+    check(valid_pulses == 0, "no valid while en is low");
+
+    // START
+    set_en(1'b1, first);
+    check_latency(first, "first valid after en rises");
+
+    // RANDOM STREAMS
+    end_conversion();
+    random_conversion(500);
+    random_conversion(130);
+    random_conversion(910);
+    random_conversion(3);
+    random_conversion(700);
+
+    // SATURATION
+    pattern = HIGH;
+    end_conversion();
+    check(count === 13'(CYCLES > CountMax ? CountMax : CYCLES), "count with bs high throughout");
+    step(3);
+    pattern = LOW;
+    step(2);
+    pattern = HIGH;
+    end_conversion();
+    check(count === 13'(CYCLES - 2 > CountMax ? CountMax : CYCLES - 2), "count with two low periods");
+    pattern = LOW;
+    end_conversion();
+    check(count === 13'd0, "count with bs low throughout");
+
+    // EN LOW FOR TWO CONVERSION PERIODS
+    pattern = RANDOM;
+    density = 600;
+    step(CYCLES / 2);
+    held   = count;
+    pulses = valid_pulses;
+    set_en(1'b0, first);
+    step(1);
+    check(int_reset === 1'b0, "int_reset low on the edge that samples en low");
+    step(1);
+    check(int_reset === 1'b0, "int_reset low one edge later");
+    step(1);
+    check(int_reset === 1'b1, "int_reset high two edges later");
+    step(2 * (CYCLES + 1));
+    check(valid_pulses == pulses, "no valid while en is low");
+    check(count === held, "count held while en is low");
+    set_en(1'b1, first);
+    check_latency(first, "first valid after en returns");
+    end_conversion();
+
+    // RESET DURING A CONVERSION
+    step(CYCLES / 3 + 1);
+    #398 rst = 1'b1;
+    #1 check(int_reset === 1'b1 && valid === 1'b0 && count === 13'd0, "outputs as rst rises");
+    step(3);
+    #248 rst = 1'b0;
+    first            = edge_index + 1;
+    valid_mark       = edge_index;
+    first_valid_edge = -1;
+    check_latency(first, "first valid after rst falls");
+
+    // EN LOW FOR ONE PERIOD DURING THE SETTLE WAIT
+    set_en(1'b0, first);
+    step(4);
+    set_en(1'b1, first);
+    step(SETTLE / 2 + 3);
+    check(int_reset === 1'b1 && valid === 1'b0, "settling");
+    set_en(1'b0, first);
+    step(1);
+    set_en(1'b1, first);
+    check_latency(first, "first valid after a short en drop while settling");
+
+    // FINAL STREAMS
+    random_conversion(250);
+    random_conversion(800);
+
+    $display("%m settle %0d cycles %0d: failures %0d checks %0d conversions %0d valid pulses %0d",
+             SETTLE, CYCLES, failures, checks, conversions, valid_pulses);
+    done = 1'b1;
+  end
+
+endmodule
+
+module zamtherm_control_tb #(
+    parameter int MAX_CYCLES = 400000
+);
+
+  zamtherm_control_case #(
+      .SETTLE(256),
+      .CYCLES(8192),
+      .SEED  (11)
+  ) product ();
+
+  zamtherm_control_case #(
+      .SETTLE(4),
+      .CYCLES(256),
+      .SEED  (23)
+  ) short_window ();
+
+  zamtherm_control_case #(
+      .SETTLE(2),
+      .CYCLES(5),
+      .SEED  (37)
+  ) shortest ();
+
+  initial begin
+    wait (product.done && short_window.done && shortest.done);
+    $display("failures %0d checks %0d", product.failures + short_window.failures + shortest.failures,
+             product.checks + short_window.checks + shortest.checks);
+    $finish;
+  end
+
+  // The summary is never printed after this, so the bench reads the run as stopped early.
+  initial begin
+    #(1000.0 * MAX_CYCLES);
+    $display("stopped after %0d cycles before every case was done", MAX_CYCLES);
+    $finish;
+  end
+
+endmodule
