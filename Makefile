@@ -63,3 +63,8 @@ crossings: rtl layout
 	  xargs -P $(JOBS) -L 1 sh -c 'at=; [ $$1 = core_supply ] && at="--at temp=37"; \
 	    signoff sim build/crossings/$$0.toml $$1 --corner $$0 $$at > build/crossings/$$1.$$0.log 2>&1; true'
 	@grep -h -v '^Not a sign-off' build/crossings/*.log
+
+# Stock OpenROAD flow of the control, with its slack at the slow and fast corners.
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
