@@ -33,35 +33,44 @@ XMS10 sink9 diode_top vssa vssa sg13_lv_nmos w=6u l=10u
 
 * GATE LEAK REPLICA
 * Gate tunnelling of the two stacks is fed through the input cascode, so the sink would come
-* out short by 0.17% at tt and 0.7% at ff, 70 C. The replica gates sit at sink_top, which
-* equals diode_top, and draw the same current through the sink cascode. Nine units null it
-* to within 0.05% over the corners and 140 to 300 nA.
-XMR1 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u              $ 9 of 20 stack units, tuned
-XMR2 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
-XMR3 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
-XMR4 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
-XMR5 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
-XMR6 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
-XMR7 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
-XMR8 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
-XMR9 vssa sink_top vssa vssa sg13_lv_nmos w=6u l=10u
+* out short by 0.17% at tt and 0.7% at ff, 70 C. The replica gates reach sink_top, which equals
+* diode_top, through XRrep and draw the same current through the sink cascode. Nine units null
+* it to within 0.05% over the corners and 140 to 300 nA.
+* Tied to sink_top directly, the 5 pF of the replica gates held the cascode source still for
+* about 1 us after each tail step, so the sink fell by the step over ro of XMSC (9 Mohm) until
+* it recovered. XRrep cuts the pair charge from -0.93 to -0.45 fC at 37 C, and the drop of the
+* leak current across it costs at most 0.006% of the sink (ff, 70 C, 300 nA).
+XRrep sink_top replica vssa rhigh w=0.5u l=150u                     $ 0.47 Mohm, 2.3 x 1/gm of XMSC
+XMR1 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u              $ 9 of 20 stack units, tuned
+XMR2 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
+XMR3 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
+XMR4 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
+XMR5 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
+XMR6 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
+XMR7 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
+XMR8 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
+XMR9 vssa replica vssa vssa sg13_lv_nmos w=6u l=10u
 
 * STEERING PAIR
-XMSUM sum gate_sum tail vssa sg13_lv_nmos w=1u l=0.13u            $ under 30 mV drop at ss, 0 C
-XMDUMP dump gate_dump tail vssa sg13_lv_nmos w=1u l=0.13u         $ same as XMSUM
+* PMOS switches, on with the gate at vssa, so the channel charge they take and give back is set
+* by the summing node voltage and not by vdda. Each well is tied to tail, so the threshold
+* carries no body effect from vdda either. With NMOS switches driven to vdda the charge of an
+* on and off pair moved by 0.16 to 0.33 fC from 1.14 to 1.32 V.
+XMSUM tail gate_sum sum tail sg13_lv_pmos w=0.5u l=0.13u           $ 13 mV drop at ss, 0 C, 300 nA
+XMDUMP tail gate_dump dump tail sg13_lv_pmos w=0.5u l=0.13u        $ same as XMSUM
 
 * DRIVERS
-* Each gate is a NAND of its own input and the delayed other gate, so a switch turns off only
-* after the other one is fully on. Without the two-inverter delay both gates move together
-* and the pair charge grows to -0.13 fC.
-XMPS1 gate_sum bs_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u         $ fast turn-on
-XMPS2 gate_sum gate_dump_late vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMNS1 gate_sum gate_dump_late sum_mid vssa sg13_lv_nmos w=0.15u l=0.5u  $ weak, slow turn-off
-XMNS2 sum_mid bs_b vssa vssa sg13_lv_nmos w=0.15u l=0.5u
-XMPD1 gate_dump bs vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMPD2 gate_dump gate_sum_late vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMND1 gate_dump gate_sum_late dump_mid vssa sg13_lv_nmos w=0.15u l=0.5u
-XMND2 dump_mid bs vssa vssa sg13_lv_nmos w=0.15u l=0.5u
+* Each gate is a NOR of its own input and the delayed other gate, so a switch turns off only
+* after the other one is fully on. Without the two-inverter delay the pair charge with sum and
+* dump held by sources moves from 0.01 to -0.02 fC (tt, 1.2 V).
+XMNS1 gate_sum bs vssa vssa sg13_lv_nmos w=0.3u l=0.13u           $ fast turn-on
+XMNS2 gate_sum gate_dump_late vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+XMPS1 sum_mid gate_dump_late vdda vdda sg13_lv_pmos w=0.15u l=0.5u  $ weak, slow turn-off
+XMPS2 gate_sum bs sum_mid vdda sg13_lv_pmos w=0.15u l=0.5u
+XMND1 gate_dump bs_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+XMND2 gate_dump gate_sum_late vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+XMPD1 dump_mid gate_sum_late vdda vdda sg13_lv_pmos w=0.15u l=0.5u
+XMPD2 gate_dump bs_b dump_mid vdda sg13_lv_pmos w=0.15u l=0.5u
 
 * FEEDBACK DELAY
 XMPS3 gate_sum_b gate_sum vdda vdda sg13_lv_pmos w=0.3u l=0.13u
@@ -78,6 +87,7 @@ XCw1 pc vssa cparasitic c=5f
 XCw3 diode_top vssa cparasitic c=10f                               $ runs along both stacks
 XCw4 sink_top vssa cparasitic c=5f
 XCw5 tail vssa cparasitic c=5f
+XCw14 tail vssa cparasitic c=5f                                   $ n-well of the steering pair
 XCw6 gate_sum vssa cparasitic c=3f
 XCw7 gate_dump vssa cparasitic c=3f
 XCw8 gate_sum_late vssa cparasitic c=2f

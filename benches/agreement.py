@@ -1,0 +1,72 @@
+"""The model's 256-cycle count from reset against a transistor conversion at the same corner."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import conversion  # noqa: E402
+import trim  # noqa: E402
+
+DECK = ROOT / "benches" / "conversion.sp"
+CYCLES = 256
+MODEL_DRAW = 300
+
+
+def transistor_deck(environment, deck=DECK):
+    """The conversion bench's own deck, with the kit and cells of this run in front of it."""
+    title, _, body = deck.read_text().partition("\n")
+    if "$ROOT" not in body:
+        raise ValueError(f"{deck}: no $ROOT to place the control's build")
+    return "\n".join([title, f".include {environment['header']}", f".include {environment['netlist']}",
+                      body.replace("$ROOT", str(ROOT))])
+
+
+def transistor_count(environment):
+    directory = Path(environment["directory"])
+    raw = directory / "conversion_raw"
+    raw.unlink(missing_ok=True)
+    (directory / "conversion.sp").write_text(transistor_deck(environment))
+    with open(directory / "conversion.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise blocks.SimulationError(f"ngspice stopped with code {done.returncode} on the conversion deck")
+    blocks.check_log(directory / "conversion.log")
+    values = conversion.read_raw(raw)
+    if int(values["cycles"]) != CYCLES:
+        raise ValueError(f"the conversion deck ran {values['cycles']:g} cycles, not {CYCLES}")
+    return conversion.figures(values)["count"]
+
+
+def model_count(environment):
+    """The same corner's blocks at trim code 8, the code the conversion deck sets."""
+    supply, temperature = environment["vdd"], environment["temperature"]
+    bias = blocks.simulate_codes(environment, temperature)[trim.NOMINAL_CODE].bias
+    leakage = blocks.simulate_leakage(environment, bias, temperature, temperature, temperature)
+    by_temperature, _ = blocks.simulate_sweep(environment, trim.NOMINAL_CODE, leakage, temperature,
+                                              temperature, temperature)
+    currents = by_temperature[round(temperature, 6)]
+    converter = blocks.Converter(environment, currents, [(supply, temperature)])
+    return converter.count(currents, supply, temperature, MODEL_DRAW, cycles=CYCLES)
+
+
+def main():
+    try:
+        environment = blocks.read_environment()
+        modelled = model_count(environment)
+        simulated = transistor_count(environment)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model_count = {modelled}")
+    print(f"transistor_count = {simulated}")
+    print(f"count_delta = {abs(modelled - simulated)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
