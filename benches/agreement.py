@@ -1,5 +1,6 @@
 """The model's 256-cycle count from reset against a transistor conversion at the same corner."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,13 +17,18 @@ CYCLES = 256
 MODEL_DRAW = 300
 
 
-def transistor_deck(environment, deck=DECK):
+def transistor_deck(environment, deck=DECK, root=ROOT):
     """The conversion bench's own deck, with the kit and cells of this run in front of it."""
     title, _, body = deck.read_text().partition("\n")
     if "$ROOT" not in body:
         raise ValueError(f"{deck}: no $ROOT to place the control's build")
-    return "\n".join([title, f".include {environment['header']}", f".include {environment['netlist']}",
-                      body.replace("$ROOT", str(ROOT))])
+    body = body.replace("$ROOT", str(root))
+    # d_cosim runs a missing build with no ports and no message, so the deck would only fail
+    # later at its measures
+    for build in re.findall(r'sim_args=\["([^"]+)"\]', body):
+        if not Path(build).exists():
+            raise FileNotFoundError(f"{build}: the compiled control is missing (make rtl)")
+    return "\n".join([title, f".include {environment['header']}", f".include {environment['netlist']}", body])
 
 
 def transistor_count(environment):

@@ -34,8 +34,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Switching runs from a half-way latch.** The first switching deck let the comparator's SR latch find its own operating point, and it settled half way (bs at 0.61 V at tt). Both switches were half on, the sink's cascode went into triode, and its gates were still 50 mV off for microseconds after the first edge, so the first packet read 40 fC too much. en now holds the latch off for the operating point and rises before the first edge.
 - **Time step too small in the switching runs.** 3 of 20 samples at tt stopped 1.5 ns after a clock edge, naming the sink's input node pc. The deck carries the conversion deck's edge breakpoints (every 0.25 ns through both clock edges) and the macro's wire loads on sum, vint, pc, bs, bs_b and int_reset, and the log check fails on "Timestep too small" and on aborted runs, which it had not caught: a failed measure had printed 0.
 - **No operating point at ss, 0 C with the integrator in the DC deck.** With the integrator on the held summing node (output held too, bias from the bounded C copy), gmin and source stepping and the transient start all failed at slow_cold. The integrator's leakage now comes from a deck of its own, and the core's DC deck is the trim search's circuit with a packet-state switch.
-
 - **No operating point for one supply sweep of one draw.** At slow_cold, sample 20, the DC deck found the operating point at 37 C for both packet states in its temperature sweeps, and then, for the packet-on supply sweep at the same 37 C and 1.14 V, gmin and source stepping and the transient start all failed, naming a dummy HBT of the core, after about 13 minutes. Every `dc` command starts again from the junctions, and this draw's start is marginal. A deck that fails now runs once more with gmin at 1e-15, which found every point of that draw in under a minute; both logs are kept.
+- **Time step too small in the offset deck.** At fast_hot, sample 19, the comparator's offset search stopped with "Timestep too small" at the comparator's gated clock node clk_b, so the model had no offset for that draw. The offset deck had no breakpoints at the clock edges, while the switching deck had them. Both decks now take the same edge breakpoints (every 0.25 ns through both edges of every period), and the draw's offset reads -2.25 mV; the 20 draws at fast_hot all ran (`signoff sim` of `model` at fast_hot on a5b43c0).
 
 ## Integrator OTA
 
