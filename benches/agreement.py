@@ -1,6 +1,7 @@
 """The model's 256-cycle count from reset against a transistor conversion at the same corner."""
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,17 +18,25 @@ CYCLES = 256
 MODEL_DRAW = 300
 
 
-def transistor_deck(environment, deck=DECK, root=ROOT):
-    """The conversion bench's own deck, with the kit and cells of this run in front of it."""
+def transistor_deck(environment, directory, deck=DECK, root=ROOT):
+    """The conversion bench's own deck, with the kit and cells of this run in front of it.
+
+    Each compiled control that d_cosim loads is copied into the run folder and named from there,
+    as signoff does for the conversion bench: ngspice lowercases the path once an init file has
+    run, so a build under a folder with a capital letter would not be found.
+    """
     title, _, body = deck.read_text().partition("\n")
     if "$ROOT" not in body:
         raise ValueError(f"{deck}: no $ROOT to place the control's build")
     body = body.replace("$ROOT", str(root))
-    # d_cosim runs a missing build with no ports and no message, so the deck would only fail
-    # later at its measures
-    for build in re.findall(r'sim_args=\["([^"]+)"\]', body):
-        if not Path(build).exists():
+    builds = re.findall(r'sim_args=\["([^"]+)"\]', body)
+    for index, build in enumerate(builds):
+        # d_cosim runs a missing build with no ports and no message, so the deck would only fail
+        # later at its measures
+        if not Path(build).is_file():
             raise FileNotFoundError(f"{build}: the compiled control is missing (make rtl)")
+        shutil.copyfile(build, Path(directory) / f"control{index}")
+        body = body.replace(f'sim_args=["{build}"]', f'sim_args=["./control{index}"]')
     return "\n".join([title, f".include {environment['header']}", f".include {environment['netlist']}", body])
 
 
@@ -35,7 +44,7 @@ def transistor_count(environment):
     directory = Path(environment["directory"])
     raw = directory / "conversion_raw"
     raw.unlink(missing_ok=True)
-    (directory / "conversion.sp").write_text(transistor_deck(environment))
+    (directory / "conversion.sp").write_text(transistor_deck(environment, directory))
     with open(directory / "conversion.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:

@@ -199,20 +199,35 @@ def check_log(path):
                 raise SimulationError(f"{path}: {line.strip()}")
 
 
-def run(directory, name, control, environment):
-    directory = Path(directory)
-    deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
-    title = f"{name}: current core and sink at {environment['corner']}, {environment['sample']}"
-    deck_path.write_text(deck(title, environment["header"], environment["netlist"], control))
-    (directory / f"{name}.txt").unlink(missing_ok=True)
+# A draw whose DC start is marginal can find no operating point at one temperature (tt sample 9
+# in the CI run of bafc2ef, "timestep too small" at 37 C); the same deck with a smaller gmin
+# finds it, as in the model's DC decks.
+RETRY = "option gmin=1e-15"
 
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise SimulationError(f"ngspice stopped with code {done.returncode} on {deck_path}, see {log_path}")
-    check_log(log_path)
-    return directory / f"{name}.txt"
+
+def run(directory, name, control, environment):
+    """One ngspice run, made once more with RETRY if it fails; both logs are kept."""
+    directory = Path(directory)
+    title = f"{name}: current core and sink at {environment['corner']}, {environment['sample']}"
+    results = directory / f"{name}.txt"
+    attempts = [(name, control), (f"{name}_retry", [RETRY, *control])]
+    for number, (deck_name, deck_control) in enumerate(attempts, 1):
+        deck_path = directory / f"{deck_name}.sp"
+        log_path = directory / f"{deck_name}.log"
+        deck_path.write_text(deck(title, environment["header"], environment["netlist"], deck_control))
+        results.unlink(missing_ok=True)
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        try:
+            if done.returncode:
+                raise SimulationError(f"ngspice stopped with code {done.returncode} on {deck_path}, see {log_path}")
+            check_log(log_path)
+        except SimulationError:
+            if number == len(attempts):
+                raise
+            continue
+        return results
 
 
 def simulate_codes(directory, name, temperature, environment):

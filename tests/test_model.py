@@ -215,15 +215,19 @@ def test_walk_reaches_every_code_once():
 # AGREEMENT
 def test_transistor_deck_carries_the_run_in_front(tmp_path):
     deck = tmp_path / "conversion.sp"
-    deck.write_text("title line\n.model control d_cosim sim_args=[\"$ROOT/build/rtl\"]\n.end\n")
-    (tmp_path / "build" / "rtl").mkdir(parents=True)
-    text = agreement.transistor_deck({"header": "/run/header.spice", "netlist": "/run/cells.spice"}, deck, tmp_path)
+    deck.write_text("title line\n.model control d_cosim sim_args=[\"$ROOT/Build/control_256\"]\n.end\n")
+    (tmp_path / "Build").mkdir()
+    (tmp_path / "Build" / "control_256").write_text("compiled control\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = agreement.transistor_deck({"header": "/run/header.spice", "netlist": "/run/cells.spice"}, run, deck, tmp_path)
     lines = text.splitlines()
     assert lines[:3] == ["title line", ".include /run/header.spice", ".include /run/cells.spice"]
-    assert "$ROOT" not in text and str(tmp_path / "build" / "rtl") in text
+    assert lines[3] == '.model control d_cosim sim_args=["./control0"]'
+    assert (run / "control0").read_text() == "compiled control\n"
     deck.write_text("title line\n.model control d_cosim sim_args=[\"$ROOT/build/none\"]\n.end\n")
     with pytest.raises(FileNotFoundError):
-        agreement.transistor_deck({"header": "h", "netlist": "n"}, deck, tmp_path)
+        agreement.transistor_deck({"header": "h", "netlist": "n"}, run, deck, tmp_path)
     deck.write_text("title line\n.end\n")
     with pytest.raises(ValueError):
-        agreement.transistor_deck({"header": "h", "netlist": "n"}, deck)
+        agreement.transistor_deck({"header": "h", "netlist": "n"}, run, deck, tmp_path)

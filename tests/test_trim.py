@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -348,3 +349,43 @@ def test_search_with_another_draw_fails(monkeypatch, curve):
     fake_simulation(monkeypatch, mu_by_code, mu_by_temperature)
     with pytest.raises(ValueError):
         trim_search.search(curve, {"directory": "."})
+
+
+# RETRY
+FAKE_NGSPICE = """#!/bin/sh
+# a stand-in for ngspice that finds an operating point only with the retry's gmin
+# called as ngspice -b DECK
+if [ "$FAKE_ALWAYS" = 1 ]; then
+  exit 1
+fi
+if grep -q "gmin=1e-15" "$2"; then
+  echo "point0_ptat = 0.5" > "$(basename "$2" .sp | sed 's/_retry$//').txt"
+  exit 0
+fi
+echo "Error: Transient op failed, timestep too small"
+exit 1
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return {"header": "h.spice", "netlist": "n.spice", "corner": "tt", "sample": "sample 9"}
+
+
+def test_failed_deck_is_retried_with_small_gmin(tmp_path, fake_ngspice):
+    results = trim_search.run(tmp_path, "temperatures", ["dc temp 37 37 1"], fake_ngspice)
+    assert results == tmp_path / "temperatures.txt" and results.is_file()
+    assert "gmin=1e-15" not in (tmp_path / "temperatures.sp").read_text()
+    assert "gmin=1e-15" in (tmp_path / "temperatures_retry.sp").read_text()
+    assert "timestep too small" in (tmp_path / "temperatures.log").read_text()
+
+
+def test_deck_that_fails_twice_fails(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_ALWAYS", "1")
+    with pytest.raises(trim_search.SimulationError):
+        trim_search.run(tmp_path, "temperatures", ["dc temp 37 37 1"], fake_ngspice)

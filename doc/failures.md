@@ -36,6 +36,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **No operating point at ss, 0 C with the integrator in the DC deck.** With the integrator on the held summing node (output held too, bias from the bounded C copy), gmin and source stepping and the transient start all failed at slow_cold. The integrator's leakage now comes from a deck of its own, and the core's DC deck is the trim search's circuit with a packet-state switch.
 - **No operating point for one supply sweep of one draw.** At slow_cold, sample 20, the DC deck found the operating point at 37 C for both packet states in its temperature sweeps, and then, for the packet-on supply sweep at the same 37 C and 1.14 V, gmin and source stepping and the transient start all failed, naming a dummy HBT of the core, after about 13 minutes. Every `dc` command starts again from the junctions, and this draw's start is marginal. A deck that fails now runs once more with gmin at 1e-15, which found every point of that draw in under a minute; both logs are kept.
 - **Time step too small in the offset deck.** At fast_hot, sample 19, the comparator's offset search stopped with "Timestep too small" at the comparator's gated clock node clk_b, so the model had no offset for that draw. The offset deck had no breakpoints at the clock edges, while the switching deck had them. Both decks now take the same edge breakpoints (every 0.25 ns through both edges of every period), and the draw's offset reads -2.25 mV; the 20 draws at fast_hot all ran (`signoff sim` of `model` at fast_hot on a5b43c0).
+- **Agreement's transistor run without its control.** In the CI run of bafc2ef the agreement bench's conversions never left reset at any corner ("measure t_start out of interval"), while the conversion bench, the same deck, ran. ngspice warned of 4 and 15 co-simulator ports against 0: d_cosim had not loaded the compiled control. The bench named the build by its absolute path, and once an init file has run ngspice lowercases that path; the clean clone sat in a folder with a capital letter. signoff copies the build into the run folder for the conversion bench, so that bench was not hit. The agreement bench now copies it there too and names it from there, and it fails at once if the build is missing.
+- **No operating point in one trim search draw.** In the same CI run the trim search's temperature deck at tt, sample 9, found no operating point at 37 C (gmin and source stepping and the transient start failed at a core HBT), after the sink gained its replica resistor. The model's DC deck for the same draw got through on its retry with gmin at 1e-15. The trim search now retries the same way, which found every point of that deck in 5 s.
 
 ## Integrator OTA
 
