@@ -199,10 +199,13 @@ def check_log(path):
                 raise SimulationError(f"{path}: {line.strip()}")
 
 
-# A draw whose DC start is marginal can find no operating point at one temperature (tt sample 9
-# in the CI run of bafc2ef, "timestep too small" at 37 C); the same deck with a smaller gmin
-# finds it, as in the model's DC decks.
-RETRY = "option gmin=1e-15"
+# A draw whose DC start is marginal can find no operating point at one point of a sweep (tt sample
+# 9 here and slow_cold sample 20 in the model, "timestep too small" at 37 C at an HBT of the drawn
+# core). The retry gives Newton more iterations and leaves the circuit alone. A smaller gmin also
+# found those points, but it moved P by 0.08% and the C copy by 0.1% (about 0.3 C), so a retried
+# deck no longer matched the other decks of its draw; the trim search caught it.
+DC_RETRY = "itl1=500 itl2=500"
+RETRY = f"option {DC_RETRY}"
 
 
 def run(directory, name, control, environment):

@@ -3,14 +3,18 @@
 import math
 import os
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import noise_spectra
-import trim
-import zamtherm_model
-
 ROOT = Path(__file__).resolve().parent.parent
+# the trim search's circuit and retry live in benches/, appended as noise_spectra does
+sys.path.append(str(ROOT / "benches"))
+import noise_spectra  # noqa: E402
+import trim  # noqa: E402
+import trim_search  # noqa: E402
+import zamtherm_model  # noqa: E402
+
 SUPPLIES = (1.14, 1.32)
 TEMPERATURES = (0.0, 37.0, 70.0)
 SWEEP_STEP = 1.0
@@ -78,9 +82,8 @@ Vvcm vcm 0 0.6
 Ibias 0 ota_bias {bias}
 """
 
-# One draw of 20 at slow_cold found no operating point at 37 C at a dummy HBT of the drawn core
-# (xcore.x155); with gmin at 1e-15 instead of 1e-12 the same deck ran.
-DC_RETRY = "gmin=1e-15"
+# The DC decks' retry after a failed operating point: the trim search's (benches/trim_search.py).
+DC_RETRY = trim_search.DC_RETRY
 
 DC_VECTORS = ("read_code", "ptat", "net", "switch", "dump", "copy")
 DC_SAVE = "save v(read_code) i(vptat) i(vsum) i(vswitch) i(vdump) i(vcopy) v(vdda)"

@@ -353,12 +353,12 @@ def test_search_with_another_draw_fails(monkeypatch, curve):
 
 # RETRY
 FAKE_NGSPICE = """#!/bin/sh
-# a stand-in for ngspice that finds an operating point only with the retry's gmin
+# a stand-in for ngspice that finds an operating point only with the retry's iteration limits
 # called as ngspice -b DECK
 if [ "$FAKE_ALWAYS" = 1 ]; then
   exit 1
 fi
-if grep -q "gmin=1e-15" "$2"; then
+if grep -q "itl1=500 itl2=500" "$2"; then
   echo "point0_ptat = 0.5" > "$(basename "$2" .sp | sed 's/_retry$//').txt"
   exit 0
 fi
@@ -377,11 +377,12 @@ def fake_ngspice(tmp_path, monkeypatch):
     return {"header": "h.spice", "netlist": "n.spice", "corner": "tt", "sample": "sample 9"}
 
 
-def test_failed_deck_is_retried_with_small_gmin(tmp_path, fake_ngspice):
+def test_failed_deck_is_retried_with_more_iterations(tmp_path, fake_ngspice):
     results = trim_search.run(tmp_path, "temperatures", ["dc temp 37 37 1"], fake_ngspice)
     assert results == tmp_path / "temperatures.txt" and results.is_file()
-    assert "gmin=1e-15" not in (tmp_path / "temperatures.sp").read_text()
-    assert "gmin=1e-15" in (tmp_path / "temperatures_retry.sp").read_text()
+    assert "itl1" not in (tmp_path / "temperatures.sp").read_text()
+    assert "option itl1=500 itl2=500" in (tmp_path / "temperatures_retry.sp").read_text()
+    assert "gmin" not in (tmp_path / "temperatures_retry.sp").read_text()
     assert "timestep too small" in (tmp_path / "temperatures.log").read_text()
 
 

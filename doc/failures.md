@@ -34,10 +34,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Switching runs from a half-way latch.** The first switching deck let the comparator's SR latch find its own operating point, and it settled half way (bs at 0.61 V at tt). Both switches were half on, the sink's cascode went into triode, and its gates were still 50 mV off for microseconds after the first edge, so the first packet read 40 fC too much. en now holds the latch off for the operating point and rises before the first edge.
 - **Time step too small in the switching runs.** 3 of 20 samples at tt stopped 1.5 ns after a clock edge, naming the sink's input node pc. The deck carries the conversion deck's edge breakpoints (every 0.25 ns through both clock edges) and the macro's wire loads on sum, vint, pc, bs, bs_b and int_reset, and the log check fails on "Timestep too small" and on aborted runs, which it had not caught: a failed measure had printed 0.
 - **No operating point at ss, 0 C with the integrator in the DC deck.** With the integrator on the held summing node (output held too, bias from the bounded C copy), gmin and source stepping and the transient start all failed at slow_cold. The integrator's leakage now comes from a deck of its own, and the core's DC deck is the trim search's circuit with a packet-state switch.
-- **No operating point for one supply sweep of one draw.** At slow_cold, sample 20, the DC deck found the operating point at 37 C for both packet states in its temperature sweeps, and then, for the packet-on supply sweep at the same 37 C and 1.14 V, gmin and source stepping and the transient start all failed, naming a dummy HBT of the core, after about 13 minutes. Every `dc` command starts again from the junctions, and this draw's start is marginal. A deck that fails now runs once more with gmin at 1e-15, which found every point of that draw in under a minute; both logs are kept.
+- **No operating point for one supply sweep of one draw.** At slow_cold, sample 20, the DC deck found the operating point at 37 C for both packet states in its temperature sweeps, and then, for the packet-on supply sweep at the same 37 C and 1.14 V, gmin and source stepping and the transient start all failed, naming a dummy HBT of the core, after about 13 minutes. Every `dc` command starts again from the junctions, and this draw's start is marginal. A deck that fails now runs once more with more Newton iterations (itl1 and itl2 at 500), which found every point of that draw in 38 s; both logs are kept. The first retry set gmin to 1e-15 instead; see the next entries for why it was dropped.
 - **Time step too small in the offset deck.** At fast_hot, sample 19, the comparator's offset search stopped with "Timestep too small" at the comparator's gated clock node clk_b, so the model had no offset for that draw. The offset deck had no breakpoints at the clock edges, while the switching deck had them. Both decks now take the same edge breakpoints (every 0.25 ns through both edges of every period), and the draw's offset reads -2.25 mV; the 20 draws at fast_hot all ran (`signoff sim` of `model` at fast_hot on a5b43c0).
 - **Agreement's transistor run without its control.** In the CI run of bafc2ef the agreement bench's conversions never left reset at any corner ("measure t_start out of interval"), while the conversion bench, the same deck, ran. ngspice warned of 4 and 15 co-simulator ports against 0: d_cosim had not loaded the compiled control. The bench named the build by its absolute path, and once an init file has run ngspice lowercases that path; the clean clone sat in a folder with a capital letter. signoff copies the build into the run folder for the conversion bench, so that bench was not hit. The agreement bench now copies it there too and names it from there, and it fails at once if the build is missing.
-- **No operating point in one trim search draw.** In the same CI run the trim search's temperature deck at tt, sample 9, found no operating point at 37 C (gmin and source stepping and the transient start failed at a core HBT), after the sink gained its replica resistor. The model's DC deck for the same draw got through on its retry with gmin at 1e-15. The trim search now retries the same way, which found every point of that deck in 5 s.
+- **No operating point in one trim search draw, and a retry that changed the draw.** In the same CI run the trim search's temperature deck at tt, sample 9, found no operating point at 37 C (gmin and source stepping and the transient start failed at a core HBT), after the sink gained its replica resistor. A retry with gmin at 1e-15, as the model had, found it, but the CI run of 1c68277 then failed the trim search's own check that the temperature run reads the code search's mu at 37 C: 0.528474 against 0.528023. ngspice's default gmin of 1e-12 S across every junction carries about 80 pA in this core, so 1e-15 raised P by 0.08% and lowered the C copy by 0.1%, about 0.3 C: a different circuit, not the same draw found another way. The model had done the same in two draws (tt sample 20 for its codes, slow_cold sample 20 for its sweep), where no check compares the decks. Both benches now retry with itl1 and itl2 at 500, which leaves the equations alone: at tt sample 9 the retried deck reads code 2 at 37 C as the code search does to 1 part in 10^7. All decks keep the default gmin, as the nominal curve does.
 
 ## Integrator OTA
 
