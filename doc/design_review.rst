@@ -24,8 +24,8 @@ extracted one; R1 to S2 come from the schematic.
      - serious
      - Q1 is 8 unit instances and Q2 is 64, all repeated, never ``m=``. Trim range to be set
        from the 60 model draws with 20% to spare.
-     - Later work: mismatch run of the core over 20 seeds and the ``temperature_error`` row
-       (both open).
+     - Rows ``trimmed_error_37`` (``trim_search``) and ``temperature_error`` (``model``), 20
+       seeds at every corner: missed, open under F1.
    * - R2
      - Mismatch between the P copy into the summing node, the P copy summed into the sink, the
        sink and its diode scales mu directly; 1% is 3.5 C at 37 C.
@@ -34,7 +34,8 @@ extracted one; R1 to S2 come from the schematic.
        0.21% for each P copy (4/10 x 4 stacks, gm/Id 11.4) and 0.21% for the sink and its diode
        (6/10 x 10 stacks, gm/Id 12.6). A 40-seed run of the sink against its diode gave 0.30%
        for the ratio, as expected from two 0.21% devices.
-     - Later work: mismatch run of core and switches over 20 seeds (open).
+     - Row ``temperature_error`` (``model``): its DC deck runs the drawn core and the sink
+       with mismatch, 20 seeds at every corner; missed, open under F1.
    * - R3
      - The plan's operating point used VBE = 0.68 V at 100 nA; the card gives 0.60 V, and every
        HBT sits below the card's fitted VBE range.
@@ -72,16 +73,28 @@ extracted one; R1 to S2 come from the schematic.
      - With mu near 0.5 nearly every cycle switches, so 0.5 fC per on and off pair and 1 ns of
        asymmetry would take 0.8 count of a 256-cycle conversion.
      - moderate
-     - Make-before-break drivers with a two-inverter feedback delay. Net charge of one pair:
-       0.017 fC (tt), -0.003 fC (slow_cold), 0.028 fC (fast_hot); asymmetry under 0.06 ns.
-     - ``pair_charge``, all three corners, fa498b3; ``conversion_typical`` row.
+     - Make-before-break drivers with a two-inverter feedback delay. Net charge of one pair with
+       the summing node held by a source: 0.017 fC (tt), -0.003 fC (slow_cold), 0.028 fC
+       (fast_hot); asymmetry under 0.06 ns (``pair_charge``, fa498b3). With the real integrator
+       it read -0.73 fC at tt, 37 C, 1.2 V: the gate-leak replica's 5 pF held the sink
+       cascode's source for about 1 us after each tail step. A 0.47 MOhm rhigh now sits
+       between the cascode and the replica, and with the PMOS switches of case S2 the pair
+       reads -0.45 to -0.47 fC at 37 C (doc/failures.md). The model
+       carries the remaining charge, measured with the real integrator and comparator, into
+       every conversion.
+     - Rows ``conversion_typical``, ``model_agreement`` and ``temperature_error``; the model's
+       switching runs (case S2).
    * - R8
      - en falling mid-conversion froze bs while the counter ran, and a frozen high bs summed
        8192, which wraps to 0 in 13 bits.
      - moderate
      - en passes a two-flop synchroniser; the control idles with int_reset high and valid low;
        the counter saturates at 8191.
-     - Later work: the self-checking logic testbench and the Icarus reset test (open).
+     - Rows ``logic_bench`` and ``logic_reset`` (``logic``): random bs streams, saturation at
+       8191, en falling and rising and rst mid-conversion, with the product's SETTLE and CYCLES
+       and short ones; 0 failures in 481,701 checks and 0 outputs unknown in 169,440 samples
+       (CI run of 2568963). The planted fault that counts bs on the rising edge is caught by
+       ``logic_bench``.
    * - R9
      - At slow_cold an NMOS reset switch with both ends at 0.6 V is near threshold and does not
        clear Cint in one cycle.
@@ -109,15 +122,22 @@ extracted one; R1 to S2 come from the schematic.
      - A model that uses one net switching charge for both supplies cannot see a pair charge
        that changes with supply; 0.2 fC of change is 3.9 packets at 37 C, over the 0.3 C row.
      - moderate
-     - The model is not built yet. Its block simulations must take the sink current, summing
-       node leakage and net switching charge, timing included, at 1.14 and 1.32 V and over 0 to
-       70 C with the real integrator connected, and use them in the supply and temperature rows.
-       A first look with the summing node held at 0.6 V by a source and bs from two inverters
+     - The model's block simulations take the sink current and P at each supply step from 1.14
+       to 1.32 V, the summing node leakage, and the net charge of one on and off pair with the
+       real integrator, comparator and wire loads, at both supply ends and at 0, 37 and 70 C,
+       and the supply row reads the trimmed part at 1.14 against 1.32 V with each supply's own
+       figures. With NMOS steering switches driven to vdda the pair charge moved 0.16 to 0.33 fC
+       from 1.14 to 1.32 V, and the model's supply shift was 0.43 C at tt, 0.77 C once the wire
+       loads were in its switching deck; PMOS switches with their
+       wells on the tail take a channel charge set by the summing node, and the pair charge now
+       moves at most 0.006 fC. A first look with the summing node held at 0.6 V by a source and bs from two inverters
        (``pair_charge``, tt, 92b98e9, swept over 1.14 and 1.32 V at 0, 37 and 70 C): the pair
        charge is 0.012 fC at 1.14 V and 0.018 fC at 1.32 V at 37 C, so it moves 0.006 fC, about
        0.12 count or 0.01 C over 3,970 pairs. The real integrator and the latch's own timing
        are not in that run.
-     - Later work: the ``supply_shift`` and ``temperature_error`` rows (open).
+     - Row ``supply_shift`` (``model``, every corner): met, 0.085 C at tt and fast_hot (one
+       count) and 0 at slow_cold (CI run of 2568963). The planted fault that ties the
+       switches' wells to vdda reads 0.68 C at slow_cold and is caught.
    * - F1
      - The untrimmed reading spreads wider than the 4-bit trim reaches: P/C at 37 C followed the
        MOS corner (1.043 tt, 1.057 slow_cold, 0.983 fast_hot, 0.972 ff with wcs passives, 1.069
@@ -138,7 +158,9 @@ extracted one; R1 to S2 come from the schematic.
        1.5 C after trim allows a step of about 1.2 C and a spread of about 2.9 C one sigma; the
        pair alone gives about 2.8 C, so the rows stay open with that analysis.
      - ``core_op`` at 37 C, drawn core, 403a51a (corners). Open: rows ``trimmed_error_37`` and
-       ``trim_reach_used`` (``trim_search``, 20 seeds at every corner) in ``signoff/pending``.
+       ``trim_reach_used`` (``trim_search``, 20 seeds at every corner) and ``temperature_error``
+       (``model``, 20 seeds at every corner: 8.93 C worst, 12 of 60 draws beyond 2 C, 10 of
+       them at code 0 or 15; CI run of 2568963) in ``signoff/pending``.
    * - F2
      - mu moved 626 ppm (tt), 610 ppm (slow_cold), 833 ppm (fast_hot) and 1155 ppm (ff with
        wcs passives) from 1.14 to 1.32 V at 37 C, over the 0.3 C of the specification.

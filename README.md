@@ -27,59 +27,72 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone of commit 261e4e5, with the
-bench and corner that made it; CI gives each row's worst corner. The values in brackets come from
-`signoff sim` of one bench at one corner on the tree of 5636ee2, the same circuit (f973567 for the
-OTA loop at the crossings). The current core is drawn and extracted (C only) in every row and the
-other blocks are schematics; `core_loop` alone runs the core's two schematic halves with the drawn
-core's wiring loads, because it breaks the core's loop. Rows that are not met or not built stand in
-`signoff/pending`.
+Every figure below is from the `signoff run` of CI on a clean clone of commit 2568963, with the
+bench and corner that made it; CI gives each row's worst corner, and the values in brackets are
+the other corners of the same run. The current core is drawn and extracted (C only) in every analog row,
+the other blocks are schematics, and the control runs as RTL in the whole-circuit benches;
+`core_loop` alone runs the core's two schematic halves with the drawn core's wiring loads, because
+it breaks the core's loop. Rows marked model are 8192-cycle conversions of `model/zamtherm_model.py`
+fed by block simulations at the corner and sample of the run. Rows that are not met stand in
+`signoff/pending`. The stretch rows gate nothing and are printed as missed.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
-| supply_current | at most 3 uA | 1.250 uA | conversion, tt |
-| supply_current_range | at most 3 uA | 1.910 uA (0.936 at slow_cold) | conversion, fast_hot |
+| supply_current | at most 3 uA | 1.249 uA | conversion, tt |
+| supply_current_range | at most 3 uA | 1.903 uA (0.938 at slow_cold) | conversion, fast_hot |
 | conversion_typical | within 2 counts | 0.68 count | conversion, tt |
-| conversion_corners | within 3 counts | 1.28 counts (1.13 at fast_hot) | conversion, slow_cold |
-| ota_phase_margin | at least 55 deg | 81.1 deg (86.1 tt, 89.4 slow_cold; 81.0 to 90.4 at the crossings) | ota_loop, fast_hot |
+| conversion_corners | within 3 counts | 1.29 counts (0.13 at fast_hot) | conversion, slow_cold |
+| ota_phase_margin | at least 55 deg | 81.1 deg (86.1 tt, 89.4 slow_cold; 81.0 to 90.4 at the crossings, f973567) | ota_loop, fast_hot |
 | core_phase_margin | at least 55 deg | 63.9 deg (77.8 tt, 86.6 slow_cold) | core_loop, fast_hot |
 | core_startup | within 1% by 200 us | 0.00014 % | startup, slow_cold |
 | core_startup, drawn core alone (`signoff/current_core.toml`) | within 1% by 200 us | met at every corner (0.00014 % worst, slow_cold) | startup |
 | ctat_copy_supply (the project's own) | at most 0.1% | 0.055% (0.054 tt, 0.055 slow_cold) | core_supply, fast_hot at 37 C |
-| core_supply_shift (the project's own) | at most 300 ppm | 104 ppm (86 tt, 72 slow_cold) | core_supply, fast_hot at 37 C |
-| core_enable (the project's own) | within 1% 200 us after en | 0.00042 % (within 1% after 99 us; 55 us at tt, 23 us at fast_hot) | enable, slow_cold |
-| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.89 C worst; 13 of 60 draws outside (with the two fast_hot draws of the rerun below) | trim_search, slow_cold |
-| trim_reach_used (the project's own) | at most 80% | missed: 19 of 60 draws outside (same) | trim_search, every corner |
-| temperature_error | within 2.0 C | not built (model) | model |
-| supply_shift | at most 0.3 C | not built (model); the core and sink alone move mu by at most 104 ppm (about 0.07 C) | model |
-| model_agreement | within 2 counts | not built (model) | agreement |
-| body_range_error (stretch) | within 0.5 C | not built (model) | model |
-| thermal_noise (stretch) | at most 0.05 C rms | not built | noise |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, and no negative slack | not built | flow |
+| core_supply_shift (the project's own) | at most 300 ppm | 98 ppm (86 tt, 78 slow_cold) | core_supply, fast_hot at 37 C |
+| core_enable (the project's own) | within 1% 200 us after en | 0.00042 % | enable, slow_cold |
+| trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.89 C worst; 47 of 60 draws within (tt 17, slow_cold 13, fast_hot 17) | trim_search, slow_cold |
+| trim_reach_used (the project's own) | at most 80% | missed: 41 of 60 draws within (tt 13, slow_cold 15, fast_hot 13) | trim_search, every corner |
+| temperature_error | within 2.0 C, 20 seeds | missed: 8.93 C worst; 12 of 60 draws beyond 2 C (tt 3, slow_cold 6, fast_hot 3); without mismatch 0.50 C (tt), 0.99 C (slow_cold), 0.85 C (fast_hot) | model, slow_cold sample 4 |
+| supply_shift | at most 0.3 C | 0.085 C, one count (0 at slow_cold) | model, tt and fast_hot |
+| model_agreement | within 2 counts | met: 1 count (0 at tt and fast_hot) | agreement, slow_cold |
+| body_range_error (stretch) | within 0.5 C | missed: 0.565 C (0.460 tt, 0.550 fast_hot) | model, slow_cold |
+| thermal_noise (stretch) | at most 0.05 C rms | missed: 0.069 C rms (0.060 tt, 0.052 fast_hot), an estimate that holds the core's flicker noise from 1 Hz; the white part alone is 0.013 C rms | noise, slow_cold |
+| logic_bench | 0 failures | 0 failures in 481,701 checks | logic |
+| logic_reset | 0 unknown outputs | 0 in 169,440 samples | logic |
+| flow_violations | 0 | 0 | flow |
+| flow_slack_slow | no negative slack | 0.332 ns | flow |
+| flow_slack_fast | no negative slack | 0.109 ns | flow |
 
-The trim search reads mu from the DC currents of the core and sink at the 16 codes at 37 C,
-picks the code nearest to the nominal curve, and reads 0, 37 and 70 C with it. The table gives the
-CI run of 261e4e5 and, for comparison, the CI run of 27ff10f, before the start-up change. In the
-CI run two fast_hot draws found no operating point; with node sets and a pivot threshold in the
-trim search's deck (`signoff sim` at each corner, the tree after c7ea3e8) they converge, every
-other draw reads the same, and both new draws fall within 1.5 C and 80% of the reach. Two
-more sets of 20 seeds (`--seed 2` and `--seed 3`, tt) read 6.7 and 8.4 C one sigma with the
-start-up of 5636ee2 (over the 19 and 18 draws whose DC sweep found an operating point) and 5.4 and
-5.3 C without it (19 and 20). The start-up is not the cause: its kick sits at 0.5 mV in the worst
-draw, and on the schematic core the same 20 draws read exactly the same (6.5 C) with the start-up's
-only path into the core (the switch from n2 to e2) disconnected, against 7.6 C for the schematic
-of the earlier start-up. The draws differ between the netlists, and the cause of the difference
-on the extracted core is not traced.
+The model's error rows miss for the reason the trim search gives, case F1 of the design review:
+the core's mismatch spreads the untrimmed reading by 7.0 to 7.2 C one sigma (-16.6 to +12.2 C over
+the 60 draws), and 14 of the 60 draws need a code beyond 0 or 15. Of the 12 draws beyond 2 C, 10
+sit at code 0 or 15. The other two (slow_cold samples 12 and 16) are within reach: their trim
+leaves 0.55 C at 37 C, and their slope over 0 to 70 C, which a one-point trim does not touch, adds
+about 1.6 C at 70 C. Within reach the worst draw reads 1.27 C (tt), 2.14 C (slow_cold) and 1.10 C
+(fast_hot). The supply row reads one count or none, because the model's readings are whole counts
+and one count is 0.085 C.
 
-| Corner | Untrimmed error, range | One sigma | Draws beyond 1.5 C after trim | Worst after trim | Draws at code 0 or 15 |
+| Corner | Untrimmed error, range | One sigma | Draws beyond 2 C after trim | Worst after trim | Draws at code 0 or 15 |
 |---|---|---|---|---|---|
-| tt, 261e4e5 | -15.6 to +11.7 C | 7.3 C | 3 of 20 | 7.77 C | 4 of 20 |
-| slow_cold, 261e4e5 | -17.4 to +10.2 C | 7.4 C | 7 of 20 | 9.89 C | 4 of 20 |
-| fast_hot, 261e4e5 and the tree after c7ea3e8 | -15.6 to +11.3 C | 7.2 C | 3 of 20 | 7.74 C | 4 of 20 |
-| tt, 27ff10f | -14.8 to +10.2 C | 5.6 C | 1 of 20 | 6.88 C | 3 of 20 |
-| slow_cold, 27ff10f | -16.7 to +8.6 C | 5.7 C | 3 of 20 | 9.31 C | 3 of 20 |
-| fast_hot, 27ff10f | -14.7 to +9.8 C | 5.5 C | 1 of 20 | 6.75 C | 3 of 20 |
+| tt | -14.9 to +12.2 C | 7.1 C | 3 of 20 | 7.23 C | 5 of 20 |
+| slow_cold | -16.6 to +11.0 C | 7.2 C | 6 of 20 | 8.93 C | 4 of 20 |
+| fast_hot | -15.1 to +11.6 C | 7.0 C | 3 of 20 | 7.37 C | 5 of 20 |
+
+The trim search reads mu from the DC currents of the core and sink at the 16 codes at 37 C, picks
+the code nearest to the nominal curve, and reads 0, 37 and 70 C with it; its untrimmed spread is
+the model's (7.0 to 7.2 C one sigma, -17.4 to +11.7 C), and its misses are the same draws. One tt
+draw (sample 9) and two of the model's (tt and slow_cold, sample 20) found their operating point
+only on the retry with more Newton iterations (doc/failures.md).
+
+The model and the transistors agree: the agreement bench runs the conversion bench's own deck for
+256 cycles from reset and the model from the same corner's block simulations at trim code 8. The
+noise bench is an estimate from `.noise` at the operating point (ngspice has no periodic noise
+analysis), referred to the count through the conversion's own filter; the flicker noise of the
+core's mirrors sets it, and the sink's switching and the comparator's decision noise are not in
+it. The logic bench runs the control's testbench at three pairs of SETTLE and CYCLES, the product's
+256 and 8192 among them, and the reset test with the product's values. The flow places and routes
+the control with the kit's stock OpenROAD flow and reads the slack with a 5% derate at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries; KLayout's density and fill checks of the flow
+were not run.
 
 The drawn core passes KLayout's DRC with zero errors and LVS matches (`signoff run
 signoff/current_core.toml --only drc,lvs` on the tree of 5636ee2); it is 150 by 211 um (31,620 um2).
@@ -141,6 +154,12 @@ The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle
 | `spice/current_core_loads.spice` | the drawn core's extracted wire loads per net, for block benches that run the core's schematic |
 | `layout/current_core.py` | the current core drawn with gdstk: common-centroid npn13G2 array with a ring of dummies, one interdigitated rhigh array with dummies, common-centroid mirrors, Miller capacitor, labelled ports |
 | `model/trim.py`, `model/nominal_curve.py` | the trim procedure (code nearest to the nominal curve at 37 C) and the generator of the nominal transfer curve it reads |
+| `model/zamtherm_model.py` | the conversion model: the integrator's charge cycle by cycle over 8192 cycles, with P, the packet, leakage, pair charge, offset and noise, the trim and the error figures |
+| `model/blocks.py` | the block simulations that give the model its parameters at the run's corner and sample: DC sweeps of the core and sink, leakage, one short switching transient, the comparator's offset and the OTA's noise |
+| `model/noise_spectra.py` | the noise estimate: `.noise` densities of the integrator and core referred to the count through the conversion's own filter |
+| `tests/logic/` | the control's self-checking testbench around a reference count, and its reset test, run in Icarus |
+| `flow/` | the kit's stock OpenROAD flow for ihp-sg13g2 on the control, with the slack at the slow and fast corners |
+| `doc/datasheet.md` | the macro's datasheet, with plots drawn by `doc/datasheet_plots.py` |
 
 The conversion sequence is: en passes two flops; while it is low the integrator is held in reset
 and valid stays low. After rst or a rising en the control waits SETTLE cycles (256) with the
@@ -150,7 +169,8 @@ counting bs on the falling clock edge. count is loaded and valid pulses at the e
 ## Running it
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 with libvvp, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off tool
+SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with OpenROAD, Yosys and KLayout under
+`$FLOW_HOME`, Python 3 with NumPy, gdstk and pytest, and `signoff`, the sign-off tool
 that judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -160,19 +180,29 @@ make test     # what CI runs before sign-off: the RTL build and the Python tests
 make layout   # the current core's GDS under build/layout (needs gdstk from PyPI)
 make nominal  # the nominal transfer curve that the trim search reads (model/nominal_curve.csv)
 make crossings  # every block's bench once at the four crossings of the ranges, outside CI
+make flow     # the stock OpenROAD flow of the control under build/flow
 ```
+
+`doc/datasheet_plots.py` draws the datasheet's plots from a `signoff run` folder; it needs
+matplotlib, which CI does not install.
 
 `benches/clock_phases.sh` counts how often the whole-circuit transient fails over twelve clock
 phases, by default up to 30 us into the conversion, from a conversion run that `signoff sim` has
 assembled.
 
 `.ci/run` installs the packages, runs `make test`, draws the core with `make layout` and then runs
-`signoff run` on every configuration in `signoff/`. A whole run took 828 s on 8 cores at commit
-261e4e5, 759 s of it the spec group, where the trim search's 60 draws and the three whole-circuit
-conversions run side by side.
+`signoff run` on every configuration in `signoff/`. A whole run took about 1,530 s on 8 cores at
+commit 2568963, 1,418 s of it the spec group, where the 60 draws of the trim search and of the
+model, the three whole-circuit conversions and the three agreement conversions run side by side.
 
 ## Open items
 
-Everything not yet met or built stands in `signoff/pending`, with its reason and best figure.
-The design review and its runs are in `doc/design_review.rst`, and the failures met on the way
-in `doc/failures.md`.
+Everything not met stands in `signoff/pending`, with its reason and best figure: the rows
+temperature_error, trimmed_error_37 and trim_reach_used, all three under case F1 of the design
+review after three recorded attempts on the core. CI's last line for zamtherm is therefore SIGNOFF
+OPEN, not SIGNOFF PASS, and the macro is not signed off. The stretch rows body_range_error and
+thermal_noise miss and gate nothing. What was not simulated: the control's routed netlist with
+the analog blocks, and an 8192-cycle conversion on transistors (those figures come from the model,
+which the agreement bench checks on 256 cycles). The datasheet is `doc/datasheet.md`; the design
+review and its runs are in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.md`.
