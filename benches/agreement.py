@@ -2,7 +2,6 @@
 
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import conversion  # noqa: E402
+import ngspice  # noqa: E402
 import trim  # noqa: E402
 
 DECK = ROOT / "benches" / "conversion.sp"
@@ -42,14 +42,8 @@ def transistor_deck(environment, directory, deck=DECK, root=ROOT):
 
 def transistor_count(environment):
     directory = Path(environment["directory"])
-    raw = directory / "conversion_raw"
-    raw.unlink(missing_ok=True)
-    (directory / "conversion.sp").write_text(transistor_deck(environment, directory))
-    with open(directory / "conversion.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise blocks.SimulationError(f"ngspice stopped with code {done.returncode} on the conversion deck")
-    blocks.check_log(directory / "conversion.log")
+    text = transistor_deck(environment, directory)
+    (raw,) = ngspice.run(directory, "conversion", lambda first: text, ["conversion_raw"])
     values = conversion.read_raw(raw)
     if int(values["cycles"]) != CYCLES:
         raise ValueError(f"the conversion deck ran {values['cycles']:g} cycles, not {CYCLES}")

@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
+import ngspice  # noqa: E402
 import trim  # noqa: E402
 import zamtherm_model as model  # noqa: E402
 
@@ -71,7 +72,7 @@ def main(argv=None):
     try:
         curve = trim.read_curve(args.curve)
         result = figures(curve, blocks.read_environment())
-    except (OSError, ValueError, blocks.SimulationError) as error:
+    except (OSError, ValueError, ngspice.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import noise_spectra as noise  # noqa: E402
-import trim_search  # noqa: E402
+import ngspice  # noqa: E402
 
 
 def main():
@@ -13,7 +13,7 @@ def main():
         results = noise.simulate(noise.read_environment())
         figures = noise.estimate(results)
         cycle = noise.cycle_noise(results)
-    except (OSError, ValueError, trim_search.SimulationError) as error:
+    except (OSError, ValueError, ngspice.SimulationError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 

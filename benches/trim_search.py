@@ -3,12 +3,12 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import ngspice  # noqa: E402
 import trim  # noqa: E402
 
 CURVE = ROOT / "model" / "nominal_curve.csv"
@@ -44,13 +44,6 @@ Vsum sum 0 0.6
 Vdump dump 0 0.6
 Vota ic_ota 0 0.3
 """
-
-
-FAILURE_SIGNS = ("Error:", "Transient op started", "upper limit", "lower limit")
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def walk_step(code):
@@ -149,19 +142,7 @@ def read_results(path, points, temperature_swept=False):
     The code that the trim pins carried must be the one asked for, and so must the temperature
     where it was swept.
     """
-    values = {}
-    with open(path) as text:
-        for number, line in enumerate(text, 1):
-            fields = line.split()
-            if len(fields) != 3 or fields[1] != "=":
-                raise ValueError(f"{path}:{number}: expected a name and a value: {line.strip()!r}")
-            name, _, value = fields
-            if name in values:
-                raise ValueError(f"{path}:{number}: {name} given twice")
-            value = float(value)
-            if not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: {name} is not finite")
-            values[name] = value
+    values = ngspice.read_assignments(path)
 
     parts = ("code", "temp", "ptat", "sink") if temperature_swept else ("code", "ptat", "sink")
     expected = {f"point{index}_{part}" for index in range(len(points)) for part in parts}
@@ -186,51 +167,13 @@ def read_results(path, points, temperature_swept=False):
     return mus
 
 
-def check_log(path):
-    """ngspice goes on after a failed operating point and still exits with 0, so its log is read.
-
-    A transient operating point fails too: ngspice runs 10 us of transient, which leaves the slow
-    core loop unsettled, and takes the end as the operating point. A vector index beyond the sweep
-    fails, because ngspice clips it to the last point and warns.
-    """
-    with open(path, errors="replace") as log:
-        for line in log:
-            if any(sign in line for sign in FAILURE_SIGNS):
-                raise SimulationError(f"{path}: {line.strip()}")
-
-
-# A draw whose DC start is marginal can find no operating point at one point of a sweep (tt sample
-# 9 here and slow_cold sample 20 in the model, "timestep too small" at 37 C at an HBT of the drawn
-# core). The retry gives Newton more iterations and leaves the circuit alone. A smaller gmin also
-# found those points, but it moved P by 0.08% and the C copy by 0.1% (about 0.3 C), so a retried
-# deck no longer matched the other decks of its draw; the trim search caught it.
-DC_RETRY = "itl1=500 itl2=500"
-RETRY = f"option {DC_RETRY}"
-
-
 def run(directory, name, control, environment):
-    """One ngspice run, made once more with RETRY if it fails; both logs are kept."""
-    directory = Path(directory)
+    """One ngspice run of the trim search's deck, retried once with more iterations if it fails."""
     title = f"{name}: current core and sink at {environment['corner']}, {environment['sample']}"
-    results = directory / f"{name}.txt"
-    attempts = [(name, control), (f"{name}_retry", [RETRY, *control])]
-    for number, (deck_name, deck_control) in enumerate(attempts, 1):
-        deck_path = directory / f"{deck_name}.sp"
-        log_path = directory / f"{deck_name}.log"
-        deck_path.write_text(deck(title, environment["header"], environment["netlist"], deck_control))
-        results.unlink(missing_ok=True)
-        with open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        try:
-            if done.returncode:
-                raise SimulationError(f"ngspice stopped with code {done.returncode} on {deck_path}, see {log_path}")
-            check_log(log_path)
-        except SimulationError:
-            if number == len(attempts):
-                raise
-            continue
-        return results
+    (results,) = ngspice.run(directory, name, lambda first: deck(title, environment["header"], environment["netlist"],
+                                                                 [*first, *control]),
+                             [f"{name}.txt"], retry=True)
+    return results
 
 
 def simulate_codes(directory, name, temperature, environment):
@@ -308,7 +251,7 @@ def main(argv=None):
     try:
         curve = trim.read_curve(args.curve)
         result = search(curve, read_environment())
-    except (OSError, ValueError, SimulationError) as error:
+    except (OSError, ValueError, ngspice.SimulationError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
 

@@ -2,36 +2,21 @@
 
 import math
 import os
-import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-# the trim search's circuit and retry live in benches/, appended as noise_spectra does
-sys.path.append(str(ROOT / "benches"))
-import noise_spectra  # noqa: E402
-import trim  # noqa: E402
-import trim_search  # noqa: E402
-import zamtherm_model  # noqa: E402
+import ngspice
+import noise_spectra
+import trim
+import zamtherm_model
 
+ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = (1.14, 1.32)
 TEMPERATURES = (0.0, 37.0, 70.0)
 SWEEP_STEP = 1.0
 SUPPLY_STEP = 0.02
 VCM = 0.6
 SUMMING_NODE = 0.6
-
-# ngspice goes on after a failed operating point and exits with 0, so its log is read. A transient
-# operating point leaves the slow core loop unsettled, and an index past a sweep is clipped with a
-# warning.
-FAILURE_SIGNS = ("Error:", "Transient op started", "upper limit", "lower limit", "no such vector",
-                 "Timestep too small", "aborted")
-
-
-class SimulationError(RuntimeError):
-    pass
-
 
 # DC CIRCUIT
 # Every DC deck of the core holds this same circuit, so that a sample's seed gives each the same
@@ -81,9 +66,6 @@ Vvint vint 0 0.6
 Vvcm vcm 0 0.6
 Ibias 0 ota_bias {bias}
 """
-
-# The DC decks' retry after a failed operating point: the trim search's (benches/trim_search.py).
-DC_RETRY = trim_search.DC_RETRY
 
 DC_VECTORS = ("read_code", "ptat", "net", "switch", "dump", "copy")
 DC_SAVE = "save v(read_code) i(vptat) i(vsum) i(vswitch) i(vdump) i(vcopy) v(vdda)"
@@ -304,44 +286,12 @@ def deck(title, environment, circuit, control, reltol, start=True):
     ])
 
 
-def check_log(path):
-    with open(path, errors="replace") as log:
-        for line in log:
-            if any(sign in line for sign in FAILURE_SIGNS):
-                raise SimulationError(f"{path}: {line.strip()}")
-
-
-def run(environment, name, circuit, control, outputs, reltol=1e-4, start=True, retry=None):
-    """One ngspice run in the bench's folder. Its outputs are removed first, so none is stale.
-
-    A run that fails is made once more with the options of retry, if given, and fails for good
-    if that fails too. Both logs are kept.
-    """
-    directory = Path(environment["directory"])
+def run(environment, name, circuit, control, outputs, reltol=1e-4, start=True, retry=False):
+    """One ngspice run in the bench's folder; a DC deck is retried once (ngspice.run)."""
     title = f"{name}: zamtherm blocks at {environment['corner']}, {environment['sample']}"
-    attempts = [(name, control)]
-    if retry:
-        attempts.append((f"{name}_retry", [f"option {retry}", *control]))
-    for number, (deck_name, deck_control) in enumerate(attempts, 1):
-        for output in outputs:
-            (directory / output).unlink(missing_ok=True)
-        (directory / f"{deck_name}.sp").write_text(deck(title, environment, circuit, deck_control, reltol, start))
-        log_path = directory / f"{deck_name}.log"
-        with open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=directory, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        try:
-            if done.returncode:
-                raise SimulationError(f"ngspice stopped with code {done.returncode} on {deck_name}.sp, see {log_path}")
-            check_log(log_path)
-            missing = [output for output in outputs if not (directory / output).is_file()]
-            if missing:
-                raise SimulationError(f"{deck_name}.sp wrote no {', '.join(missing)}")
-        except SimulationError:
-            if number == len(attempts):
-                raise
-            continue
-        return [directory / output for output in outputs]
+    return ngspice.run(environment["directory"], name,
+                       lambda first: deck(title, environment, circuit, [*first, *control], reltol, start),
+                       outputs, retry)
 
 
 # READERS
@@ -454,7 +404,7 @@ def simulate_codes(environment, temperature):
     outputs = [f"codes_packet{packet}.txt" for packet in (0, 1)]
     off, on = (read_table(path, DC_VECTORS) for path in
                run(environment, "codes", DC_CIRCUIT, [DC_SAVE, *codes_control(temperature)], outputs, reltol=1e-6,
-                   retry=DC_RETRY))
+                   retry=True))
     result = {}
     for code in trim.CODES:
         index = walk_step(code)
@@ -514,7 +464,7 @@ def simulate_sweep(environment, code, leakage, start, low, high):
     same points) taken off."""
     outputs = [f"{part}_packet{packet}.txt" for packet in (0, 1) for part in SWEEP_PARTS]
     control = [DC_SAVE, *sweep_control(code, start, low, high, environment["vdd"])]
-    paths = run(environment, "sweep", DC_CIRCUIT, control, outputs, reltol=1e-6, retry=DC_RETRY)
+    paths = run(environment, "sweep", DC_CIRCUIT, control, outputs, reltol=1e-6, retry=True)
     found = dict(zip(outputs, (read_table(path, DC_VECTORS) for path in paths)))
     tables = {part: [found[f"{part}_packet0.txt"], found[f"{part}_packet1.txt"]] for part in SWEEP_PARTS}
     by_temperature, by_supply = points_of(tables, low, high, code)
@@ -555,7 +505,7 @@ def simulate_decision_noise(environment, bias):
     The comparator's own noise is not in it.
     """
     outputs = ("ota_op.txt", "ota_input_noise", "ota_output_noise")
-    noise_spectra.run(environment["directory"], "ota_noise", noise_spectra.ota_deck(environment, bias), outputs)
+    ngspice.run(environment["directory"], "ota_noise", lambda first: noise_spectra.ota_deck(environment, bias), outputs)
     frequency, density = noise_spectra.read_spectrum(Path(environment["directory"]) / "ota_output_noise")
     return math.sqrt(noise_spectra.band_power(frequency, density, frequency[0], frequency[-1]))
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 # appended, because benches/noise.py would shadow this module
 sys.path.append(str(ROOT / "benches"))
+import ngspice  # noqa: E402
 import trim  # noqa: E402
 import trim_search  # noqa: E402
 
@@ -145,18 +145,10 @@ def ota_deck(environment, bias):
 # READING
 def read_values(path, names):
     """Lines of "name = value", each of the names exactly once."""
-    values = {}
-    with open(path) as text:
-        for number, line in enumerate(text, 1):
-            fields = line.split()
-            if len(fields) != 3 or fields[1] != "=":
-                raise ValueError(f"{path}:{number}: expected a name and a value: {line.strip()!r}")
-            name, _, value = fields
-            if name not in names or name in values:
-                raise ValueError(f"{path}:{number}: unexpected or repeated {name}")
-            values[name] = float(value)
-            if not math.isfinite(values[name]):
-                raise ValueError(f"{path}:{number}: {name} is not finite")
+    values = ngspice.read_assignments(path)
+    unexpected = sorted(set(values) - set(names))
+    if unexpected:
+        raise ValueError(f"{path}: unexpected {', '.join(unexpected)}")
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{path}: no value for {', '.join(missing)}")
@@ -216,27 +208,13 @@ def read_environment(environ=os.environ):
     return environment
 
 
-def run(directory, name, text, outputs):
-    directory = Path(directory)
-    for output in outputs:
-        (directory / output).unlink(missing_ok=True)
-    deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
-    deck_path.write_text(text)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise trim_search.SimulationError(f"ngspice stopped with code {done.returncode} on {deck_path}, see {log_path}")
-    trim_search.check_log(log_path)
-
-
 def simulate(environment):
     directory = Path(environment["directory"])
     temperature = environment["temperature"]
 
     # CORE AND SINK
     outputs = ("core_op.txt", "mu_noise", "mu_noise_check", "sum_admittance", "core_temperatures.txt")
-    run(directory, "core_noise", core_deck(environment), outputs)
+    ngspice.run(directory, "core_noise", lambda first: core_deck(environment), outputs)
     op = read_op(directory / "core_op.txt")
     points = [(trim.NOMINAL_CODE, point) for point in temperatures(temperature)]
     mus = trim_search.read_results(directory / "core_temperatures.txt", points, temperature_swept=True)
@@ -245,7 +223,7 @@ def simulate(environment):
 
     # INTEGRATOR OTA
     outputs = ("ota_op.txt", "ota_input_noise", "ota_output_noise")
-    run(directory, "ota_noise", ota_deck(environment, op["op_bias"]), outputs)
+    ngspice.run(directory, "ota_noise", lambda first: ota_deck(environment, op["op_bias"]), outputs)
     vint = read_values(directory / "ota_op.txt", ("op_vint",))["op_vint"]
     if abs(vint - VCM) > VCM_TOLERANCE:
         raise ValueError(f"vint {vint:.4f} V in reset, not at vcm: the OTA is not in unity feedback")

@@ -8,6 +8,7 @@ import pytest
 
 import agreement
 import blocks
+import ngspice
 import trim
 import zamtherm_model as model
 
@@ -200,10 +201,10 @@ def test_read_values(tmp_path):
 def test_simulation_log_with_an_error_fails(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("Note: fine\nError: measure  v_reset  find(AT) : out of interval\n")
-    with pytest.raises(blocks.SimulationError):
-        blocks.check_log(path)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(path)
     path.write_text("Note: fine\n")
-    blocks.check_log(path)
+    ngspice.check_log(path)
 
 
 def test_walk_reaches_every_code_once():

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np
 import pytest
 
+import ngspice
 import nominal_curve
 import trim
 import trim_search
@@ -303,12 +304,12 @@ def test_missing_results_fail(tmp_path):
 
 @pytest.mark.parametrize("name", ["trim_log_failed_op.txt", "trim_log_transient_op.txt", "trim_log_clipped_index.txt"])
 def test_failed_operating_point_fails(name):
-    with pytest.raises(trim_search.SimulationError):
-        trim_search.check_log(CASES / name)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(CASES / name)
 
 
 def test_clean_log_passes():
-    trim_search.check_log(CASES / "trim_log_clean.txt")
+    ngspice.check_log(CASES / "trim_log_clean.txt")
 
 
 def test_outside_signoff_fails():
@@ -388,5 +389,5 @@ def test_failed_deck_is_retried_with_more_iterations(tmp_path, fake_ngspice):
 
 def test_deck_that_fails_twice_fails(tmp_path, fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_ALWAYS", "1")
-    with pytest.raises(trim_search.SimulationError):
+    with pytest.raises(ngspice.SimulationError):
         trim_search.run(tmp_path, "temperatures", ["dc temp 37 37 1"], fake_ngspice)
