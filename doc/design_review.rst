@@ -137,7 +137,13 @@ extracted one; R1 to S2 come from the schematic.
        are not in that run.
      - Row ``supply_shift`` (``model``, every corner): met, 0.085 C at tt and fast_hot (one
        count) and 0 at slow_cold (CI run of 2568963). The planted fault that ties the
-       switches' wells to vdda reads 0.68 C at slow_cold and is caught.
+       switches' wells to vdda reads 0.68 C at slow_cold and is caught. Over the 20 seeds at
+       each corner of the same run (the model's switching decks, schematic switches, integrator
+       and comparator with mismatch) the pair charge at 37 C spreads by 0.16 to 0.21 fC one
+       sigma around -0.44 to -0.48 fC, and it moves by at most 0.043 fC from 1.14 to 1.32 V
+       (-0.013 to 0.043 fC at tt, -0.009 to 0.022 fC at slow_cold, -0.026 to 0.043 fC at
+       fast_hot), against the 0.2 fC that would take 0.3 C; the largest supply shift of a
+       draw is 0.17 C (two counts, fast_hot).
    * - F1
      - The untrimmed reading spreads wider than the 4-bit trim reaches: P/C at 37 C followed the
        MOS corner (1.043 tt, 1.057 slow_cold, 0.983 fast_hot, 0.972 ff with wcs passives, 1.069
@@ -256,18 +262,36 @@ crossing, so there only the process and passive corners differ.
      - ff, wcs, 1.14 V, 0 C
      - ss, bcs, 1.32 V, 70 C
      - Result
-   * - ``conversion`` (count error, 3 counts; tree of 5636ee2)
-     - 1.26
-     - 1.17
+   * - ``conversion`` (count error, 3 counts; tree of ff3d48a)
+     - 0.26
+     - 0.16
      - 0.74
      - 0.71
      - met
-   * - ``conversion`` (supply current, 3 uA; tree of 5636ee2)
+   * - ``conversion`` (supply current, 3 uA; tree of ff3d48a)
      - 0.95 uA
      - 1.86 uA
      - 0.98 uA
-     - 1.81 uA
+     - 1.80 uA
      - met
+   * - ``model`` without mismatch (error after trim over 0 to 70 C; tree of ff3d48a)
+     - 1.02 C
+     - 0.74 C
+     - 0.69 C
+     - 0.72 C
+     - (the 2 C row is judged with mismatch)
+   * - ``model`` (supply_shift, 0.3 C; tree of ff3d48a)
+     - 0
+     - 0.085 C
+     - 0.17 C
+     - 0
+     - met
+   * - ``model`` (body_range_error, stretch, 0.5 C; tree of ff3d48a)
+     - 0.63 C
+     - 0.49 C
+     - 0.29 C
+     - 0.54 C
+     - missed at two
    * - ``enable`` (settle error 200 us after en, 1%; tree of 5636ee2)
      - 0.00043%
      - 9e-7%
@@ -304,11 +328,11 @@ crossing, so there only the process and passive corners differ.
      - 0.18 mV
      - 0.18 mV
      - (no limit)
-   * - ``pair_charge`` (net charge of one on and off pair; tree of 45147ca)
-     - 0.014 fC
-     - 0.022 fC
-     - 0.020 fC
-     - 0.016 fC
+   * - ``pair_charge`` (net charge of one on and off pair, sum held by a source; tree of ff3d48a)
+     - -0.006 fC
+     - 0.024 fC
+     - 0.021 fC
+     - 0.007 fC
      - (no limit)
    * - ``core_supply`` (mu shift, 300 ppm; C copy, 0.1%; tree of 5636ee2)
      - 72 ppm; 0.055%
@@ -334,6 +358,15 @@ crossing, so there only the process and passive corners differ.
      - 5 of 20
      - 8 of 20
      - missed (F1)
+
+After the steering pair became PMOS with its wells on the tail and the replica gained its
+resistor (case S2), the benches that hold the packet switches ran again at the four crossings on
+the tree of ff3d48a: the conversion, pair_charge and the model without mismatch (``signoff sim``
+with the configurations of ``make crossings``, ``--samples 0`` for the model). The trim search,
+whose deck holds the sink, was not run again at the crossings; at the three corners it ran in CI.
+Before the switch change the conversion read 1.26, 1.17, 0.74 and 0.71 counts and 0.95, 1.86,
+0.98 and 1.81 uA, and pair_charge 0.014, 0.022, 0.020 and 0.016 fC (trees of 5636ee2 and
+45147ca).
 
 The rows marked with a commit ran again after the change that commit brings: the conversion
 (which now powers the macro up from zero supply), the enable, start-up, core loop and core supply
