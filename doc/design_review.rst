@@ -79,7 +79,7 @@ extracted one; R1 to S2 come from the schematic.
        it read -0.73 fC at tt, 37 C, 1.2 V: the gate-leak replica's 5 pF held the sink
        cascode's source for about 1 us after each tail step. A 0.47 MOhm rhigh now sits
        between the cascode and the replica, and with the PMOS switches of case S2 the pair
-       reads -0.45 to -0.47 fC at 37 C (doc/failures.md). The model
+       reads -0.44 to -0.48 fC at 37 C (model without mismatch, CI run of 2568963). The model
        carries the remaining charge, measured with the real integrator and comparator, into
        every conversion.
      - Rows ``conversion_typical``, ``model_agreement`` and ``temperature_error``; the model's
@@ -130,7 +130,7 @@ extracted one; R1 to S2 come from the schematic.
        from 1.14 to 1.32 V, and the model's supply shift was 0.43 C at tt, 0.77 C once the wire
        loads were in its switching deck; PMOS switches with their
        wells on the tail take a channel charge set by the summing node, and the pair charge now
-       moves at most 0.006 fC. A first look with the summing node held at 0.6 V by a source and bs from two inverters
+       moves at most 0.011 fC (CI run of 2568963). A first look with the summing node held at 0.6 V by a source and bs from two inverters
        (``pair_charge``, tt, 92b98e9, swept over 1.14 and 1.32 V at 0, 37 and 70 C): the pair
        charge is 0.012 fC at 1.14 V and 0.018 fC at 1.32 V at 37 C, so it moves 0.006 fC, about
        0.12 count or 0.01 C over 3,970 pairs. The real integrator and the latch's own timing

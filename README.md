@@ -156,6 +156,7 @@ The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle
 | `model/trim.py`, `model/nominal_curve.py` | the trim procedure (code nearest to the nominal curve at 37 C) and the generator of the nominal transfer curve it reads |
 | `model/zamtherm_model.py` | the conversion model: the integrator's charge cycle by cycle over 8192 cycles, with P, the packet, leakage, pair charge, offset and noise, the trim and the error figures |
 | `model/blocks.py` | the block simulations that give the model its parameters at the run's corner and sample: DC sweeps of the core and sink, leakage, one short switching transient, the comparator's offset and the OTA's noise |
+| `model/ngspice.py` | one batch run of ngspice with its log check and the DC decks' retry, shared by the trim search, the model's blocks, the noise estimate and the agreement bench |
 | `model/noise_spectra.py` | the noise estimate: `.noise` densities of the integrator and core referred to the count through the conversion's own filter |
 | `tests/logic/` | the control's self-checking testbench around a reference count, and its reset test, run in Icarus |
 | `flow/` | the kit's stock OpenROAD flow for ihp-sg13g2 on the control, with the slack at the slow and fast corners |

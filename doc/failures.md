@@ -27,7 +27,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Stacks too wide.** 10/60 stacks were too soft at fast_hot (ratio error 0.2 to 0.3%). The 6/100 stacks fixed it.
 - **Drivers without feedback delay.** The pair charge was -0.13 fC because both gates moved together. A two-inverter delay in each cross-coupled NAND brought it to about 0.03 fC.
 - **Bench tolerances.** Default ngspice tolerances read -0.51 fC instead of 0.017 fC. The pair_charge bench sets its own tight tolerances.
-- **Pair charge with the real integrator, and its supply dependence.** The model's switching bench, with the real integrator, comparator and wire loads, read -0.73 fC for one on and off pair at tt, 1.2 V, 37 C (the pair_charge bench, with sum held by a source, reads 0.012 fC), and -0.86 fC at 1.14 V against -0.38 fC at 1.32 V. That is 0.77 C of supply shift at tt in the model, against 0.3 C allowed. Two causes. The sum node steps by about +13 mV and -13 mV against vcm with the packet state (the OTA's input error is I x Ccomp / (gm1 x Cint)), so tail steps by about 10 mV at each edge, and the 5 pF of replica gates on sink_top held the cascode source still for about 1 us, so the sink fell by the step over the cascode's 9 MOhm and about 0.6 fC of each packet left through dump. Second, the NMOS switches' gates swung to vdda with an overdrive of 31 mV at 1.14 V and 207 mV at 1.32 V, so the charge they coupled at each edge split between sum and dump by an amount that followed vdda. The fix: PMOS switches turned on by pulling the gate to vssa, with their n-wells on tail (overdrive set by the sum node, no body effect from vdda), NOR drivers with the same make-before-break order, and a 0.47 MOhm rhigh between sink_top and the replica gates. The pair now reads -0.45 to -0.47 fC at 37 C and moves at most 0.006 fC from 1.14 to 1.32 V at the three corners; the model's supply shift fell from 0.43, 0.34 and 0.43 C to 0.085, 0 and 0.085 C (tt, slow_cold, fast_hot). Tried and not kept: NMOS switches of 0.15u to 0.75u (the supply term changes sign near 0.5u at tt, but at a different width at each corner), PMOS switches with their wells at vdda (0.46 fC of supply term at ss, 1.32 V through the body effect), 2u and 4u PMOS switches (a width-dependent term grows), and 300 to 1800 um of replica resistance (the drawn core's sweep deck then found no operating point at 1.14 V at tt in the model).
+- **Pair charge with the real integrator, and its supply dependence.** The model's switching bench, with the real integrator, comparator and wire loads, read -0.73 fC for one on and off pair at tt, 1.2 V, 37 C (the pair_charge bench, with sum held by a source, reads 0.012 fC), and -0.86 fC at 1.14 V against -0.38 fC at 1.32 V. That is 0.77 C of supply shift at tt in the model, against 0.3 C allowed. Two causes. The sum node steps by about +13 mV and -13 mV against vcm with the packet state (the OTA's input error is I x Ccomp / (gm1 x Cint)), so tail steps by about 10 mV at each edge, and the 5 pF of replica gates on sink_top held the cascode source still for about 1 us, so the sink fell by the step over the cascode's 9 MOhm and about 0.6 fC of each packet left through dump. Second, the NMOS switches' gates swung to vdda with an overdrive of 31 mV at 1.14 V and 207 mV at 1.32 V, so the charge they coupled at each edge split between sum and dump by an amount that followed vdda. The fix: PMOS switches turned on by pulling the gate to vssa, with their n-wells on tail (overdrive set by the sum node, no body effect from vdda), NOR drivers with the same make-before-break order, and a 0.47 MOhm rhigh between sink_top and the replica gates. The pair now reads -0.44 to -0.48 fC at 37 C and moves at most 0.011 fC from 1.14 to 1.32 V at the three corners (0.005 fC tt, 0.011 fC slow_cold, 0.001 fC fast_hot); the model's supply shift fell from 0.43, 0.34 and 0.43 C to 0.085, 0 and 0.085 C (tt, slow_cold, fast_hot). The figures after the fix are from the model's runs without mismatch in the CI run of 2568963; those before it from `signoff sim` of the model on working trees before a5b43c0, which were not kept. Tried and not kept: NMOS switches of 0.15u to 0.75u (the supply term changes sign near 0.5u at tt, but at a different width at each corner), PMOS switches with their wells at vdda (0.46 fC of supply term at ss, 1.32 V through the body effect), 2u and 4u PMOS switches (a width-dependent term grows), and 300 to 1800 um of replica resistance (the drawn core's sweep deck then found no operating point at 1.14 V at tt in the model).
 
 ## Model
 
