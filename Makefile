@@ -68,3 +68,21 @@ crossings: rtl layout
 .PHONY: flow
 flow:
 	flow/run.sh build/flow
+
+# Mismatch budget of the trim search: the untrimmed error's spread at tt with mismatch left on in
+# one class of devices at a time. Its configuration lives under build/, out of CI's reach.
+BUDGET_CLASSES := all npn mos rhigh mos_core mos_switches
+BUDGET_SAMPLES := 20
+
+.PHONY: budget
+budget:
+	@mkdir -p build/budget
+	@{ printf '%s\n' 'include = "signoff/zamtherm.toml"' 'name = "budget"'; \
+	  for class in $(BUDGET_CLASSES); do printf '%s\n' '' '[[bench]]' "name = \"budget_$$class\"" \
+	    "command = \"python3 benches/mismatch_budget.py $$class\"" 'cell = ["current_core", "packet_switches"]'; \
+	  done; } > build/budget.toml
+	@for class in $(BUDGET_CLASSES); do \
+	  signoff sim build/budget.toml budget_$$class --corner tt --samples $(BUDGET_SAMPLES) --schematic -j $(JOBS) \
+	    --out build/budget/$$class > build/budget/$$class.log 2>&1; \
+	  grep -h -v '^Not a sign-off' build/budget/$$class.log; done
+	$(PYTHON) benches/mismatch_budget.py summary build/budget --samples $(BUDGET_SAMPLES) $(BUDGET_CLASSES)

@@ -241,6 +241,55 @@ extracted one; R1 to S2 come from the schematic.
      - No change: a common scale error of every P copy, taken out by the trim at 37 C; its
        change over temperature is part of the trimmed error.
      - Row ``trimmed_error_37``.
+   * - M1
+     - The analysis of F1 holds for this architecture: the untrimmed spread (6.5 C one sigma on
+       the schematic, 7.0 to 7.2 C on the drawn core) must come down to 2.0 C by a change of
+       architecture. The npn pair and its replica are 4.5 C of it, MOS 3.1 C and rhigh 2.4 C
+       (split below), and no single class is inside what the trim allows.
+     - serious
+     - Open. The control steps a ten-state rotation pointer (one-hot sel, chop) through every
+       conversion, each state within one cycle of a tenth, and releases rst through a two-flop
+       synchroniser. The rotating core (ten groups of eight units changing roles, chopped
+       mirrors, copies and sink) runs without mismatch, but its DC decks lost the operating
+       point in several states under mismatch (attempt 1, doc/failures.md), so it is not in
+       the tree and the budget after it was not run.
+     - ``logic`` (0 failures in 967,000 checks, shares checked at CYCLES 10, 17, 256 and 8192)
+       and ``flow`` (0.353 / 0.118 ns), tree after c6a5dc3. Rows ``untrimmed_spread``,
+       ``trimmed_error_37``, ``trim_reach_used`` and ``temperature_error`` open.
+
+Mismatch budget
+---------------
+
+The trim search's untrimmed error at 37 C with mismatch left on in one class of devices and off
+(``mm_ok=0``) in every other, one sigma over 20 seeds at tt, schematic (``make budget``, tree after
+c6a5dc3, whose circuit is that of c6a5dc3). Switching devices off moves ngspice's draws, so a
+seed does not give a class the same draw as in the run with every device, and only the sigmas
+compare. The goals of case M1 are in the last column; the run after the rotation is still to come.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Before
+     - Goal
+   * - every device
+     - 6.50 C
+     - 2.0 C
+   * - npn13G2
+     - 5.14 C
+     - 0.8 C
+   * - MOS
+     - 2.71 C
+     - 1.2 C
+   * - MOS of the current core
+     - 2.53 C
+     -
+   * - MOS of the packet switches
+     - 0.73 C
+     -
+   * - rhigh
+     - 2.49 C
+     - 1.0 C
 
 Crossings
 ---------

@@ -16,12 +16,14 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -min 0 [get_ports bs]
 set_input_delay {*}$outside -max 200 [get_ports bs]
 
-set_output_delay {*}$outside -min 0 [get_ports {int_reset valid count[*]}]
-set_output_delay {*}$outside -max 200 [get_ports {int_reset valid count[*]}]
+# The core reads sel and chop as static levels between steps, so they share the budget of
+# int_reset and valid.
+set_output_delay {*}$outside -min 0 [get_ports {int_reset valid count[*] sel[*] chop}]
+set_output_delay {*}$outside -max 200 [get_ports {int_reset valid count[*] sel[*] chop}]
 
 # ASYNCHRONOUS INPUTS
-# en passes the two-flop synchroniser and rst clears the registers at any time. Neither has a
-# phase to clk, so each keeps a 10 ns bound to its registers and no hold or removal check.
+# en passes its two-flop synchroniser and rst sets the reset synchroniser at any time. Neither has
+# a phase to clk, so each keeps a 10 ns bound to its registers and no hold or removal check.
 set_input_delay -clock clk 0 [get_ports {en rst}]
 set_max_delay 10 -ignore_clock_latency -from [get_ports {en rst}]
 set_false_path -hold -from [get_ports {en rst}]

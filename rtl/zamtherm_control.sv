@@ -1,4 +1,4 @@
-// Conversion sequencer and packet counter of the zamtherm temperature sensor.
+// Conversion sequencer, packet counter and element rotation of the zamtherm temperature sensor.
 `timescale 1ns / 1ps
 
 module zamtherm_control #(
@@ -11,11 +11,15 @@ module zamtherm_control #(
     input  logic        bs,         // comparator decision, held for the whole period
     output logic        int_reset,
     output logic        valid,
-    output logic [12:0] count
+    output logic [12:0] count,
+    output logic [ 9:0] sel,        // one-hot rotation state of the npn groups
+    output logic        chop        // high in the odd rotation states
 );
 
   localparam int TimerWidth = $clog2((SETTLE > CYCLES ? SETTLE : CYCLES) + 1);
   localparam logic [12:0] CountMax = 13'h1fff;
+  localparam int States = 10;
+  localparam int DwellWidth = $clog2(CYCLES + States);
 
   typedef enum logic [1:0] {
     IDLE,
@@ -25,19 +29,33 @@ module zamtherm_control #(
   } state_t;
 
   state_t                  state;
+  logic   [           1:0] reset_sync;
+  logic                    reset;
   logic   [           1:0] en_sync;
   logic   [TimerWidth-1:0] timer;
   logic   [          12:0] packets;
+  logic   [DwellWidth-1:0] dwell;
+  logic   [DwellWidth-1:0] dwell_next;
+  logic                    rotating;
+
+  // RESET SYNCHRONISER
+  // rst clears everything at once; its release waits for two rising edges.
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) reset_sync <= 2'b11;
+    else reset_sync <= {reset_sync[0], 1'b0};
+  end
+
+  assign reset = reset_sync[1];
 
   // EN SYNCHRONISER
-  always_ff @(posedge clk or posedge rst) begin
-    if (rst) en_sync <= 2'b00;
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) en_sync <= 2'b00;
     else en_sync <= {en_sync[0], en};
   end
 
   // SEQUENCER
-  always_ff @(posedge clk or posedge rst) begin
-    if (rst) begin
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
       state     <= IDLE;
       timer     <= '0;
       int_reset <= 1'b1;
@@ -80,10 +98,34 @@ module zamtherm_control #(
 
   // PACKET COUNTER
   // bs is sampled mid-period, well after the comparator's latch has settled.
-  always_ff @(negedge clk or posedge rst) begin
-    if (rst) packets <= '0;
+  always_ff @(negedge clk or posedge reset) begin
+    if (reset) packets <= '0;
     else if (state == CLEAR) packets <= '0;
     else if (state == CONVERT && bs && packets != CountMax) packets <= packets + 1'b1;
+  end
+
+  // ROTATION POINTER
+  // dwell holds States times the conversion period's index modulo CYCLES, so the pointer steps
+  // nine times a conversion and gives each state CYCLES / States periods, rounded either way.
+  assign rotating   = en_sync[1] && state == CONVERT && timer != TimerWidth'(CYCLES - 1);
+  assign dwell_next = dwell + DwellWidth'(States);
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      sel   <= 10'b1;
+      chop  <= 1'b0;
+      dwell <= '0;
+    end else if (!rotating) begin
+      sel   <= 10'b1;
+      chop  <= 1'b0;
+      dwell <= '0;
+    end else if (dwell_next >= DwellWidth'(CYCLES)) begin
+      sel   <= {sel[8:0], sel[9]};
+      chop  <= ~chop;
+      dwell <= dwell_next - DwellWidth'(CYCLES);
+    end else begin
+      dwell <= dwell_next;
+    end
   end
 
 endmodule

@@ -19,11 +19,14 @@ XCw5 bs_b vssa cparasitic c=10f
 XCw6 int_reset vssa cparasitic c=10f
 
 * LOGIC
+* The rotation lines sel9..sel0 and chop stay inside the digital domain: this core has no
+* rotating npn groups yet, so nothing analog takes them.
 * The bridges threshold at half the logic supply, with no band, because a band makes a
 * 0 to x to 1 input two rising edges in Verilog.
 Ato_logic [clk rst en bs] [clk_d rst_d en_d bs_d] zamtherm_to_logic
 Alogic [clk_d rst_d en_d bs_d] [int_reset_d valid_d count12_d count11_d count10_d count9_d
-+ count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d] zamtherm_control_rtl
++ count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d chop_d] zamtherm_control_rtl
 Afrom_logic [int_reset_d valid_d count12_d count11_d count10_d count9_d count8_d count7_d
 + count6_d count5_d count4_d count3_d count2_d count1_d count0_d] [int_reset valid count12 count11
 + count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0] zamtherm_from_logic

@@ -18,36 +18,36 @@ def test_clean_run_has_no_failures():
 
 
 def test_failures_of_a_faulted_run():
-    assert logic.parse_logic(case("logic_tb_faulted.log")) == 53490
+    assert logic.parse_logic(case("logic_tb_faulted.log")) == 45656
 
 
 def test_run_stopped_by_the_watchdog_fails():
     text = case("logic_tb_stopped.log")
-    assert "failures 0 checks 498" in text
+    assert "failures 0 checks 1729" in text
     with pytest.raises(logic.BenchError):
         logic.parse_logic(text)
 
 
 def test_too_few_checks_fail():
     with pytest.raises(logic.BenchError):
-        logic.parse_logic("failures 0 checks 481700\n")
+        logic.parse_logic("failures 0 checks 966999\n")
     with pytest.raises(logic.BenchError):
         logic.parse_logic("failures 0 checks 0\n", least_checks=0)
     with pytest.raises(logic.BenchError):
         logic.parse_reset("unknown_outputs 0 samples 0\n", least_samples=0)
-    assert logic.parse_logic("failures 2 checks 481702\n") == 2
+    assert logic.parse_logic("failures 2 checks 967001\n") == 2
 
 
 @pytest.mark.parametrize(
     "text",
     [
         "",
-        "failures checks 481701\n",
-        "failures -1 checks 481701\n",
-        "failures 0x3 checks 481701\n",
-        "failures 3 checks 481701 conversions 12\n",
+        "failures checks 967000\n",
+        "failures -1 checks 967000\n",
+        "failures 0x3 checks 967000\n",
+        "failures 3 checks 967000 conversions 12\n",
         "failures = 0\n",
-        "failures 0 checks 481701\nfailures 4 checks 481701\n",
+        "failures 0 checks 967000\nfailures 4 checks 967000\n",
     ],
 )
 def test_garbled_logic_summary_fails(text):
@@ -68,10 +68,10 @@ def test_unknowns_before_the_first_edge_are_counted():
     "text",
     [
         "",
-        "unknown_outputs 0 samples 169439\n",
+        "unknown_outputs 0 samples 169479\n",
         "unknown_outputs 0\n",
-        "unknown_outputs x samples 169440\n",
-        "unknown_outputs 0 samples 169440\nunknown_outputs 0 samples 169440\n",
+        "unknown_outputs x samples 169480\n",
+        "unknown_outputs 0 samples 169480\nunknown_outputs 0 samples 169480\n",
     ],
 )
 def test_garbled_reset_summary_fails(text):
@@ -89,7 +89,7 @@ def test_summaries_are_not_confused():
         case("logic_tb_faulted.log") + case("logic_reset_unknown.log"),
         case("logic_reset_unknown.log") + case("logic_tb_faulted.log"),
     ):
-        assert logic.parse_logic(text) == 53490
+        assert logic.parse_logic(text) == 45656
         assert logic.parse_reset(text) == 10
 
 
@@ -116,7 +116,7 @@ def test_printed_figures(monkeypatch, tmp_path, capsys, figures):
 # RUNS THAT FAIL
 def test_failing_command_fails(tmp_path):
     with pytest.raises(logic.BenchError):
-        logic.run([sys.executable, "-c", "print('failures 0 checks 481701'); raise SystemExit(3)"],
+        logic.run([sys.executable, "-c", "print('failures 0 checks 967000'); raise SystemExit(3)"],
                   tmp_path / "run.log")
 
 

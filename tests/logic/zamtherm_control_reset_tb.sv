@@ -7,9 +7,10 @@ module zamtherm_control_reset_tb;
   localparam int Period = 1000;  // ns
   localparam int Step = 50;  // ns between samples, so every clock edge is sampled too
   localparam int ResetEdges = 4;
+  localparam int ResetRelease = 2;  // rising edges the reset synchroniser holds after rst falls
 
-  // Reset, the settle and one whole conversion up to valid, then a margin of 16 edges.
-  localparam int RunEdges = ResetEdges + 1 + Settle + Cycles + 3 + 16;
+  // Reset and its release, the settle and a whole conversion up to valid, then 16 spare edges.
+  localparam int RunEdges = ResetEdges + ResetRelease + 1 + Settle + Cycles + 3 + 16;
 
   logic        clk;
   logic        rst;
@@ -18,6 +19,8 @@ module zamtherm_control_reset_tb;
   logic        int_reset;
   logic        valid;
   logic [12:0] count;
+  logic [ 9:0] sel;
+  logic        chop;
 
   int          unknown_outputs = 0;
   int          samples = 0;
@@ -35,7 +38,9 @@ module zamtherm_control_reset_tb;
       .bs(bs),
       .int_reset(int_reset),
       .valid(valid),
-      .count(count)
+      .count(count),
+      .sel(sel),
+      .chop(chop)
   );
 
   // INPUTS
@@ -58,22 +63,28 @@ module zamtherm_control_reset_tb;
   // Icarus 13 keeps the first result of $isunknown on a concatenation, so each output is
   // tested on its own.
   function automatic bit unknown();
-    return $isunknown(int_reset) || $isunknown(valid) || $isunknown(count);
+    return $isunknown(int_reset) || $isunknown(valid) || $isunknown(count) || $isunknown(sel) ||
+        $isunknown(chop);
+  endfunction
+
+  function automatic string outputs();
+    return $sformatf("int_reset %b valid %b count %b sel %b chop %b", int_reset, valid, count, sel,
+                     chop);
   endfunction
 
   // ANY CHANGE TO AN UNKNOWN
-  // Each change is checked 0.1 ps later, once the time step has settled, because a process woken
-  // by one output can still read another that the same edge is about to update.
+  // Each change is checked 1 ps later, once the time step has settled, because a process woken by
+  // one output can still read another that the same edge is about to update. A shorter delay
+  // rounds to zero at this module's 1 ps precision.
   task automatic check_change();
-    #0.0001;
+    #0.001;
     if (unknown()) begin
       unknown_outputs++;
-      $display("unknown output after a change at %0.4f ns: int_reset %b valid %b count %b", $realtime,
-               int_reset, valid, count);
+      $display("unknown output after a change at %0.4f ns: %s", $realtime, outputs());
     end
   endtask
 
-  always @(int_reset, valid, count) begin
+  always @(int_reset, valid, count, sel, chop) begin
     if (watching)
       fork
         check_change();
@@ -92,8 +103,7 @@ module zamtherm_control_reset_tb;
       if (unknown()) begin
         unknown_outputs++;
         if (unknown_outputs <= 10)
-          $display("unknown output sampled at %0.3f ns: int_reset %b valid %b count %b", $realtime,
-                   int_reset, valid, count);
+          $display("unknown output sampled at %0.3f ns: %s", $realtime, outputs());
       end
       #(Step);
     end

@@ -9,6 +9,9 @@ module zamtherm_control_case #(
   // Edges from the first one that samples en high to the one that raises valid, for the second
   // synchroniser flop, the idle edge, SETTLE wait edges, the clear edge and CYCLES conversion edges.
   localparam int Latency = SETTLE + CYCLES + 3;
+  localparam int ResetRelease = 2;  // rising edges the reset synchroniser holds after rst falls
+  localparam int States = 10;
+  localparam logic [States-1:0] OddStates = 10'b1010101010;
   localparam int Period = 1000;  // ns
   localparam int CountMax = 8191;
   localparam int ReportedFailures = 10;
@@ -20,6 +23,8 @@ module zamtherm_control_case #(
   logic        int_reset;
   logic        valid;
   logic [12:0] count;
+  logic [ 9:0] sel;
+  logic        chop;
 
   int          failures = 0;
   int          checks = 0;
@@ -40,7 +45,9 @@ module zamtherm_control_case #(
       .bs(bs),
       .int_reset(int_reset),
       .valid(valid),
-      .count(count)
+      .count(count),
+      .sel(sel),
+      .chop(chop)
   );
 
   always #(Period / 2) clk = ~clk;
@@ -58,9 +65,11 @@ module zamtherm_control_case #(
   // REFERENCE MODEL
   // The model counts by position in the conversion period, not by state. age is the number of
   // edges at which the sequencer has seen en high without a break.
+  int       model_release = ResetRelease;
   bit [1:0] model_sync;
   int       age;
   bit       counted;  // the period that just ended lies in a window
+  bit       opening;  // the period that just began is a window's first
   int       window_sum;
   bit       model_int_reset = 1'b1;
   bit       model_valid = 1'b0;
@@ -70,6 +79,7 @@ module zamtherm_control_case #(
     model_sync      = 2'b00;
     age             = 0;
     counted         = 1'b0;
+    opening         = 1'b0;
     window_sum      = 0;
     model_int_reset = 1'b1;
     model_valid     = 1'b0;
@@ -81,6 +91,7 @@ module zamtherm_control_case #(
     int position;
     if (counted && bs) window_sum++;
     model_valid = 1'b0;
+    opening     = 1'b0;
     if (!model_sync[1]) begin
       age             = 0;
       counted         = 1'b0;
@@ -93,7 +104,8 @@ module zamtherm_control_case #(
         model_int_reset = 1'b1;
       end else begin
         position = phase % (CYCLES + 1);
-        if (position == 0) window_sum = 0;
+        opening = position == 0;
+        if (opening) window_sum = 0;
         counted         = position < CYCLES;
         model_int_reset = !counted;
         if (position == CYCLES) begin
@@ -105,10 +117,46 @@ module zamtherm_control_case #(
     model_sync = {model_sync[0], en};
   endtask
 
+  // ROTATION SHARES
+  // Periods with each sel line high in the model's current window, as the DUT drives them.
+  int shares[States];
+  int previous_pointer;
+  int order_faults;
+
+  task automatic tally();
+    int pointer = -1;
+    if (opening) begin
+      foreach (shares[k]) shares[k] = 0;
+      previous_pointer = 0;
+      order_faults     = 0;
+    end
+    for (int k = States - 1; k >= 0; k--) begin
+      if (sel[k] === 1'b1) begin
+        shares[k]++;
+        pointer = k;
+      end
+    end
+    if (opening ? pointer != 0 : pointer != previous_pointer && pointer != previous_pointer + 1)
+      order_faults++;
+    previous_pointer = pointer;
+  endtask
+
+  task automatic check_shares();
+    for (int k = 0; k < States; k++)
+      check(shares[k] == CYCLES / States || shares[k] == (CYCLES + States - 1) / States,
+            $sformatf("share %0d of state %0d", shares[k], k));
+    check(order_faults == 0, "states in order from 0 to 9");
+  endtask
+
   task automatic compare();
     check(int_reset === model_int_reset, "int_reset against the model");
     check(valid === model_valid, "valid against the model");
     check(count === 13'(model_count), "count against the model");
+    check(!$isunknown(sel) && $countones(sel) == 1, "exactly one sel line high");
+    check(chop === |(sel & OddStates), "chop against the pointer's parity");
+    check(counted || (sel === 10'b1 && chop === 1'b0), "pointer at 0 outside a conversion");
+    if (counted) tally();
+    if (model_valid) check_shares();
     if (valid === 1'b1) begin
       valid_pulses++;
       if (first_valid_edge < 0 && edge_index > valid_mark) first_valid_edge = edge_index;
@@ -118,12 +166,20 @@ module zamtherm_control_case #(
   // A finished case stops comparing, so that its checks add up in the summary.
   always @(posedge clk) begin
     edge_index++;
-    if (rst) model_reset();
-    else model_edge();
+    if (rst) begin
+      model_release = ResetRelease;
+      model_reset();
+    end else if (model_release > 0) begin
+      model_release--;
+      model_reset();
+    end else begin
+      model_edge();
+    end
     #1 if (!done) compare();
   end
 
   always @(posedge rst) begin
+    model_release = ResetRelease;
     model_reset();
     #1 compare();
   end
@@ -242,6 +298,7 @@ module zamtherm_control_case #(
     check(int_reset === 1'b0, "int_reset low one edge later");
     step(1);
     check(int_reset === 1'b1, "int_reset high two edges later");
+    check(sel === 10'b1 && chop === 1'b0, "pointer at 0 two edges after en falls");
     step(2 * (CYCLES + 1));
     check(valid_pulses == pulses, "no valid while en is low");
     check(count === held, "count held while en is low");
@@ -253,9 +310,10 @@ module zamtherm_control_case #(
     step(CYCLES / 3 + 1);
     #398 rst = 1'b1;
     #1 check(int_reset === 1'b1 && valid === 1'b0 && count === 13'd0, "outputs as rst rises");
+    check(sel === 10'b1 && chop === 1'b0, "pointer at 0 as rst rises");
     step(3);
     #248 rst = 1'b0;
-    first            = edge_index + 1;
+    first            = edge_index + 1 + ResetRelease;
     valid_mark       = edge_index;
     first_valid_edge = -1;
     check_latency(first, "first valid after rst falls");
@@ -299,15 +357,22 @@ module zamtherm_control_tb #(
   ) short_window ();
 
   zamtherm_control_case #(
+      .SETTLE(3),
+      .CYCLES(17),
+      .SEED  (41)
+  ) odd_window ();
+
+  zamtherm_control_case #(
       .SETTLE(2),
-      .CYCLES(5),
+      .CYCLES(10),
       .SEED  (37)
   ) shortest ();
 
   initial begin
-    wait (product.done && short_window.done && shortest.done);
-    $display("failures %0d checks %0d", product.failures + short_window.failures + shortest.failures,
-             product.checks + short_window.checks + shortest.checks);
+    wait (product.done && short_window.done && odd_window.done && shortest.done);
+    $display("failures %0d checks %0d",
+             product.failures + short_window.failures + odd_window.failures + shortest.failures,
+             product.checks + short_window.checks + odd_window.checks + shortest.checks);
     $finish;
   end
 

@@ -49,6 +49,7 @@ fed by block simulations at the corner and sample of the run. Rows that are not 
 | ctat_copy_supply (the project's own) | at most 0.1% | 0.055% (0.054 tt, 0.055 slow_cold) | core_supply, fast_hot at 37 C |
 | core_supply_shift (the project's own) | at most 300 ppm | 98 ppm (86 tt, 78 slow_cold) | core_supply, fast_hot at 37 C |
 | core_enable (the project's own) | within 1% 200 us after en | 0.00042 % | enable, slow_cold |
+| untrimmed_spread (the project's own) | at most 2.0 C one sigma, 20 seeds | missed: 7.0 to 7.2 C one sigma, the spread of the same draws as trimmed_error_37 | trim_search, every corner |
 | trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.89 C worst; 47 of 60 draws within (tt 17, slow_cold 13, fast_hot 17) | trim_search, slow_cold |
 | trim_reach_used (the project's own) | at most 80% | missed: 41 of 60 draws within (tt 13, slow_cold 15, fast_hot 13) | trim_search, every corner |
 | temperature_error | within 2.0 C, 20 seeds | missed: 8.93 C worst; 12 of 60 draws beyond 2 C (tt 3, slow_cold 6, fast_hot 3); without mismatch 0.50 C (tt), 0.99 C (slow_cold), 0.85 C (fast_hot) | model, slow_cold sample 4 |
@@ -56,11 +57,11 @@ fed by block simulations at the corner and sample of the run. Rows that are not 
 | model_agreement | within 2 counts | met: 1 count (0 at tt and fast_hot) | agreement, slow_cold |
 | body_range_error (stretch) | within 0.5 C | missed: 0.565 C (0.460 tt, 0.550 fast_hot) | model, slow_cold |
 | thermal_noise (stretch) | at most 0.05 C rms | missed: 0.069 C rms (0.060 tt, 0.052 fast_hot), an estimate that holds the core's flicker noise from 1 Hz; the white part alone is 0.013 C rms | noise, slow_cold |
-| logic_bench | 0 failures | 0 failures in 481,701 checks | logic |
-| logic_reset | 0 unknown outputs | 0 in 169,440 samples | logic |
+| logic_bench | 0 failures | 0 failures in 967,000 checks (`signoff sim`, tree after c6a5dc3 with the rotation pointer and reset synchroniser) | logic |
+| logic_reset | 0 unknown outputs | 0 in 169,480 samples (same run) | logic |
 | flow_violations | 0 | 0 | flow |
-| flow_slack_slow | no negative slack | 0.332 ns | flow |
-| flow_slack_fast | no negative slack | 0.109 ns | flow |
+| flow_slack_slow | no negative slack | 0.353 ns (`signoff sim`, tree after c6a5dc3 with the rotation pointer and reset synchroniser) | flow |
+| flow_slack_fast | no negative slack | 0.118 ns (same run) | flow |
 
 The model's error rows miss for the reason the trim search gives, case F1 of the design review:
 the core's mismatch spreads the untrimmed reading by 7.0 to 7.2 C one sigma (-16.6 to +12.2 C over
@@ -88,8 +89,9 @@ The model and the transistors agree: the agreement bench runs the conversion ben
 noise bench is an estimate from `.noise` at the operating point (ngspice has no periodic noise
 analysis), referred to the count through the conversion's own filter; the flicker noise of the
 core's mirrors sets it, and the sink's switching and the comparator's decision noise are not in
-it. The logic bench runs the control's testbench at three pairs of SETTLE and CYCLES, the product's
-256 and 8192 among them, and the reset test with the product's values. The flow places and routes
+it. The logic bench runs the control's testbench at four pairs of SETTLE and CYCLES (2/10, 3/17, 4/256 and
+the product's 256/8192), checking the count, each rotation state's share of a conversion and the
+pointer after rst and en, and the reset test with the product's values. The flow places and routes
 the control with the kit's stock OpenROAD flow and reads the slack with a 5% derate at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries; KLayout's density and fill checks of the flow
 were not run.
@@ -136,7 +138,7 @@ The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle
 | clk | input | 1 MHz clock |
 | vcm | input | 0.6 V common mode; it also takes the dumped sink current |
 | en | input | low powers down the core, so the OTA loses its bias, and stops the comparator's clock; the control idles |
-| rst | input | asynchronous reset of the control, active high |
+| rst | input | reset of the control, active high: clears every register at once and is released through two flops on clk |
 | trim[3:0] | input | static CTAT trim, code 8 nominal; a higher code raises R2 by one segment a step |
 | count[12:0] | output | last conversion result, saturating at 8191 |
 | valid | output | high for one clock cycle when count is loaded |
@@ -150,7 +152,7 @@ The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle
 | `spice/comparator.spice` | gated clock buffer, StrongARM latch, NOR set-reset latch, 2 pF on vcm |
 | `spice/packet_switches.spice` | cascoded long-channel sink mirroring P + C, steering pair, make-before-break drivers |
 | `spice/zamtherm.spice` | the macro: the four blocks, the control's clock buffer, and the control, which the testbench runs from compiled RTL through d_cosim |
-| `rtl/zamtherm_control.sv` | en synchroniser, sequencer (idle, settle, clear, convert) and saturating packet counter |
+| `rtl/zamtherm_control.sv` | reset and en synchronisers, sequencer (idle, settle, clear, convert), saturating packet counter, and the ten-state rotation pointer (sel, chop) for the npn groups, which the current core does not take yet |
 | `spice/current_core_loads.spice` | the drawn core's extracted wire loads per net, for block benches that run the core's schematic |
 | `layout/current_core.py` | the current core drawn with gdstk: common-centroid npn13G2 array with a ring of dummies, one interdigitated rhigh array with dummies, common-centroid mirrors, Miller capacitor, labelled ports |
 | `model/trim.py`, `model/nominal_curve.py` | the trim procedure (code nearest to the nominal curve at 37 C) and the generator of the nominal transfer curve it reads |
@@ -182,6 +184,7 @@ make layout   # the current core's GDS under build/layout (needs gdstk from PyPI
 make nominal  # the nominal transfer curve that the trim search reads (model/nominal_curve.csv)
 make crossings  # every block's bench once at the four crossings of the ranges, outside CI
 make flow     # the stock OpenROAD flow of the control under build/flow
+make budget   # the trim search's untrimmed spread at tt with mismatch in one class of devices at a time
 ```
 
 `doc/datasheet_plots.py` draws the datasheet's plots from a `signoff run` folder; it needs
@@ -200,7 +203,10 @@ model, the three whole-circuit conversions and the three agreement conversions r
 
 Everything not met stands in `signoff/pending`, with its reason and best figure: the rows
 temperature_error, trimmed_error_37 and trim_reach_used, all three under case F1 of the design
-review after three recorded attempts on the core. CI's last line for zamtherm is therefore SIGNOFF
+review after three recorded attempts on the core, and untrimmed_spread, the project's row on the
+core's untrimmed spread, which the rotation of the npn groups (case M1) is to bring within 2 C.
+The control already steps the rotation pointer; the rotating core is not in this tree (M1 and
+doc/failures.md say how far it got). CI's last line for zamtherm is therefore SIGNOFF
 OPEN, not SIGNOFF PASS, and the macro is not signed off. The stretch rows body_range_error and
 thermal_noise miss and gate nothing. What was not simulated: the control's routed netlist with
 the analog blocks, and an 8192-cycle conversion on transistors (those figures come from the model,

@@ -29,7 +29,7 @@ from a 1.14 to 1.32 V supply.
 | clk | input | conversion clock |
 | vcm | input | 0.6 V common mode of the integrator and comparator; it sinks the dumped packet current |
 | en | input | high to run; low powers the core down, stops the comparator's clock and holds the control idle |
-| rst | input | asynchronous reset of the control, active high |
+| rst | input | reset of the control, active high: clears every register at once and is released through two flops on clk |
 | trim[3:0] | input | static CTAT trim code, 8 is nominal |
 | count[12:0] | output | result of the last conversion, saturating at 8191 |
 | valid | output | high for one clock cycle when count is loaded |
@@ -99,10 +99,10 @@ at the run's corner and mismatch sample.
 | OTA loop phase margin | at least 55 deg | 81.1 deg | schematic | ota_loop, fast_hot |
 | Core loop phase margin | at least 55 deg | 63.9 deg | schematic halves with the drawn core's wire loads | core_loop, fast_hot |
 | Core start-up, within 1% by 200 us | within 1% | 0.00014 % | extracted core | startup, slow_cold |
-| Control testbench, against a reference count | 0 failures | 0 in 481,701 checks | RTL, Icarus | logic |
-| Outputs unknown after reset | 0 | 0 in 169,440 samples | RTL, Icarus | logic |
+| Control testbench, against a reference count and the rotation shares | 0 failures | 0 in 967,000 checks | RTL, Icarus | logic, tree after c6a5dc3 |
+| Outputs unknown after reset | 0 | 0 in 169,480 samples | RTL, Icarus | logic, tree after c6a5dc3 |
 | Control routed by the stock OpenROAD flow | 0 violations | 0 | flow | flow |
-| Setup and hold slack with 5% derate, slow and fast | no negative slack | 0.332 ns (slow), 0.109 ns (fast), both hold | flow | flow |
+| Setup and hold slack with 5% derate, slow and fast | no negative slack | 0.353 ns (slow), 0.118 ns (fast), both hold | flow | flow, tree after c6a5dc3 |
 | Current core area | | 150 x 211 um | layout | `make layout` |
 
 The error rows miss because of the core's mismatch, case F1 of the design review: 14 of the 60
@@ -139,10 +139,6 @@ signoff/zamtherm.toml conversion --corner tt --at temp=0,70` on the tree of 2568
 - Only the current core is drawn. The integrator, comparator and packet switches are schematics
   with estimated wire loads. The control runs as RTL in the whole-circuit benches; it has been
   through the stock flow, but its routed netlist has not been simulated with the analog blocks.
-- rst clears the control's registers asynchronously and its release is not synchronised to clk.
-  Release it away from both clock edges (the counter runs on the falling one), or give it a
-  reset synchroniser outside the macro; the flow checks rst only for a 10 ns path to the
-  registers, with no removal check.
 - The model's noise draws cover the integrator's noise at the decision. The core's current noise
   enters only the noise estimate, not the model's error figures.
 - The whole circuit on transistors is simulated for 256 cycles only. The 8192-cycle figures come
