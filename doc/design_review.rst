@@ -251,8 +251,13 @@ extracted one; R1 to S2 come from the schematic.
        conversion, each state within one cycle of a tenth, and releases rst through a two-flop
        synchroniser. The rotating core (ten groups of eight units changing roles, chopped
        mirrors, copies and sink) runs without mismatch, but its DC decks lost the operating
-       point in several states under mismatch (attempt 1, doc/failures.md), so it is not in
-       the tree and the budget after it was not run.
+       point in several states under mismatch (attempts 1 and 2, doc/failures.md), so it is not
+       in the tree. A transient that steps the states reads its untrimmed spread at tt as
+       0.95 C one sigma with R1 and Ra of four-unit blocks (split under Mismatch budget), and
+       in place of the trim search 0.93 C untrimmed, 0.57 C worst after trim and codes 6 to 9
+       over the 20 seeds. The group logic now holds each role a few ns past its request (branch
+       rotation, e41120a). The trim search and the model on that transient within CI's time,
+       the other corners, the layout and the row figures on the drawn core remain.
      - ``logic`` (0 failures in 967,000 checks, shares checked at CYCLES 10, 17, 256 and 8192)
        and ``flow`` (0.353 / 0.118 ns), tree after c6a5dc3. Rows ``untrimmed_spread``,
        ``trimmed_error_37``, ``trim_reach_used`` and ``temperature_error`` open.
@@ -264,7 +269,7 @@ The trim search's untrimmed error at 37 C with mismatch left on in one class of 
 (``mm_ok=0``) in every other, one sigma over 20 seeds at tt, schematic (``make budget``, tree after
 c6a5dc3, whose circuit is that of c6a5dc3). Switching devices off moves ngspice's draws, so a
 seed does not give a class the same draw as in the run with every device, and only the sigmas
-compare. The goals of case M1 are in the last column; the run after the rotation is still to come.
+compare. The goals of case M1 are in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +295,66 @@ compare. The goals of case M1 are in the last column; the run after the rotation
    * - rhigh
      - 2.49 C
      - 1.0 C
+
+The rotating core (branch rotation) was split the same way, but not by ``make budget``: its trim
+search does not run (its DC decks lose states, doc/failures.md, attempt 2). A scratch transient
+deck outside signoff held code 8 at 37 C, started in state 0, stepped the state every 200 us as
+the control does and read each state's P and sink over the last 20 us; mu is P summed over the
+ten states over the sink summed alike, turned into degrees with the slope of the nominal run
+(0.00144 a degree). Schematic, tt, the seeds of the 20 samples, ``mm_ok=0`` outside the class as
+above. Runs that stopped at a state edge (doc/failures.md) are left out, so the seeds counted are
+given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Rotating core, R1 and Ra of single units (fa9d715)
+     - Its state 0 alone, same runs
+     - R1 and Ra of four-unit blocks (f5aae93)
+     - Goal
+   * - every device
+     - 2.34 C (20 seeds)
+     - 5.24 C
+     - 0.95 C (18 seeds)
+     - 2.0 C
+   * - npn13G2
+     - 0.13 C (17 seeds)
+     - 4.98 C
+     - not run
+     - 0.8 C
+   * - MOS
+     - 0.24 C (14 seeds)
+     - 2.31 C
+     - not run
+     - 1.2 C
+   * - rhigh
+     - 2.07 C (19 seeds)
+     - 2.07 C
+     - 1.13 C (19 seeds)
+     - 1.0 C
+
+Each state alone spreads 4.1 to 7.7 C; their average spreads 2.34 C, and with npn or MOS alone
+the average is within a quarter of a degree, so the rotation and chop take out the groups, the
+mirrors, the copies and the sink as planned. What stayed was rhigh, which nothing rotates: R1,
+Ra1, Ra2 and Ra4 of four 0.5/40 units each. Each is now four blocks of four units (two in series,
+twice in parallel), one unit's resistance at four times the area, which halves their spread.
+The rhigh figure of 1.13 C over 19 seeds is just above its goal and the total of 0.95 C is within
+its own; the two come from different draws, because switching devices off moves ngspice's draws.
+These figures are not the row ``untrimmed_spread``, which the trim search gives on the drawn core.
+
+The same transient deck also stood in for the trim search on the core of f5aae93 (schematic, tt,
+the 20 seeds, every device mismatched): all 16 codes at 37 C, the code nearest to a nominal
+curve taken from the same deck without mismatch (code 8, -10 to 80 C in 5 C steps), and that code
+at 0 and 70 C, each point one transient through the ten states, mu read with the functions of
+``model/trim.py``. Of the 379 transients 337 ran at once; ngspice's stop at a state edge was passed
+by running again with ``method=trap`` (28), ``itl4=100`` (3), both (1), ``vntol=2e-6`` (9) or
+``vntol=5e-6`` (1); where two options ran the same deck their P differed by under 2e-6. Untrimmed: 0.93 C one sigma, -1.53 to +2.15 C. After trim: worst 0.57 C over 0, 37 and
+70 C (seed 16). Codes 6 to 9, so at most 25% of the reach. Within ``untrimmed_spread``,
+``trimmed_error_37`` and ``trim_reach_used`` at tt on the schematic; the slow and fast corners,
+the drawn core and the model's ``temperature_error`` were not run. Against its own nominal
+curve the draw without mismatch reads no error by construction, so the curve's own error at the
+corners is not in these figures either.
 
 Crossings
 ---------

@@ -49,7 +49,7 @@ fed by block simulations at the corner and sample of the run. Rows that are not 
 | ctat_copy_supply (the project's own) | at most 0.1% | 0.055% (0.054 tt, 0.055 slow_cold) | core_supply, fast_hot at 37 C |
 | core_supply_shift (the project's own) | at most 300 ppm | 98 ppm (86 tt, 78 slow_cold) | core_supply, fast_hot at 37 C |
 | core_enable (the project's own) | within 1% 200 us after en | 0.00042 % | enable, slow_cold |
-| untrimmed_spread (the project's own) | at most 2.0 C one sigma, 20 seeds | missed: 7.0 to 7.2 C one sigma, the spread of the same draws as trimmed_error_37 | trim_search, every corner |
+| untrimmed_spread (the project's own) | at most 2.0 C one sigma, 20 seeds | missed: 7.41 C one sigma at slow_cold (7.33 tt, 7.21 fast_hot; CI run of d6ef13c, drawn core), the spread of the same draws as trimmed_error_37 | trim_search, slow_cold |
 | trimmed_error_37 (the project's own) | within 1.5 C, 20 seeds | missed: 9.89 C worst; 47 of 60 draws within (tt 17, slow_cold 13, fast_hot 17) | trim_search, slow_cold |
 | trim_reach_used (the project's own) | at most 80% | missed: 41 of 60 draws within (tt 13, slow_cold 15, fast_hot 13) | trim_search, every corner |
 | temperature_error | within 2.0 C, 20 seeds | missed: 8.93 C worst; 12 of 60 draws beyond 2 C (tt 3, slow_cold 6, fast_hot 3); without mismatch 0.50 C (tt), 0.99 C (slow_cold), 0.85 C (fast_hot) | model, slow_cold sample 4 |
@@ -71,6 +71,9 @@ leaves 0.55 C at 37 C, and their slope over 0 to 70 C, which a one-point trim do
 about 1.6 C at 70 C. Within reach the worst draw reads 1.27 C (tt), 2.14 C (slow_cold) and 1.10 C
 (fast_hot). The supply row reads one count or none, because the model's readings are whole counts
 and one count is 0.085 C.
+
+The one-sigma column divides by the 20 draws; the untrimmed_spread row divides by 19 (sample
+sigma), so the same draws read 7.33, 7.41 and 7.21 C there.
 
 | Corner | Untrimmed error, range | One sigma | Draws beyond 2 C after trim | Worst after trim | Draws at code 0 or 15 |
 |---|---|---|---|---|---|
@@ -206,9 +209,12 @@ temperature_error, trimmed_error_37 and trim_reach_used, all three under case F1
 review after three recorded attempts on the core, and untrimmed_spread, the project's row on the
 core's untrimmed spread, which the rotation of the npn groups (case M1) is to bring within 2 C.
 The control already steps the rotation pointer; the rotating core is not in this tree (M1 and
-doc/failures.md say how far it got). CI's last line for zamtherm is therefore SIGNOFF
-OPEN, not SIGNOFF PASS, and the macro is not signed off. The stretch rows body_range_error and
-thermal_noise miss and gate nothing. What was not simulated: the control's routed netlist with
+doc/failures.md say how far it got: on the branch rotation, a transient that steps its states
+reads 0.93 C untrimmed and 0.57 C worst after trim at tt on the schematic, 20 seeds, while its DC
+decks, on which the trim search and the model stand, still lose states under mismatch).
+CI's last line for zamtherm is therefore SIGNOFF OPEN, not SIGNOFF PASS, and the macro is not
+signed off. The stretch rows body_range_error and thermal_noise miss and gate nothing. What was
+not simulated: the control's routed netlist with
 the analog blocks, and an 8192-cycle conversion on transistors (those figures come from the model,
 which the agreement bench checks on 256 cycles). The datasheet is `doc/datasheet.md`; the design
 review and its runs are in `doc/design_review.rst`, and the failures met on the way in

@@ -90,7 +90,7 @@ at the run's corner and mismatch sample.
 | 256-cycle count against 256 mu, corners | within 3 counts | 1.29 counts worst | extracted core | conversion, slow_cold |
 | Reading error after trim, 0 to 70 C, 20 seeds a corner | within 2 C | missed: 8.93 C worst, 48 of 60 draws within | model | model, slow_cold sample 4 |
 | Reading error after trim without mismatch | | 0.50 C (tt), 0.99 C (slow_cold), 0.85 C (fast_hot) | model | model |
-| Untrimmed reading error at 37 C (code 8), 20 seeds a corner | | 7.0 to 7.2 C one sigma, -16.6 to +12.2 C | model | model |
+| Untrimmed reading error at 37 C (code 8), 20 seeds a corner | | 7.0 to 7.2 C one sigma dividing by the 20 draws (7.21 to 7.41 C dividing by 19, the untrimmed_spread row), -16.6 to +12.2 C | model | model |
 | Chosen trim code without mismatch | | 7 (tt), 9 (slow_cold), 8 (fast_hot) | model | model |
 | Reading change from 1.14 to 1.32 V at 37 C, trimmed | at most 0.3 C | 0.085 C, one count (0 at slow_cold) | model | model, tt and fast_hot |
 | Model against transistors, 256-cycle count | within 2 counts | met: 0 counts at tt and fast_hot, 1 count at slow_cold | model and extracted core | agreement |
