@@ -351,8 +351,12 @@ at 0 and 70 C, each point one transient through the ten states, mu read with the
 by running again with ``method=trap`` (28), ``itl4=100`` (3), both (1), ``vntol=2e-6`` (9) or
 ``vntol=5e-6`` (1); where two options ran the same deck their P differed by under 2e-6. Untrimmed: 0.93 C one sigma, -1.53 to +2.15 C. After trim: worst 0.57 C over 0, 37 and
 70 C (seed 16). Codes 6 to 9, so at most 25% of the reach. Within ``untrimmed_spread``,
-``trimmed_error_37`` and ``trim_reach_used`` at tt on the schematic; the slow and fast corners,
-the drawn core and the model's ``temperature_error`` were not run. Against its own nominal
+``trimmed_error_37`` and ``trim_reach_used`` at tt on the schematic. At the other two corners
+only code 8 at 37 C ran (same deck, ``vntol=2e-6`` from the start, the corner's models and
+supply): 0.96 C one sigma at slow_cold (18 of the 20 seeds; two stopped at a state edge and were
+not run again) and 0.84 C at fast_hot (20 seeds), against 4.6 and 4.7 C for state 0 alone. The
+code search and trimmed error at those corners, the drawn core and the model's
+``temperature_error`` were not run. Against its own nominal
 curve the draw without mismatch reads no error by construction, so the curve's own error at the
 corners is not in these figures either.
 
