@@ -339,26 +339,29 @@ the average is within a quarter of a degree, so the rotation and chop take out t
 mirrors, the copies and the sink as planned. What stayed was rhigh, which nothing rotates: R1,
 Ra1, Ra2 and Ra4 of four 0.5/40 units each. Each is now four blocks of four units (two in series,
 twice in parallel), one unit's resistance at four times the area, which halves their spread.
-The rhigh figure of 1.13 C over 19 seeds is just above its goal and the total of 0.95 C is within
+The rhigh figure of 1.13 C over 19 seeds is above its goal of 1.0 C, so rhigh is not yet inside its share and the total of 0.95 C is within
 its own; the two come from different draws, because switching devices off moves ngspice's draws.
 These figures are not the row ``untrimmed_spread``, which the trim search gives on the drawn core.
 
-The same transient deck also stood in for the trim search on the core of f5aae93 (schematic, tt,
-the 20 seeds, every device mismatched): all 16 codes at 37 C, the code nearest to a nominal
-curve taken from the same deck without mismatch (code 8, -10 to 80 C in 5 C steps), and that code
-at 0 and 70 C, each point one transient through the ten states, mu read with the functions of
-``model/trim.py``. Of the 379 transients 337 ran at once; ngspice's stop at a state edge was passed
-by running again with ``method=trap`` (28), ``itl4=100`` (3), both (1), ``vntol=2e-6`` (9) or
-``vntol=5e-6`` (1); where two options ran the same deck their P differed by under 2e-6. Untrimmed: 0.93 C one sigma, -1.53 to +2.15 C. After trim: worst 0.57 C over 0, 37 and
-70 C (seed 16). Codes 6 to 9, so at most 25% of the reach. Within ``untrimmed_spread``,
-``trimmed_error_37`` and ``trim_reach_used`` at tt on the schematic. At the other two corners
-only code 8 at 37 C ran (same deck, ``vntol=2e-6`` from the start, the corner's models and
-supply): 0.96 C one sigma at slow_cold (18 of the 20 seeds; two stopped at a state edge and were
-not run again) and 0.84 C at fast_hot (20 seeds), against 4.6 and 4.7 C for state 0 alone. The
-code search and trimmed error at those corners, the drawn core and the model's
-``temperature_error`` were not run. Against its own nominal
-curve the draw without mismatch reads no error by construction, so the curve's own error at the
-corners is not in these figures either.
+The same transient deck also stood in for the trim search on the core of f5aae93 (schematic, tt, the
+20 seeds, every device mismatched): all 16 codes at 37 C, the code nearest to a nominal curve taken
+from the same deck without mismatch (code 8, -10 to 80 C in 5 C steps), and that code at 0 and 70 C,
+each point one transient through the ten states, mu read with the functions of ``model/trim.py``. Of
+the 379 transients 337 ran at once; ngspice's stop at a state edge was passed by running again with
+``method=trap`` (28), ``itl4=100`` (3), both (1), ``vntol=2e-6`` (9) or ``vntol=5e-6`` (1). Where
+``abstol=1e-14`` and ``method=trap`` ran the same deck their P agreed to 3e-6; a run with
+``vntol=1e-7``, an option not used here, read P 0.33% lower in every state, unexplained
+(doc/failures.md). The nominal curve from this deck scatters by up to 0.15 C about a cubic, so the
+read-out is good to about 0.15 C, and the figures that follow carry that. Untrimmed: 0.93 C one
+sigma, -1.53 to +2.15 C. After trim: worst 0.57 C over 0, 37 and 70 C (seed 16). Codes 6 to 9, so at
+most 25% of the reach. Within ``untrimmed_spread``, ``trimmed_error_37`` and ``trim_reach_used`` at
+tt on the schematic. At the other two corners only code 8 at 37 C ran (same deck, ``vntol=2e-6``
+from the start, the corner's models and supply): 0.96 C one sigma at slow_cold (18 of the 20 seeds;
+two stopped at a state edge and were not run again) and 0.84 C at fast_hot (20 seeds), against 4.6
+and 4.7 C for state 0 alone. The code search and trimmed error at those corners, the drawn core and
+the model's ``temperature_error`` were not run. Against its own nominal curve the draw without
+mismatch reads no error by construction, so the curve's own error at the corners is not in these
+figures either.
 
 Crossings
 ---------

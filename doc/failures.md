@@ -17,7 +17,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Untrimmed spread still wider than the trim reach (open).** After the fixes above the corners without mismatch sit within -1.0% to 0% in P/C at 37 C (`core_op`, drawn core), but the 20 fixed seeds spread the untrimmed reading by 7.5 C one sigma on the schematic (one seed at -25 C) and 5.7 C on the drawn core. Split runs at 37 C, tt, schematic, with one group of devices drawn at a time: Q1 3.9 C (through dVBE and again through the Q4 replica, because the replica copies Q1's VBE under only 52 mV of degeneration), Q4 and its vcasp unit 2.1 C, Ra 1.9 C, MP1 and MP2 1.5 C, the C copies 1.0 C, the P copies 1.0 C, R1 0.9 C, Q2 0.8 C. Attempt 1 was the corner fixes above with the trim LSB cut to three eighths of a unit (about 1.2 C a step): the corners came within reach, the mismatch spread did not shrink. Attempt 2 took the P copies off the replica and hung them on n1, so that Q1 counts once: the loop's phase margin fell to 30 degrees at fast_hot with the 3.75 pF Miller capacitor (71 degrees needed a 90 by 90 um one), and some mismatch draws found no operating point or a wrong state, so it was not kept. Attempt 3 kept the P copies on a diode of their own but fed it from MP1 instead of a replica: a copy of MP1 on n1 (2/10 x 2, as MP1), cascoded at vcasp, into an NMOS turnaround of two 4/10 x 4 stacks, with one HBT unit under four resistor units making vcasp. On the drawn core (`trim_search` at tt, 20 seeds, a working tree after 502e65a with the nominal curve made again for it) the spread fell from 5.7 C to 4.8 C one sigma over the 16 draws that ran, with draws still at +11.8 C and -8.6 C (codes 0 and 15, out of reach); P rose 14%, because the replica's diode had carried seven of its eight units' current. Four of the 20 draws found no operating point in the trim search's DC sweeps, which the replica design never did, and the core loop's margin at fast_hot fell from 64 to 59 degrees with the copy's gate on n1 (to 46 degrees when MP5 and the C copies were also made 4/10 x 4 stacks for their matching, because of the 1.4 pF more on n2). It was not kept. What the three attempts show: after a one-point trim of R2 with four bits, the trimmed error is about half a step plus the curvature and the PTAT residue of the wcs HBT corner (0.3 C and up to 0.9 C), so a step of at most about 1.2 C, a reach of about 9 C either way, and with 20% to spare over 60 draws (about 2.5 sigma) a spread of at most about 2.9 C one sigma. Estimated from the split runs, the pair alone (Q1 counted once, Q2, Ra, R1) gives about 2.8 C, and the mirrors add 1.5 to 2 C, so that spread needs roughly four times the area of every matched device (a 32 to 256 unit pair and mirror stacks four times larger, with their capacitance on the loop's nodes) or a trim of another kind than the four pins give; see the design review, case F1.
 - **Rotating npn groups without operating points under mismatch (open, case M1, attempt 1).** The pair and its replica became ten groups of eight units, each with a cascode and an emitter switch to each role's nodes (Q1 into n1 and e1, Q2 into n2 and e2, the replica into n1b and e4), whose roles move with the control's ten-state pointer; the loop mirror, MP5 against the packet's C copy, the two P copies and the sink's two stacks trade places with chop; the P copies hang on eight and seven stacks; R1, Ra and the trim return through one unit (ecom), so an open emitter switch sits 80 mV above its gate. Without mismatch it runs on the schematic (working tree after c6a5dc3, `signoff sim --schematic`, state 0): P copy 92.4 nA, C 87.5 nA, mu 0.514 at tt; core loop 81.7, 88.0 and 70.9 deg at tt, slow_cold and fast_hot; startup and enable within 0.002% and 0.011% at 200 us. With mismatch the DC decks of the other states did not hold: over 12 seeds at tt and 37 C, a sweep of a state source found no operating point for 4 seeds and dropped single states of others to the zero-current state (mu 0.01 to 0.03), one fresh operating point per state took 80 to 500 s and still failed, and walking the select lines in tenths of a state drove the group logic through mid-supply and collapsed the core. Even without mismatch a fresh operating point in each state found the running core in eight states and a near-zero state (mu 0.035) in states 3 and 6, and the sweep from state 2 failed at state 3, so the node sets of the state-0 deck do not carry to the others. The spread of the state average over the 8 seeds that ran (0.0066 in mu, about 4.4 C) holds collapsed states and is no figure. A first try with an emitter resistor in every group and no emitter switch had no operating point at all (VB 0.43 V, P 1 nA): identical groups under one base carry equal currents, so the 1:1 mirror cannot balance one group against eight. The emitter switches are there because an open 0.15/0.13 lv NMOS with 55 mV across it and its gate 55 mV under its source leaks 20 pA at ff, 70 C (48 pA at 1/0.13, more at longer L), and nine of them between e2 and e1 would move P by three times their sum. The next step is a start for every state (node sets per state, or each state reached by a short transient from the last) before the trim search, the model and the agreement bench can run on it.
 
-- **Rotating core, attempt 2: DC decks still fail, a transient that steps the states does not (open, case M1).** On the tree of fa9d715 (branch rotation: main merged into the rotating core), tt, 37 C, code 8, schematic. What failed: a fresh operating point of each state with the trim search's `reltol=1e-6` never converged, even without mismatch (gmin and source stepping failed, then ngspice's transient op); with `reltol=1e-4` and node sets on e1, e2, e4, ecom, n1b and every group's collector and emitter, state 0 and 1 converged in 6 s without mismatch, but over three seeds one to three states of ten still fell to ngspice's 10 us transient op, whose unsettled result (Rz carrying current, mu 0.03 to 0.18) looks like a second state and is not one; a DC sweep of the state, abrupt or in twentieths with the select lines through mid-supply, lost the running core in a state change, and ngspice's own transient op (`optran`, 600 us) stopped at its first step. Cause: not found beyond Newton's start; the circuit is the same in every state but for which group carries which role. What works: a transient that holds code and temperature, starts in state 0 and steps the state source every 200 us with 2 ns edges, as the control does, reads each state's P and sink over the last 20 us; its values agree with the DC operating points where those converged to 1.4e-6 of P or better (seeds 1 and 7, ten states), and a point 40 us earlier agrees to 1.4e-6, so the loop has settled. Its own failure: in 14 of 124 runs ngspice stopped with "timestep too small" in the first nanosecond of a state edge or at the first time point, naming an HBT of group 0 (10 of the 60 runs with mismatch in one class only, 4 of the 42 with `abstol=1e-14`, none of the first 22); of the three that were run again with `method=trap` or with `itl4=100`, each ran through with one of the two, so it is the knife-edge of tool-notes rather than a state of the circuit, but the group logic does break before it makes: in the group leaving Q1, the Q1 emitter switch takes its gate straight from the sel line while the Q2 emitter switch waits for an inverter, the NAND and another inverter, and the Q1 cascode opens one gate before the Q2 cascode closes, so for a few gate delays the group's eight emitters or collectors have no path; the conversion bench would meet this ten times a conversion. The role hold (branch rotation, e41120a) gives about 8.5 ns of overlap at a state edge and did not end the stops: one of two runs of it stopped at an edge, and over the 379 transients that stood in for the trim search 42 needed another option (`method=trap`, `itl4=100` or `vntol=2e-6` or `5e-6`); `vntol` of 5e-6 or 2e-5 did not bring the DC operating points back (one to three of ten states still fell to the transient op, three seeds). One lead for the DC decks: with KLU in place of SPARSE at the trim search's `reltol=1e-6`, seed 1 found seven of the ten states in 56 s, where decks of the same seed with SPARSE at this reltol spent minutes a state in gmin and source stepping; dropping `pivrel=1e-6` or `rshunt`, or more Newton and gmin steps, did not help. Next: the trim search and the model's core simulations on this transient within CI's time, and the layout's resistor blocks and role holds.
+- **Rotating core, attempt 2: DC decks still fail, a transient that steps the states does not (open, case M1).** On the tree of fa9d715 (branch rotation: main merged into the rotating core), tt, 37 C, code 8, schematic. What failed: a fresh operating point of each state with the trim search's `reltol=1e-6` never converged, even without mismatch (gmin and source stepping failed, then ngspice's transient op); with `reltol=1e-4` and node sets on e1, e2, e4, ecom, n1b and every group's collector and emitter, state 0 and 1 converged in 6 s without mismatch, but over three seeds one to three states of ten still fell to ngspice's 10 us transient op, whose unsettled result (Rz carrying current, mu 0.03 to 0.18) looks like a second state and is not one; a DC sweep of the state, abrupt or in twentieths with the select lines through mid-supply, lost the running core in a state change, and ngspice's own transient op (`optran`, 600 us) stopped at its first step. Cause: not found beyond Newton's start; the circuit is the same in every state but for which group carries which role. What works: a transient that holds code and temperature, starts in state 0 and steps the state source every 200 us with 2 ns edges, as the control does, reads each state's P and sink over the last 20 us; its values agree with the DC operating points where those converged to within 2.6e-5 of P (seeds 1 and 7, ten states), about as far as DC runs of one seed at `reltol` 1e-4 and 1e-5 lie from each other, and a point 40 us earlier agrees to 1.4e-6, so the loop has settled. Its read-out is not smooth to better than about 0.15 C: the nominal curve taken from it (no mismatch, -10 to 80 C in 5 C steps) scatters by up to 0.15 C about a cubic, and one run with `vntol=1e-7` read P 0.33% lower in every state than the same deck with `abstol=1e-14` or `method=trap` (those two agreed to 3e-6), which is not explained. Its own failure: in 14 of 124 runs ngspice stopped with "timestep too small" in the first nanosecond of a state edge or at the first time point, naming an HBT of group 0 (10 of the 60 runs with mismatch in one class only, 4 of the 42 with `abstol=1e-14`, none of the first 22); of the three that were run again with `method=trap` or with `itl4=100`, each ran through with one of the two, so it is the knife-edge of tool-notes rather than a state of the circuit, but the group logic does break before it makes: in the group leaving Q1, the Q1 emitter switch takes its gate straight from the sel line while the Q2 emitter switch waits for an inverter, the NAND and another inverter, and the Q1 cascode opens one gate before the Q2 cascode closes, so for a few gate delays the group's eight emitters or collectors have no path; the conversion bench would meet this ten times a conversion. The role hold (branch rotation, e41120a) gives about 8.5 ns of overlap at a state edge and did not end the stops: one of two runs of it stopped at an edge, and over the 379 transients that stood in for the trim search 42 needed another option (`method=trap`, `itl4=100` or `vntol=2e-6` or `5e-6`); `vntol` of 5e-6 or 2e-5 did not bring the DC operating points back (one to three of ten states still fell to the transient op, three seeds). One lead for the DC decks: with KLU in place of SPARSE at the trim search's `reltol=1e-6`, seed 1 found seven of the ten states in 56 s, where decks of the same seed with SPARSE at this reltol spent minutes a state in gmin and source stepping; dropping `pivrel=1e-6` or `rshunt`, or more Newton and gmin steps, did not help. Next: the trim search and the model's core simulations on this transient within CI's time, and the layout's resistor blocks and role holds.
 - **Nominal slow_cold corner at 1.4 C after trim.** With no mismatch, the trim search at slow_cold picks code 9 and reads -0.5 C at 37 C and -1.4 C at 70 C. The wcs HBT corner alone leaves +0.8 C at 0 C and -0.9 C at 70 C after a continuous trim: its lower IS raises VBE by about 12 mV, a PTAT shift of C that a trim of R2, which scales C, removes only at 37 C, and its lower beta adds base current to the C copies (about 40% of the residue).
 - **Core not started after en rises.** With the supply held and en rising at 20 us, the current core had not started 420 us later at tt and slow_cold (`enable`, drawn core, CI at 27ff10f: final current 44 pA and 17 pA, and 65 pA at fast_hot). The start-up kick is released by VB through a 1/1 NMOS, which already sinks the starved pull-up's few nA at VB of about 0.1 V, before Q1 conducts, so the core is left almost without current and climbs out by its own loop gain; the review measured 2 to 9 ms. A supply ramp starts it (the `startup` row), because the ramp couples the kick up. A release by a copy of the pair's own current (one pull-up diode, a P/7 copy on n1 into an NMOS mirror that pulls the kick low) started the core within 200 us at tt, slow_cold and fast_hot (0.63% off final at slow_cold, where VB waited near 0.46 V for 60 us; `enable` on the schematic core, a working tree after 7396880 that was not committed), but with it the operating points of `ota_loop` and of `conversion` at slow_cold could not be found by any continuation of ngspice, even with node sets, so it was not kept at first. The operating-point failures were then traced to the OTA's bias (the entry below): both benches hung on ngspice finding the whole loop's operating point with the OTA biased from the core. The OTA-loop bench now biases the OTA through a bounded copy of the C copy's current, and the conversion bench powers the macro up from zero supply in 10 us without an operating point (uic), holding rst until 100 us, as a power-on reset would; with the supply up and this start-up, ngspice found no operating point of the whole macro at ss, 0 C, with or without node sets and a pivot threshold (it had found the one with the earlier start-up). With those benches the pair-current release is kept: on the drawn core, a tree of 5636ee2, the core is within 1% of final 23, 55 and 99 us after en at fast_hot, tt and slow_cold (`enable`) and the row is met at every corner and crossing; the conversion's count errors are 0.68, 1.28 and 1.13 counts at tt, slow_cold and fast_hot, and the OTA loop keeps 86.1 and 89.4 deg at tt and slow_cold. The release branch carries P/7, 9 to 22 nA over the corners.
 - **Trim search without an operating point for two draws.** In the CI run of 28eb989, fast_hot samples 13 and 15 found no operating point at code 8 (ngspice called the matrix singular at the base nodes of the drawn core's zero-bias dummy HBTs), so 58 of 60 draws were read. The trim search's deck now carries the node sets and pivot threshold of the OTA-loop bench: both draws converge, and every other draw reads the same (`trim_search` at tt, slow_cold and fast_hot, the tree after c7ea3e8).
