@@ -86,3 +86,55 @@ budget:
 	    --out build/budget/$$class > build/budget/$$class.log 2>&1; \
 	  grep -h -v '^Not a sign-off' build/budget/$$class.log; done
 	$(PYTHON) benches/mismatch_budget.py summary build/budget --samples $(BUDGET_SAMPLES) $(BUDGET_CLASSES)
+
+# Core of rotating npn groups, brought up beside the macro's own core before it takes its place.
+# Its configuration lives under build/, out of CI's reach. Its benches run on the schematic: on
+# the extracted core the state decks do not yet find their operating points.
+ROTATION_CORNERS := tt slow_cold fast_hot
+ROTATION_SAMPLES := 20
+ROTATION_CLASSES := npn mos rhigh
+ROTATION_CURVE := model/nominal_curve_rotating.csv
+
+.PHONY: rotation rotation_checks nominal_rotating
+build/rotation.toml: Makefile
+	@mkdir -p build
+	@bench() { printf '%s\n' '' '[[bench]]' "name = \"$$1\"" "command = \"$$2\"" \
+	    'cell = ["current_core_rotating", "packet_switches"]'; }; \
+	{ printf '%s\n' 'include = "signoff/zamtherm.toml"' 'name = "rotation"' '' '[[cell]]' \
+	    'name = "current_core_rotating"' 'schematic = "spice/current_core_rotating.spice"' \
+	    'layout = "build/layout/current_core_rotating.gds"' 'parasitics = "c"'; \
+	  bench nominal_curve_rotating "python3 model/nominal_curve.py simulate --rotating"; \
+	  bench trim_search_rotating "python3 benches/trim_search.py --rotating --curve $(ROTATION_CURVE)"; \
+	  bench trim_search_rotating_gmin "python3 benches/trim_search.py --rotating --curve $(ROTATION_CURVE) --gmin 1e-15"; \
+	  bench rotation_states "python3 benches/rotation_states.py"; \
+	  printf '%s\n' '' '[[bench]]' 'name = "model_rotating"' \
+	    'command = "python3 benches/model.py --rotating --curve $(ROTATION_CURVE)"' \
+	    'cell = ["current_core_rotating", "packet_switches", "integrator_ota", "comparator"]'; \
+	  for class in $(ROTATION_CLASSES); do \
+	    bench budget_rotating_$$class "python3 benches/mismatch_budget.py $$class --rotating --curve $(ROTATION_CURVE)"; \
+	  done; } > $@
+
+nominal_rotating: build/rotation.toml
+	$(PYTHON) model/nominal_curve.py write --rotating --config build/rotation.toml
+
+rotation: build/rotation.toml
+	@mkdir -p build/rotation
+	@for corner in $(ROTATION_CORNERS); do \
+	  signoff sim build/rotation.toml trim_search_rotating --corner $$corner --schematic --samples $(ROTATION_SAMPLES) \
+	    -j $(JOBS) --out build/rotation/$$corner > build/rotation/$$corner.log 2>&1; \
+	  grep -h -v '^Not a sign-off' build/rotation/$$corner.log; done
+
+# The class split at tt, the draw without mismatch at tt and fast_hot with gmin at 1e-15 beside
+# the default 1e-12, and the ten states in one transient against their DC currents at tt
+rotation_checks: build/rotation.toml
+	@mkdir -p build/rotation
+	@signoff sim build/rotation.toml rotation_states --corner tt --schematic --out build/rotation/states \
+	  > build/rotation/states.log 2>&1; grep -h -v '^Not a sign-off' build/rotation/states.log
+	@for class in $(ROTATION_CLASSES); do \
+	  signoff sim build/rotation.toml budget_rotating_$$class --corner tt --schematic --samples $(ROTATION_SAMPLES) \
+	    -j $(JOBS) --out build/rotation/budget_$$class > build/rotation/budget_$$class.log 2>&1; \
+	  grep -h -v '^Not a sign-off' build/rotation/budget_$$class.log; done
+	@for corner in tt fast_hot; do for bench in trim_search_rotating trim_search_rotating_gmin; do \
+	  signoff sim build/rotation.toml $$bench --corner $$corner --schematic --out build/rotation/$$bench.$$corner \
+	    > build/rotation/$$bench.$$corner.log 2>&1; \
+	  grep -h -v '^Not a sign-off' build/rotation/$$bench.$$corner.log; done; done

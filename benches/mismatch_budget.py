@@ -155,7 +155,7 @@ def rewrite(text, name):
     return "\n".join(lines) + "\n", kept, off
 
 
-def run_class(name, environ=os.environ):
+def run_class(name, environ=os.environ, search=()):
     if name not in CLASSES:
         raise BudgetError(f"no class {name!r}; the classes are {', '.join(CLASSES)}")
     netlist = environ.get("SIGNOFF_NETLIST")
@@ -173,7 +173,7 @@ def run_class(name, environ=os.environ):
     print(f"mismatch_budget: class {name} keeps mismatch on {kept} kit instances, {off} switched off, in {copy}",
           file=sys.stderr)
 
-    done = subprocess.run([sys.executable, str(TRIM_SEARCH)], env=dict(environ, SIGNOFF_NETLIST=str(copy)))
+    done = subprocess.run([sys.executable, str(TRIM_SEARCH), *search], env=dict(environ, SIGNOFF_NETLIST=str(copy)))
     return done.returncode
 
 
@@ -244,9 +244,10 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("name", metavar="class", help=", ".join(CLASSES))
+    parser.add_argument("search", nargs=argparse.REMAINDER, help="options of the trim search")
     args = parser.parse_args(argv)
     try:
-        return run_class(args.name)
+        return run_class(args.name, search=args.search)
     except BudgetError as error:
         print(f"mismatch_budget: {error}", file=sys.stderr)
         return 1

@@ -28,24 +28,28 @@ def write_errors(path, code, counts, errors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def figures(curve, environment):
+def figures(curve, environment, rotating=False):
     vdd = environment["vdd"]
+    operating_point = blocks.simulate_start(environment) if rotating else None
 
     # CODES AT 37 C, AND THE INTEGRATOR'S LEAKAGE AT THE C COPY OF CODE 8
-    codes = blocks.simulate_codes(environment, trim.TRIM_TEMPERATURE)
-    leakage = blocks.simulate_leakage(environment, codes[trim.NOMINAL_CODE].bias, trim.TRIM_TEMPERATURE, *SPAN)
+    codes = blocks.simulate_codes(environment, trim.TRIM_TEMPERATURE, operating_point)
+    bias = blocks.average(codes[trim.NOMINAL_CODE]).bias
+    leakage = blocks.simulate_leakage(environment, bias, trim.TRIM_TEMPERATURE, *SPAN)
     codes = {code: currents.less(leakage[0][trim.TRIM_TEMPERATURE]) for code, currents in codes.items()}
 
     # TRIM
+    # a rotating core's switching runs are fed at the mean of its states
     conditions = [(vdd, point) for point in blocks.TEMPERATURES]
     conditions += [(supply, trim.TRIM_TEMPERATURE) for supply in blocks.SUPPLIES if abs(supply - vdd) > 1e-9]
-    converter = blocks.Converter(environment, codes[trim.NOMINAL_CODE], conditions)
+    converter = blocks.Converter(environment, blocks.average(codes[trim.NOMINAL_CODE]), conditions)
     count_by_code = {code: converter.count(codes[code], vdd, trim.TRIM_TEMPERATURE, CODE_DRAWS + code)
                      for code in trim.CODES}
     code = model.trim_code(curve, count_by_code)
 
     # TRIMMED PART OVER TEMPERATURE AND SUPPLY
-    by_temperature, by_supply = blocks.simulate_sweep(environment, code, leakage, trim.TRIM_TEMPERATURE, *SPAN)
+    by_temperature, by_supply = blocks.simulate_sweep(environment, code, leakage, trim.TRIM_TEMPERATURE, *SPAN,
+                                                      operating_point=operating_point)
     counts = {point: converter.count(currents, vdd, point, index)
               for index, (point, currents) in enumerate(sorted(by_temperature.items()))}
     errors = {point: model.reading(curve, count) - point for point, count in counts.items()}
@@ -67,11 +71,12 @@ def figures(curve, environment):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--curve", default=str(CURVE))
+    parser.add_argument("--rotating", action="store_true", help="the core of rotating npn groups")
     args = parser.parse_args(argv)
 
     try:
         curve = trim.read_curve(args.curve)
-        result = figures(curve, blocks.read_environment())
+        result = figures(curve, blocks.read_environment(), args.rotating)
     except (OSError, ValueError, ngspice.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import ngspice  # noqa: E402
+import rotation  # noqa: E402
 import trim  # noqa: E402
 
 CURVE = ROOT / "model" / "nominal_curve.csv"
@@ -24,7 +25,7 @@ TEMPERATURE_MAX_STEP = 2.5
 # failed on the extracted core, so the code search is one sweep of vwalk, which walks the codes
 # 8, 9 ... 15, 7, 6 ... 0 and flips one bit at the turn. One operating point at code 8 starts it.
 CIRCUIT = """\
-Xcore vdda 0 vdda trim3 trim2 trim1 trim0 ip_int pc pc ic_ota current_core
+{core}
 Xswitches vdda 0 pc vdda 0 sum dump packet_switches
 
 * SUPPLY
@@ -44,6 +45,8 @@ Vsum sum 0 0.6
 Vdump dump 0 0.6
 Vota ic_ota 0 0.3
 """
+CORE = "Xcore vdda 0 vdda trim3 trim2 trim1 trim0 ip_int pc pc ic_ota current_core"
+ROTATING_CORE = f"Xcore vdda 0 vdda trim3 trim2 trim1 trim0 ip_int pc pc ic_ota {rotation.SEL_PINS} current_core_rotating"
 
 
 def walk_step(code):
@@ -111,7 +114,15 @@ def temperature_control(code, temperatures, start, vdd, results):
     return lines
 
 
-def deck(title, header, netlist, control):
+def deck(title, header, netlist, control, state_lines=None):
+    """The search's deck; state_lines (sources and node sets of one rotation state) make it the
+    rotating core's."""
+    if state_lines is None:
+        # two of the 60 draws of the CI run of 28eb989 (fast_hot samples 13 and 15) found no
+        # operating point at code 8 without it
+        circuit = [CIRCUIT.replace("{core}", CORE), f".include {ROOT / 'benches' / 'core_start.inc'}"]
+    else:
+        circuit = [CIRCUIT.replace("{core}", ROTATING_CORE), *state_lines]
     # reltol 1e-6: with the project's 1e-4, sweep points at slow_cold stopped up to 3e-5 short in
     # mu (0.02 C), which a full operating point at the same temperature did not
     return "\n".join(
@@ -119,10 +130,7 @@ def deck(title, header, netlist, control):
             title,
             f".include {header}",
             f".include {netlist}",
-            CIRCUIT,
-            # two of the 60 draws of the CI run of 28eb989 (fast_hot samples 13 and 15) found no
-            # operating point at code 8 without it
-            f".include {ROOT / 'benches' / 'core_start.inc'}",
+            *circuit,
             ".control",
             "set num_threads=1",
             "set numdgt=10",
@@ -167,26 +175,48 @@ def read_results(path, points, temperature_swept=False):
     return mus
 
 
-def run(directory, name, control, environment):
+def run(directory, name, control, environment, state_lines=None, output=None):
     """One ngspice run of the trim search's deck, retried once with more iterations if it fails."""
     title = f"{name}: current core and sink at {environment['corner']}, {environment['sample']}"
+    control = [*environment.get("options", []), *control]
     (results,) = ngspice.run(directory, name, lambda first: deck(title, environment["header"], environment["netlist"],
-                                                                 [*first, *control]),
-                             [f"{name}.txt"], retry=True)
+                                                                 [*first, *control], state_lines),
+                             [output or f"{name}.txt"], retry=True)
     return results
 
 
-def simulate_codes(directory, name, temperature, environment):
+def state_lines(state, start, environment):
+    """Sources and node sets of one rotation state, or None for the core that does not rotate."""
+    if start is None:
+        return None
+    return rotation.sources(state, environment["vdd"]) + rotation.nodesets(start, state, vdd=environment["vdd"])
+
+
+def simulate_start(directory, environment):
+    """State 0's operating point at code 8 and 37 C, the start of every state's decks, which
+    solve again at reltol 1e-6 from it."""
+    lines = rotation.sources(0, environment["vdd"]) + [f".include {ROOT / 'benches' / 'core_start_rotating.inc'}"]
+
+    def start_deck(name, options):
+        control = [*environment.get("options", []), "set filetype=ascii", "save all", *options,
+                   f"option temp={trim.TRIM_TEMPERATURE:g}", "op", f"write {name}.raw all"]
+        title = f"{name}: current core and sink at {environment['corner']}, {environment['sample']}"
+        return deck(title, environment["header"], environment["netlist"], control, lines)
+
+    return rotation.solve_start(directory, start_deck)
+
+
+def simulate_codes(directory, name, temperature, environment, state=0, start=None):
     """mu of every code at one temperature."""
     control = code_search_control(temperature, environment["vdd"], f"{name}.txt")
-    results = run(directory, name, control, environment)
+    results = run(directory, name, control, environment, state_lines(state, start, environment))
     return read_results(results, [(code, temperature) for code in trim.CODES])
 
 
-def simulate_temperatures(directory, name, code, temperatures, start, environment):
+def simulate_temperatures(directory, name, code, temperatures, start, environment, state=0, operating_point=None):
     """mu of one code at each temperature."""
     control = temperature_control(code, temperatures, start, environment["vdd"], f"{name}.txt")
-    results = run(directory, name, control, environment)
+    results = run(directory, name, control, environment, state_lines(state, operating_point, environment))
     return read_results(results, [(code, temperature) for temperature in temperatures], temperature_swept=True)
 
 
@@ -226,6 +256,44 @@ def figures(curve, mu_by_code, mu_by_temperature, code):
     return result
 
 
+def state_average(runs):
+    """mu of the rotating core at each point: the mean of the states' mu. Each state lasts a tenth of
+    the conversion and the loop balances within it, so each adds its own share of packets."""
+    if len(runs) != rotation.STATES:
+        raise ValueError(f"{len(runs)} states run, not {rotation.STATES}")
+    return [sum(mus) / len(mus) for mus in zip(*runs)]
+
+
+def check_states(by_code, by_temperature, code):
+    """Each state's temperature run must read its code search's mu at the chosen code and 37 C."""
+    at_trim = trim.CHECK_TEMPERATURES.index(trim.TRIM_TEMPERATURE)
+    for state, (codes, temperatures) in enumerate(zip(by_code, by_temperature)):
+        if abs(temperatures[at_trim] - codes[trim.CODES.index(code)]) > SAME_DRAW:
+            raise ValueError(f"state {state}: code {code} at {trim.TRIM_TEMPERATURE:g} C gives mu "
+                             f"{codes[trim.CODES.index(code)]:.6f} in the search but {temperatures[at_trim]:.6f} "
+                             "in the temperature run: not the same draw")
+
+
+def search_rotating(curve, environment):
+    directory = environment["directory"]
+    start = simulate_start(directory, environment)
+
+    # CODE SEARCH AT 37 C
+    runs = [simulate_codes(directory, f"codes_state{state}", trim.TRIM_TEMPERATURE, environment, state, start)
+            for state in range(rotation.STATES)]
+    mu_by_code = dict(zip(trim.CODES, state_average(runs)))
+    code = trim.pick_code(curve, mu_by_code)
+
+    # CHOSEN CODE OVER TEMPERATURE
+    swept = [simulate_temperatures(directory, f"temperatures_state{state}", code, trim.CHECK_TEMPERATURES,
+                                   trim.TRIM_TEMPERATURE, environment, state, start)
+             for state in range(rotation.STATES)]
+    check_states(runs, swept, code)
+    mu_by_temperature = dict(zip(trim.CHECK_TEMPERATURES, state_average(swept)))
+
+    return figures(curve, mu_by_code, mu_by_temperature, code)
+
+
 def search(curve, environment):
     directory = environment["directory"]
 
@@ -246,11 +314,18 @@ def search(curve, environment):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--curve", default=str(CURVE))
+    parser.add_argument("--rotating", action="store_true", help="the core of rotating npn groups")
+    parser.add_argument("--gmin", type=float, help="ngspice's gmin in S, for the check of junction leakage")
     args = parser.parse_args(argv)
 
     try:
         curve = trim.read_curve(args.curve)
-        result = search(curve, read_environment())
+        environment = read_environment()
+        if args.gmin is not None:
+            if not 0 < args.gmin <= 1e-9:
+                raise ValueError(f"gmin {args.gmin:g} S outside 0 to 1e-9 S")
+            environment["options"] = [f"option gmin={args.gmin:g}"]
+        result = (search_rotating if args.rotating else search)(curve, environment)
     except (OSError, ValueError, ngspice.SimulationError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1

@@ -249,15 +249,15 @@ extracted one; R1 to S2 come from the schematic.
      - serious
      - Open. The control steps a ten-state rotation pointer (one-hot sel, chop) through every
        conversion, each state within one cycle of a tenth, and releases rst through a two-flop
-       synchroniser. The rotating core (ten groups of eight units changing roles, chopped
-       mirrors, copies and sink) runs without mismatch, but its DC decks lost the operating
-       point in several states under mismatch (attempts 1 and 2, doc/failures.md), so it is not
-       in the tree. A transient that steps the states reads its untrimmed spread at tt as
-       0.95 C one sigma with R1 and Ra of four-unit blocks (split under Mismatch budget), and
-       in place of the trim search 0.93 C untrimmed, 0.57 C worst after trim and codes 6 to 9
-       over the 20 seeds. The group logic now holds each role a few ns past its request (branch
-       rotation, e41120a). The trim search and the model on that transient within CI's time,
-       the other corners, the layout and the row figures on the drawn core remain.
+       synchroniser. The rotating core (``spice/current_core_rotating.spice``: ten groups of
+       eight units changing roles, chopped loop mirror, MP5 against the C copy and P copies, R1
+       and Ra of four-unit blocks) is drawn (DRC and LVS clean) but not yet in the macro. Its
+       DC decks now hold on the schematic, each state started from state 0's solution with the
+       groups moved on (doc/failures.md, attempt 3), so its trim search runs (``make
+       rotation``): untrimmed 1.63, 1.66 and 1.58 C one sigma at tt, slow_cold and fast_hot,
+       within 1.5 C after trim at every sample run, codes 5 to 12 (table below). Open: the same
+       decks on the extracted core, the model and the agreement bench on the rotation, the
+       macro with the rotating core, and the gmin check (0.22 to 0.35 C against 0.1 C).
      - ``logic`` (0 failures in 967,000 checks, shares checked at CYCLES 10, 17, 256 and 8192)
        and ``flow`` (0.353 / 0.118 ns), tree after c6a5dc3. Rows ``untrimmed_spread``,
        ``trimmed_error_37``, ``trim_reach_used`` and ``temperature_error`` open.
@@ -296,7 +296,76 @@ compare. The goals of case M1 are in the last column.
      - 2.49 C
      - 1.0 C
 
-The rotating core (branch rotation) was split the same way, but not by ``make budget``: its trim
+The rotating core of ``spice/current_core_rotating.spice`` (attempt 3) runs its own trim search:
+one operating point of state 0 at code 8 and 37 C, then for each of the ten states the code
+sweep at 37 C and the chosen code at 0 and 70 C, each state started from state 0's solution with
+the groups moved on (``model/rotation.py``). Its mu at each point is the mean of the ten states'
+mu, because each state holds for a tenth of the conversion and the loop balances within it. The
+same deck classes as above, with the trim search of the rotating core (``budget_rotating_*`` in
+``build/rotation.toml``, written by the rules of ``make rotation``), schematic, tt, 20 seeds, on
+the tree after 0651a7a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Rotating core
+     - Goal
+   * - every device
+     - 1.63 C
+     - 2.0 C
+   * - npn13G2
+     - 0.09 C
+     - 0.8 C
+   * - MOS
+     - 0.81 C
+     - 1.2 C
+   * - rhigh
+     - 1.21 C
+     - 1.0 C
+
+The rotation takes out the npn groups almost completely. MOS is within its goal although the
+sink's stacks and the P diode against its copies are not chopped. rhigh stays above its goal,
+0.2 C over it: R1 and Ra are four-unit blocks, which nothing rotates, and the next step is more
+area in them (wider units), which the drawn core has room for only with a longer resistor array.
+The class runs read the curve of the netlist before the chop switches were widened (up to
+0.03 C off), which moves every sample alike and leaves these spreads as they are.
+
+The trim search of the rotating core at the three corners, 20 samples each (``make rotation``,
+schematic, tree after 0651a7a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed, one sigma (mean)
+     - Worst after trim
+     - Codes (reach used)
+   * - tt
+     - 1.63 C (+0.43 C)
+     - 0.69 C
+     - 5 to 10 (37.5%)
+   * - slow_cold
+     - 1.66 C (-1.41 C)
+     - 1.46 C
+     - 6 to 12 (57%)
+   * - fast_hot
+     - 1.58 C (+0.28 C)
+     - 1.03 C
+     - 5 to 10 (37.5%)
+
+Each row is within ``untrimmed_spread`` (2.0 C), ``trimmed_error_37`` (1.5 C) and
+``trim_reach_used`` (80%). These are not the rows' figures, which CI takes from the macro's own
+core on its drawn layout. The slow_cold corner reads about 1.4 C low before trim, as the core
+before the rotation did (doc/failures.md, nominal slow_cold corner), and uses the most reach.
+
+Without mismatch the reading moves with ngspice's gmin, the conductance it puts across every
+junction: from 1e-12 S (the default, which every deck keeps) to 1e-15 S the trimmed reading at 0,
+37 and 70 C rises by 0.35, 0.32 and 0.29 C at tt and by 0.25, 0.23 and 0.22 C at fast_hot
+(``trim_search_rotating_gmin``, same tree), against 0.1 C asked. P moves by 0.07% and the sink
+by 0.008%. This stays open.
+
+Attempt 2 of the rotating core (branch rotation, whose netlist did not land) was split the same way, but not by ``make budget``: its trim
 search does not run (its DC decks lose states, doc/failures.md, attempt 2). A scratch transient
 deck outside signoff held code 8 at 37 C, started in state 0, stepped the state every 200 us as
 the control does and read each state's P and sink over the last 20 us; mu is P summed over the

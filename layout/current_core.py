@@ -137,6 +137,191 @@ CAP_ROW = 1  # the rows from this one up sit right of the capacitor
 # MILLER CAPACITOR
 CAP = (50.0, 50.0, "n2", "cz")  # w, l, top plate, bottom plate
 
+# ROTATING CORE
+ROTATING_PORTS = PORTS + [f"sel{k}" for k in range(9, -1, -1)] + ["chop"]
+ROTATING_GROUPS = 10
+
+ROTATING_NPN_GROUPS = [(f"G{g}", 8, f"G{g}_c", "vb", f"G{g}_e") for g in range(ROTATING_GROUPS)] + [
+    ("Q5", 1, "vcasp", "vb", "e5"),
+    ("Qcd", 1, "vcasn_q", "vcasn_q", "vssa"),
+]
+ROTATING_NPN_CORE = (14, 6)
+
+ROTATING_QUADS = [  # name, blocks in series, first net, last net
+    ("R1", 4, "e2", "e2a"),
+    ("Ra1", 4, "e1", "ecom"),
+    ("Ra2", 4, "e2a", "ecom"),
+    ("Ra4", 4, "e4", "ecom"),
+]
+ROTATING_RES_GROUPS = [
+    ("Rz", 10, "cz", "vb"),
+    ("R2", 51, "vb", "t3"),
+    ("Ra5", 4, "e5", "ecom"),
+    ("Rcom", 1, "ecom", "vssa"),
+]
+ROTATING_TRIM_CHAIN = [
+    ("Rt3", 8, "t3", "t2"),
+    ("Rt2", 4, "t2", "t1"),
+    ("Rt1", 2, "t1", "t0"),
+    ("Rt0", 1, "t0", "ecom"),
+]
+
+ROTATING_MOS = {
+    # loop mirror
+    "MPa_1": ("p", 2.0, 10.0, 1, "vdda", "n1", "MPa_mid"),
+    "MPa_2": ("p", 2.0, 10.0, 1, "m1a", "n1", "MPa_mid"),
+    "MPb_1": ("p", 2.0, 10.0, 1, "vdda", "n1", "MPb_mid"),
+    "MPb_2": ("p", 2.0, 10.0, 1, "m1b", "n1", "MPb_mid"),
+
+    # vb driver and C copies
+    "MP5a_1": ("p", 2.0, 10.0, 1, "vdda", "n2", "MP5a_mid"),
+    "MP5a_2": ("p", 2.0, 10.0, 1, "m5a", "n2", "MP5a_mid"),
+    "MP5b_1": ("p", 2.0, 10.0, 1, "vdda", "n2", "MP5b_mid"),
+    "MP5b_2": ("p", 2.0, 10.0, 1, "m5b", "n2", "MP5b_mid"),
+    "MCo_1": ("p", 2.0, 10.0, 1, "vdda", "n2", "MCo_mid"),
+    "MCo_2": ("p", 2.0, 10.0, 1, "ic_ota", "n2", "MCo_mid"),
+
+    # P copies and their cascodes
+    "MPd_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPd_12"),
+    "MPd_2": ("p", 4.0, 10.0, 1, "MPd_23", "n1b", "MPd_12"),
+    "MPd_3": ("p", 4.0, 10.0, 1, "MPd_23", "n1b", "MPd_34"),
+    "MPd_4": ("p", 4.0, 10.0, 1, "xd", "n1b", "MPd_34"),
+    "MPi_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPi_12"),
+    "MPi_2": ("p", 4.0, 10.0, 1, "MPi_23", "n1b", "MPi_12"),
+    "MPi_3": ("p", 4.0, 10.0, 1, "MPi_23", "n1b", "MPi_34"),
+    "MPi_4": ("p", 4.0, 10.0, 1, "xi", "n1b", "MPi_34"),
+    "MPs_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPs_12"),
+    "MPs_2": ("p", 4.0, 10.0, 1, "MPs_23", "n1b", "MPs_12"),
+    "MPs_3": ("p", 4.0, 10.0, 1, "MPs_23", "n1b", "MPs_34"),
+    "MPs_4": ("p", 4.0, 10.0, 1, "xs", "n1b", "MPs_34"),
+    "MPdc": ("p", 4.0, 1.0, 1, "xd", "vcasp", "n1b"),
+    "MPic": ("p", 4.0, 1.0, 1, "xi", "vcasp", "pa"),
+    "MPsc": ("p", 4.0, 1.0, 1, "xs", "vcasp", "pb"),
+    "MPbias": ("p_", 0.5, 60.0, 1, "vdda", "vcasp", "vcasp"),
+
+    # cascode bias, start-up and power-down
+    "MPcb_a": ("p", 0.5, 10.0, 1, "vdda", "n2", "MPcb_mid"),
+    "MPcb_b": ("p", 0.5, 10.0, 1, "vcasn", "n2", "MPcb_mid"),
+    "MNcd": ("n", 5.0, 1.0, 1, "vcasn_q", "vcasn", "vcasn"),
+    "MPkd": ("p", 0.15, 10.0, 1, "vdda", "ka", "ka"),
+    "MPk": ("p", 0.15, 10.0, 1, "ka", "vb", "kick"),
+    "MPkc1": ("p", 0.3, 10.0, 1, "vdda", "n1", "kc1"),
+    "MPkc2": ("p", 0.3, 10.0, 1, "kd", "n1", "kc1"),
+    "MNkd": ("n", 0.5, 2.0, 1, "vssa", "kd", "kd"),
+    "MNk": ("n", 0.5, 2.0, 1, "vssa", "kd", "kick"),
+    "MNkoff": ("n", 0.3, 0.5, 1, "vssa", "en_b", "kick"),
+    "MNs": ("n", 0.15, 0.13, 1, "e2", "kick", "n2"),
+    "MPen1": ("p", 0.3, 0.3, 1, "vdda", "en", "n1"),
+    "MPen2": ("p", 0.3, 0.3, 1, "vdda", "en", "n2"),
+    "MNen": ("n", 0.15, 0.13, 1, "e1", "en_b", "vb"),
+
+    # trim switches
+    "Mt3": ("n", 4.0, 0.13, 1, "t2", "trim3_b", "t3"),
+    "Mt2": ("n", 4.0, 0.13, 1, "t1", "trim2_b", "t2"),
+    "Mt1": ("n", 4.0, 0.13, 1, "t0", "trim1_b", "t1"),
+    "Mt0": ("n", 4.0, 0.13, 1, "ecom", "trim0_b", "t0"),
+}
+ROTATING_CHOPS = [  # name, a, b, out0, out1
+    ("Sm", "m1a", "m1b", "n1", "n2"),
+    ("S5", "m5a", "m5b", "vb", "ic_sum"),
+    ("Sp", "pa", "pb", "ip_int", "ip_sum"),
+]
+for name, a, b, out0, out1 in ROTATING_CHOPS:
+    ROTATING_MOS[f"{name}_a0"] = ("p", 1.0, 0.13, 1, a, "chop", out0)
+    ROTATING_MOS[f"{name}_a1"] = ("p", 1.0, 0.13, 1, a, "chop_b", out1)
+    ROTATING_MOS[f"{name}_b0"] = ("p", 1.0, 0.13, 1, b, "chop_b", out0)
+    ROTATING_MOS[f"{name}_b1"] = ("p", 1.0, 0.13, 1, b, "chop", out1)
+ROTATING_INVERTERS = [("Ien", "en"), ("Ichop", "chop"), ("It3", "trim3"), ("It2", "trim2"), ("It1", "trim1"),
+                      ("It0", "trim0")]
+for name, signal in ROTATING_INVERTERS:
+    ROTATING_MOS[f"{name}_p"] = ("p", 0.3, 0.13, 1, "vdda", signal, f"{signal}_b")
+    ROTATING_MOS[f"{name}_n"] = ("n", 0.15, 0.13, 1, "vssa", signal, f"{signal}_b")
+
+ROTATING_MOS_ROWS = [
+    ["tap", "MPa_1", "MPb_1", "MPb_2", "MPa_2", "Sm_a0", "Sm_a1", "Sm_b0", "Sm_b1", "tap",
+     "MP5a_1", "MCo_1", "MP5b_1", "MP5b_2", "MCo_2", "MP5a_2", "S5_a0", "S5_a1", "S5_b0", "S5_b1", "tap",
+     "MPdc", "MPic", "MPsc", "Sp_a0", "Sp_a1", "Sp_b0", "Sp_b1", "tap",
+     "MPcb_a", "MPcb_b", "MPkd", "MPk", "MPkc1", "MPkc2", "MPen1", "MPen2", "tap"]
+    + [f"{name}_p" for name, _ in ROTATING_INVERTERS] + ["tap"],
+    ["tap", "Mt3", "Mt2", "Mt1", "Mt0", "tap", "MNcd", "tap", "MNkd", "MNk", "MNkoff", "MNs", "MNen"]
+    + [f"{name}_n" for name, _ in ROTATING_INVERTERS] + ["tap"],
+    ["tap", "MPi_1", "MPd_1", "MPs_1", "MPs_2", "MPd_2", "MPi_2", "tap",
+     "MPi_3", "MPd_3", "MPs_3", "MPs_4", "MPd_4", "MPi_4", "tap"],
+    ["tap", "MPbias", "tap"],
+]
+
+
+def inverter(name, signal, out, width=0.3, length=0.13, high="vdda"):
+    return {f"{name}_p": ("p", width, length, 1, out, signal, high),
+            f"{name}_n": ("n", 0.15, length, 1, out, signal, "vssa")}
+
+
+def nor(name, a, b, out):
+    middle = f"{name}_mid"
+    return {f"{name}_pa": ("p", 0.6, 0.13, 1, "vdda", a, middle),
+            f"{name}_pb": ("p", 0.6, 0.13, 1, out, b, middle),
+            f"{name}_na": ("n", 0.15, 0.13, 1, out, a, "vssa"),
+            f"{name}_nb": ("n", 0.15, 0.13, 1, out, b, "vssa")}
+
+
+def rotating_group(g):
+    """One group's devices, and its PMOS, NMOS and cascode driver runs in row order."""
+    prefix = f"G{g}_"
+    sel, late = f"sel{g}", f"late{g}"
+    sel_prev, late_prev = f"sel{(g - 1) % ROTATING_GROUPS}", f"late{(g - 1) % ROTATING_GROUPS}"
+    mos = {}
+
+    # role hold and role logic
+    mos.update(inverter(prefix + "Ha", sel, prefix + "sel_b", width=0.15, length=4.0))
+    mos.update(inverter(prefix + "Hb", prefix + "sel_b", late, width=0.15, length=4.0))
+    mos.update(nor(prefix + "Nq1", sel, late, prefix + "q1_b"))
+    mos.update(inverter(prefix + "Iq1", prefix + "q1_b", prefix + "q1"))
+    mos.update(nor(prefix + "Nrep", sel_prev, late_prev, prefix + "rep_b"))
+    mos.update(inverter(prefix + "Irep", prefix + "rep_b", prefix + "rep"))
+    mos.update(nor(prefix + "Nnow", sel, sel_prev, prefix + "q2_now"))
+    mos.update(nor(prefix + "Nlate", late, late_prev, prefix + "q2_late"))
+    mos.update(nor(prefix + "Nq2", prefix + "q2_now", prefix + "q2_late", prefix + "q2_b"))
+    mos.update(inverter(prefix + "Iq2", prefix + "q2_b", prefix + "q2"))
+
+    # switches and cascode drivers
+    for role, drive, node, emitter in (("1", "q1", "n1", "e1"), ("4", "rep", "n1b", "e4"), ("2", "q2", "n2", "e2")):
+        mos[prefix + "ME" + role] = ("n", 0.3, 0.13, 1, prefix + "e", prefix + drive, emitter)
+        mos[prefix + "MC" + role] = ("n", 1.0, 1.0, 1, prefix + "c", prefix + "g" + role, node)
+        mos.update(inverter(prefix + "D" + role, prefix + drive + "_b", prefix + "g" + role, high="vcasn"))
+
+    logic = ["Ha", "Hb", "Nq1", "Iq1", "Nrep", "Irep", "Nnow", "Nlate", "Nq2", "Iq2"]
+    pmos = [name for part in logic for name in mos if name.startswith(prefix + part + "_p")]
+    nmos = [name for part in logic for name in mos if name.startswith(prefix + part + "_n")]
+    nmos += [prefix + kind + role for kind in ("ME", "MC") for role in "142"]
+    nmos += [prefix + "D" + role + "_n" for role in "142"]
+    drivers = [prefix + "D" + role + "_p" for role in "142"]
+    return mos, pmos, nmos, drivers
+
+
+def rotating_group_rows():
+    """Two groups a row, mirrored about their shared cascode driver well; long runs get a
+    second tie halfway."""
+    mos = {}
+    rows = []
+    for first in range(0, ROTATING_GROUPS, 2):
+        left = rotating_group(first)
+        right = rotating_group(first + 1)
+        for part in (left, right):
+            mos.update(part[0])
+        row = ["tap"] + halves(left[1]) + ["tap"] + halves(left[2]) + ["tap:vcasn"] + left[3] + right[3][::-1]
+        row += ["tap"] + halves(right[2][::-1]) + ["tap"] + halves(right[1][::-1]) + ["tap"]
+        rows.append(row)
+    return mos, rows
+
+
+def halves(run):
+    middle = len(run) // 2
+    return run[:middle] + ["tap"] + run[middle:]
+
+
+ROTATING_GROUP_MOS, ROTATING_GROUP_ROWS = rotating_group_rows()
+ROTATING_MOS.update(ROTATING_GROUP_MOS)
+
 # ROUTING
 GRID = 0.005
 TRACK_PITCH = 0.55
@@ -304,15 +489,10 @@ NPN_PITCH_X = 6.7
 NPN_HEIGHT = 7.11
 
 
-def npn_placement():
-    columns, rows = NPN_CORE
+def npn_orbits(columns, rows):
+    """Orbits of four positions mirrored about both axes, nearest the centre first."""
     if columns % 2 or rows % 2:
         raise SystemExit("the npn core needs an even number of columns and rows")
-    units = sum(group[1] for group in NPN_GROUPS)
-    if units > columns * rows:
-        raise SystemExit(f"{units} npn units do not fit a {columns} x {rows} core")
-
-    # orbits of four positions mirrored about both axes, nearest the centre first
     quarter = [(i, j) for i in range(columns // 2) for j in range(rows // 2)]
     quarter.sort(key=lambda p: (((p[0] + 0.5) * NPN_PITCH_X) ** 2 + ((p[1] + 0.5) * NPN_HEIGHT) ** 2, p))
     orbits = []
@@ -320,10 +500,20 @@ def npn_placement():
         left, right = columns // 2 - 1 - i, columns // 2 + i
         low, high = rows // 2 - 1 - j, rows // 2 + j
         orbits.append([(left, low), (right, high), (right, low), (left, high)])
+    return orbits
+
+
+def npn_spread(groups, size):
+    """Small groups in fours spread from the centre out; the last group fills the rest."""
+    columns, rows = size
+    units = sum(group[1] for group in groups)
+    if units > columns * rows:
+        raise SystemExit(f"{units} npn units do not fit a {columns} x {rows} core")
+    orbits = npn_orbits(columns, rows)
 
     # the small groups and the spare places go in fours to orbits spread from the centre out,
     # each group's fours as far apart as the others allow; the last group fills the rest
-    queue = [group for group in NPN_GROUPS[:-1] for _ in range(group[1])]
+    queue = [group for group in groups[:-1] for _ in range(group[1])]
     queue += [NPN_DUMMY] * (columns * rows - units)
     fours = [queue[k:k + 4] for k in range(0, len(queue), 4)]
     leaders = [four[0][0] for four in fours]
@@ -333,16 +523,37 @@ def npn_placement():
     for rank, k in zip(picked, order):
         for position, group in zip(orbits[rank], fours[k]):
             placement[position] = group
-    filler = NPN_GROUPS[-1]
+    filler = groups[-1]
     for orbit in orbits:
         for position in orbit:
             placement.setdefault(position, filler)
     return placement
 
 
-def npn_array(top, cells, base_y):
-    columns, rows = NPN_CORE
-    placement = npn_placement()
+def npn_paired(groups, size):
+    """Groups of eight take one orbit near the centre and its partner as far out; single units
+    and spare places fill the orbits left over."""
+    columns, rows = size
+    orbits = npn_orbits(columns, rows)
+    eights = [group for group in groups if group[1] == 8]
+    singles = [group for group in groups if group[1] != 8 for _ in range(group[1])]
+    if 2 * len(eights) > len(orbits) or 8 * len(eights) + len(singles) > columns * rows:
+        raise SystemExit(f"the npn groups do not fit a {columns} x {rows} core")
+    placement = {}
+    last = 2 * len(eights) - 1
+    for k, group in enumerate(eights):
+        for position in orbits[k] + orbits[last - k]:
+            placement[position] = group
+    spare = [position for orbit in orbits[last + 1:] for position in orbit]
+    singles += [NPN_DUMMY] * (len(spare) - len(singles))
+    for position, group in zip(spare, singles):
+        placement[position] = group
+    return placement
+
+
+def npn_array(top, cells, base_y, core):
+    columns, rows = core.npn_core
+    placement = core.npn_placement(core.npn_groups, core.npn_core)
     grid = {}
     for c in range(columns + 2):
         for r in range(rows + 2):
@@ -379,16 +590,16 @@ def npn_array(top, cells, base_y):
 
 
 # RESISTOR ARRAY
-def resistor_columns():
+def resistor_columns(groups, chain):
     """Interdigitated order of the unit columns and the stacked trim columns."""
     entries = []
-    for index, (name, units, _, _) in enumerate(RES_GROUPS):
+    for index, (name, units, _, _) in enumerate(groups):
         for k in range(units):
             entries.append(((k + 0.5) / units, index, name))
-    segments = sum(chain[1] for chain in TRIM_CHAIN)
+    segments = sum(link[1] for link in chain)
     trim_columns = -(-segments // TRIM_STACK)
     for k in range(trim_columns):
-        entries.append(((k + 0.5) / trim_columns, len(RES_GROUPS), "trim"))
+        entries.append(((k + 0.5) / trim_columns, len(groups), "trim"))
     entries.sort()
     dummies = ["dummy"] * RES_DUMMIES
     return dummies + [name for _, _, name in entries] + dummies
@@ -406,10 +617,10 @@ def rhigh_unit(top, x, y, w, length):
     return y - 0.15, y + length + 0.15
 
 
-def resistor_pins(columns):
+def resistor_pins(columns, groups, chain):
     """(column, side, net) of every column end, and the trim stack's inner nodes."""
     pins = []
-    for name, units, first, last in RES_GROUPS:
+    for name, units, first, last in groups:
         members = [i for i, column in enumerate(columns) if column == name]
         nodes = [first] + [f"{name}_{k}" for k in range(1, units)] + [last]
         for k, i in enumerate(members):
@@ -417,8 +628,8 @@ def resistor_pins(columns):
             pins += [(i, "bottom", ends[0]), (i, "top", ends[1])]
 
     # the trim chain runs up the first stack, down the next and so on
-    nodes = [TRIM_CHAIN[0][2]]
-    for name, count, _, last in TRIM_CHAIN:
+    nodes = [chain[0][2]]
+    for name, count, _, last in chain:
         nodes += [f"{name}_{k}" for k in range(1, count)] + [last]
     stacks = {}
     for k, i in enumerate(i for i, column in enumerate(columns) if column == "trim"):
@@ -436,21 +647,46 @@ def resistor_pins(columns):
     return pins, stacks
 
 
-def resistor_array(top, base_y, tracks):
+def quad_columns(quads):
+    """Columns of blocks of two units in series, twice in parallel. Each repeat of the mirrored
+    pattern gives every resistor two columns about the same centre; a block takes two repeats,
+    its midpoints on top and its ends below."""
+    names = [quad[0] for quad in quads]
+    pattern = names + names[::-1]
+    repeats = 2 * quads[0][1]
+    if any(quad[1] != quads[0][1] for quad in quads):
+        raise SystemExit("interdigitated blocks need equal counts")
+    dummies = ["dummy"] * RES_DUMMIES
+    columns = dummies + pattern * repeats + dummies
+    pins = []
+    for index, (name, count, first, last) in enumerate(quads):
+        nodes = [first] + [f"{name}_{k}" for k in range(1, count)] + [last]
+        for k in range(count):
+            for half in range(2):
+                start = RES_DUMMIES + (2 * k + half) * len(pattern)
+                middle = f"{name}_{k + 1}m{half + 1}"
+                near, far = start + index, start + len(pattern) - 1 - index
+                pins += [(near, "bottom", nodes[k]), (near, "top", middle),
+                         (far, "top", middle), (far, "bottom", nodes[k + 1])]
+    for i, column in enumerate(columns):
+        if column == "dummy":
+            pins += [(i, "bottom", "vssa"), (i, "top", "vssa")]
+    return columns, pins, {}
+
+
+def resistor_array(top, base_y, tracks, columns, pins, stacks, chain, key="res"):
     w, length = RES_UNIT
     pitch = snap(w + 0.9)
     segment = snap(length * TRIM_SEGMENT)
     gap = 1.1
-    columns = resistor_columns()
-    pins, stacks = resistor_pins(columns)
     x0 = 1.0
 
     bottom_nets = {net for _, side, net in pins if side == "bottom"}
-    y0 = snap(base_y + room(tracks, "res_bottom", bottom_nets) + 1.5)
+    y0 = snap(base_y + room(tracks, f"{key}_bottom", bottom_nets) + 1.5)
     stack_height = TRIM_STACK * segment + (TRIM_STACK - 1) * gap
     body_top = y0 + max(length, stack_height)
-    bottom = Channel("res_bottom", 2, y0 - 1.1, -1)
-    upper = Channel("res_top", 2, body_top + 1.1, 1)
+    bottom = Channel(f"{key}_bottom", 2, y0 - 1.1, -1)
+    upper = Channel(f"{key}_top", 2, body_top + 1.1, 1)
     taps = []
 
     heads = {}
@@ -469,9 +705,9 @@ def resistor_array(top, base_y, tracks):
                 rect(top, METAL[1], x + 0.02, heads[i][s][0], x + w - 0.02, heads[i][s][1])
         for s in range(1, TRIM_STACK):
             net = joints[s]
-            inner = net.startswith(tuple(chain[0] + "_" for chain in TRIM_CHAIN))
+            inner = net.startswith(tuple(link[0] + "_" for link in chain))
             if not inner and net not in (joints[0], joints[-1]):
-                channel = Channel(f"res_tap{i}_{s}", 2, snap((heads[i][s - 1][1] + heads[i][s][0]) / 2), 1)
+                channel = Channel(f"{key}_tap{i}_{s}", 2, snap((heads[i][s - 1][1] + heads[i][s][0]) / 2), 1)
                 channel.add(net, x + w / 2, channel.first_y)
                 taps.append(channel)
 
@@ -486,7 +722,7 @@ def resistor_array(top, base_y, tracks):
         else:
             upper.add(net, x, heads[i][-1][1])
     top_nets = {net for _, side, net in pins if side == "top"}
-    height = body_top + 1.1 + room(tracks, "res_top", top_nets) + 0.5
+    height = body_top + 1.1 + room(tracks, f"{key}_top", top_nets) + 0.5
     return [bottom, upper] + taps, x_end, height
 
 
@@ -556,9 +792,9 @@ def tap_column(top, cells, kind, x, y, height):
     return x + 0.39, y + 0.39
 
 
-def mos_footprint(name):
+def mos_footprint(mos, name):
     """Width along the row, height, device origin in the slot, and the top of its Activ."""
-    kind, w, l, gates = MOS[name][:4]
+    kind, w, l, gates = mos[name][:4]
     bar_left, right, height = mos_extent(w, l, gates)
     if kind.endswith("_"):
         activ_top = -bar_left + max(w, min(0.0, (w - 0.3) / 2) + 0.3)
@@ -579,43 +815,71 @@ def side_ties(top, cells, kind, x, y, length):
     return pins
 
 
-def mos_rows(top, cells, base_y, tracks, beside_x):
-    """Rows from base_y up, those from CAP_ROW on starting at beside_x."""
+def row_ties(mos, row):
+    """Type and net of the run that each tie opens; a tie with no device after it closes the run
+    before it."""
+    ties = []
+    current = None
+    for index, name in enumerate(row):
+        if not name.startswith("tap"):
+            continue
+        if index + 1 < len(row) and not row[index + 1].startswith("tap"):
+            kind = mos[row[index + 1]][0][0]
+            current = (kind, name.partition(":")[2] or ("vdda" if kind == "p" else "vssa"))
+        ties.append(current)
+    return ties
+
+
+def mos_rows(top, cells, base_y, tracks, beside_x, mos, rows, cap_row, key="mos"):
+    """Rows from base_y up, those from cap_row on starting at beside_x. A row of one type sits in
+    one well; a row of both, or with a well on another net, gets a well for each run."""
     channels = []
     y = base_y
     right = 0
-    for number, row in enumerate(MOS_ROWS):
-        devices = [name for name in row if name != "tap"]
-        kinds = {MOS[name][0][0] for name in devices}
-        if len(kinds) != 1:
-            raise SystemExit(f"a MOS row mixes types: {row}")
-        kind = kinds.pop()
-        supply = "vdda" if kind == "p" else "vssa"
-        height = max(mos_footprint(name)[1] for name in devices)
-        bottom_nets = {supply} | {net for name in devices for net in MOS[name][4:6]}
-        top_nets = {MOS[name][6] for name in devices} | {supply}
-        if number == CAP_ROW:
+    cap_y = None
+    for number, row in enumerate(rows):
+        devices = [name for name in row if not name.startswith("tap")]
+        ties = row_ties(mos, row)
+        islands = len(set(ties)) > 1
+        height = max(mos_footprint(mos, name)[1] for name in devices)
+        supplies = {net for _, net in ties}
+        bottom_nets = supplies | {net for name in devices for net in mos[name][4:6]}
+        top_nets = {mos[name][6] for name in devices} | supplies
+        beside = cap_row is not None and number >= cap_row
+        if cap_row is not None and number == cap_row:
             cap_y = snap(y + 1.0)
-        base_x = beside_x if number >= CAP_ROW else 1.0
-        row_y = snap(y + room(tracks, f"mos{number}_bottom", bottom_nets) + 1.3)
-        bottom = Channel(f"mos{number}_bottom", 2, row_y - 0.8, -1)
-        upper = Channel(f"mos{number}_top", 2, row_y + height + 0.8, 1)
+        base_x = beside_x if beside else 1.0
+        row_y = snap(y + room(tracks, f"{key}{number}_bottom", bottom_nets) + 1.3)
+        bottom = Channel(f"{key}{number}_bottom", 2, row_y - 0.8, -1)
+        upper = Channel(f"{key}{number}_top", 2, row_y + height + 0.8, 1)
 
         # devices between ties; pSD covers each run of PMOS between two ties
         x = base_x
+        well = base_x
         run = None
+        tie = None
+        opened = iter(ties)
         for name in row:
-            if name == "tap":
-                if run is not None and kind == "p":
+            if name.startswith("tap"):
+                following = next(opened)
+                if run is not None and tie[0] == "p":
                     rect(top, PSD, run[0] - 0.1, row_y - 0.18, x, row_y + run[1] + 0.3)
                 run = None
+                if islands and tie is not None and following != tie:
+                    if tie[0] == "p":
+                        rect(top, NWELL, well - 0.5, row_y - 0.6, x + 0.3, row_y + height + 0.6)
+                    x += 2.0
+                    well = x
+                tie = following
                 x += 0.7
-                pin = tap_column(top, cells, kind, x, row_y, height)
-                bottom.add(supply, *pin)
+                pin = tap_column(top, cells, tie[0], x, row_y, height)
+                bottom.add(tie[1], *pin)
                 x += 0.78 + 1.0
                 continue
-            kind_name, w, l, gates, low_net, gate_net, high_net = MOS[name]
-            width, _, (dx, dy), activ_top = mos_footprint(name)
+            kind_name, w, l, gates, low_net, gate_net, high_net = mos[name]
+            if tie is None or kind_name[0] != tie[0]:
+                raise SystemExit(f"{name} is not in a run of its own type: {row}")
+            width, _, (dx, dy), activ_top = mos_footprint(mos, name)
             run = (x if run is None else run[0], max(activ_top, 0 if run is None else run[1]))
             side = kind_name.endswith("_")
             low, gate, high = mos_unit(top, snap(x + dx), snap(row_y + dy), w, l, gates, side=side)
@@ -623,16 +887,16 @@ def mos_rows(top, cells, base_y, tracks, beside_x):
             bottom.add(gate_net, *gate)
             upper.add(high_net, *high)
             if side:
-                for pin in side_ties(top, cells, kind, x + dx, snap(row_y + activ_top + 1.0), width - 0.6):
-                    upper.add(supply, *pin)
+                for pin in side_ties(top, cells, tie[0], x + dx, snap(row_y + activ_top + 1.0), width - 0.6):
+                    upper.add(tie[1], *pin)
             x = snap(x + width + 0.3)
         if run is not None:
             raise SystemExit(f"a MOS row must end with a tie: {row}")
-        if kind == "p":
-            rect(top, NWELL, base_x - 0.5, row_y - 0.6, x + 0.3, row_y + height + 0.6)
+        if tie[0] == "p":
+            rect(top, NWELL, well - 0.5, row_y - 0.6, x + 0.3, row_y + height + 0.6)
         right = max(right, x)
         channels += [bottom, upper]
-        y = row_y + height + 0.8 + room(tracks, f"mos{number}_top", top_nets) + 0.7
+        y = row_y + height + 0.8 + room(tracks, f"{key}{number}_top", top_nets) + 0.7
     return channels, right, y, cap_y
 
 
@@ -651,28 +915,46 @@ def mim_cap(top, x, y, w, l):
         via_x += 1.26
 
 
-def draw(tracks):
-    library = gdstk.Library("current_core", unit=1e-6, precision=1e-9)
-    top = library.new_cell("current_core")
+def draw(core, tracks):
+    library = gdstk.Library(core.name, unit=1e-6, precision=1e-9)
+    top = library.new_cell(core.name)
     cells = kit_cells(library)
 
     # BLOCKS
-    # npn array at the bottom, resistors above it, then the capacitor with the MOS rows at its
-    # right; every track runs right to the trunks, the capacitor's on Metal5 and TopMetal1
-    cap_w, cap_l, cap_top, cap_bottom = CAP
-    channels, npn_right, y = npn_array(top, cells, 0.0)
-    res_channels, res_right, y = resistor_array(top, y + 1.0, tracks)
+    # stacked from the bottom in the core's order, the capacitor with the MOS rows at its right;
+    # every track runs right to the trunks, the capacitor's on Metal5 and TopMetal1
+    cap_w, cap_l, cap_top, cap_bottom = core.cap
     cap_x = 1.6
-    mos_channels, mos_right, _, cap_y = mos_rows(top, cells, y + 1.0, tracks, snap(cap_x + cap_w + 4.0))
-    channels += res_channels + mos_channels
-    block_right = max(npn_right, res_right, mos_right)
+    channels = []
+    rights = []
+    cap_y = None
+    y = -1.0
+    for kind, key, *data in core.blocks:
+        if kind == "npn":
+            block_channels, right, y = npn_array(top, cells, y + 1.0, core)
+        elif kind == "resistors":
+            groups, chain = data
+            columns = resistor_columns(groups, chain)
+            pins, stacks = resistor_pins(columns, groups, chain)
+            block_channels, right, y = resistor_array(top, y + 1.0, tracks, columns, pins, stacks, chain, key)
+        elif kind == "quads":
+            columns, pins, stacks = quad_columns(data[0])
+            block_channels, right, y = resistor_array(top, y + 1.0, tracks, columns, pins, stacks, [], key)
+        else:
+            rows, cap_row = data
+            block_channels, right, y, row_cap_y = mos_rows(top, cells, y + 1.0, tracks, snap(cap_x + cap_w + 4.0),
+                                                           core.mos, rows, cap_row, key)
+            cap_y = row_cap_y if row_cap_y is not None else cap_y
+        channels += block_channels
+        rights.append(right)
+    block_right = max(rights)
 
     # NETS THAT LEAVE THEIR CHANNEL
     seen = {}
     for channel in channels:
         for net in channel.nets():
             seen[net] = seen.get(net, 0) + 1
-    global_nets = {net for net, count in seen.items() if count > 1} | set(PORTS) | {cap_top, cap_bottom}
+    global_nets = {net for net, count in seen.items() if count > 1} | set(core.ports) | {cap_top, cap_bottom}
     for channel in channels:
         channel.assign(global_nets)
     trunks = {net: Trunk(net) for net in global_nets}
@@ -688,7 +970,7 @@ def draw(tracks):
     for net, ty in ((cap_bottom, bottom_y), (cap_top, top_y)):
         low, high = spans.get(net, (ty, ty))
         spans[net] = (min(low, ty), max(high, ty))
-    for net in PORTS:
+    for net in core.ports:
         if net not in spans:
             raise SystemExit(f"port {net} reaches no device")
     place_trunks(trunks, spans, snap(block_right + 2.0))
@@ -713,7 +995,7 @@ def draw(tracks):
         trunk.draw(top)
 
     # PORTS
-    for net in PORTS:
+    for net in core.ports:
         trunk = trunks[net]
         rect(top, PORT_PIN, trunk.x - TRUNK_WIDTH / 2, trunk.low, trunk.x + TRUNK_WIDTH / 2, trunk.low + 0.5)
         top.add(gdstk.Label(net, (trunk.x, trunk.low + 0.25), layer=PORT_PIN[0], texttype=PORT_PIN[1]))
@@ -722,21 +1004,42 @@ def draw(tracks):
     return library, top, {channel.key: channel.tracks() for channel in channels}
 
 
-def build(path):
+class Core:
+    def __init__(self, name, **tables):
+        self.name = name
+        self.__dict__.update(tables)
+
+
+CORES = {
+    "current_core": Core(
+        "current_core", ports=PORTS, npn_groups=NPN_GROUPS, npn_core=NPN_CORE, npn_placement=npn_spread,
+        mos=MOS, cap=CAP,
+        blocks=[("npn", "npn"), ("resistors", "res", RES_GROUPS, TRIM_CHAIN), ("mos", "mos", MOS_ROWS, CAP_ROW)]),
+    "current_core_rotating": Core(
+        "current_core_rotating", ports=ROTATING_PORTS, npn_groups=ROTATING_NPN_GROUPS,
+        npn_core=ROTATING_NPN_CORE, npn_placement=npn_paired, mos=ROTATING_MOS, cap=CAP,
+        blocks=[("npn", "npn"), ("mos", "group", ROTATING_GROUP_ROWS, None), ("quads", "quad", ROTATING_QUADS),
+                ("resistors", "res", ROTATING_RES_GROUPS, ROTATING_TRIM_CHAIN),
+                ("mos", "mos", ROTATING_MOS_ROWS, CAP_ROW)]),
+}
+
+
+def build(core, path):
     # the first pass only counts the tracks of each channel, the second packs the blocks to them
-    _, _, tracks = draw({})
-    library, top, _ = draw(tracks)
+    _, _, tracks = draw(core, {})
+    library, top, _ = draw(core, tracks)
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"current_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {path}")
+    print(f"{core.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {path}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Writes the layout of current_core as GDS.")
+    parser = argparse.ArgumentParser(description="Writes the layout of a current core as GDS.")
     parser.add_argument("output")
+    parser.add_argument("--cell", choices=sorted(CORES), default="current_core")
     args = parser.parse_args()
-    build(args.output)
+    build(CORES[args.cell], args.output)
 
 
 if __name__ == "__main__":

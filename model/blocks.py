@@ -1,5 +1,6 @@
 """Block simulations that give the model its parameters, at one corner and mismatch sample."""
 
+import dataclasses
 import math
 import os
 from dataclasses import dataclass
@@ -7,6 +8,7 @@ from pathlib import Path
 
 import ngspice
 import noise_spectra
+import rotation
 import trim
 import zamtherm_model
 
@@ -55,6 +57,13 @@ Vdump dump 0 0.6
 Vcopy copy 0 0.3
 """
 
+# ROTATING CORE
+# The same circuit with the core of rotating npn groups, whose sel lines and chop each state's
+# sources drive. Every deck of a state carries node sets taken from one operating point of state 0
+# (simulate_start), since a state started from the junctions' defaults often found none.
+ROTATING_DC_CIRCUIT = DC_CIRCUIT.replace("pc pc copy current_core\n",
+                                         f"pc pc copy {rotation.SEL_PINS} current_core_rotating\n")
+
 # INTEGRATOR LEAKAGE
 # The integrator alone with its summing node and output held at 0.6 V and reset off, biased at
 # the part's C copy: what it draws from the summing node.
@@ -89,12 +98,12 @@ def dc_write(name):
     return [*DC_LETS, f"wrdata {name} {' '.join(DC_VECTORS)}"]
 
 
-def codes_control(temperature):
+def codes_control(temperature, name="codes"):
     """Every code at one temperature, each packet state in one walk."""
     lines = [f"option temp={temperature:g}"]
     for packet in (0, 1):
         lines += [f"alter vpacket dc={packet}", f"dc vwalk 0 {len(trim.CODES) - 1} 1",
-                  *dc_write(f"codes_packet{packet}.txt")]
+                  *dc_write(f"{name}_packet{packet}.txt")]
     return lines
 
 
@@ -114,12 +123,12 @@ def sweeps(start, low, high, vdd, write, temperature=37.0):
     return lines
 
 
-def sweep_control(code, start, low, high, vdd):
+def sweep_control(code, start, low, high, vdd, prefix=""):
     """One code over temperature and supply, each packet state."""
     lines = [f"alter vwalk dc={walk_step(code)}"]
     for packet in (0, 1):
         lines += [f"alter vpacket dc={packet}",
-                  *sweeps(start, low, high, vdd, lambda part: dc_write(f"{part}_packet{packet}.txt"))]
+                  *sweeps(start, low, high, vdd, lambda part: dc_write(f"{prefix}{part}_packet{packet}.txt"))]
     return lines
 
 
@@ -267,12 +276,15 @@ def read_environment(environ=os.environ):
 
 
 def deck(title, environment, circuit, control, reltol, start=True):
+    """start: the core's operating-point help, none, or the lines of one rotation state."""
+    if start is True:
+        start = [f".include {ROOT / 'benches' / 'core_start.inc'}"]
     return "\n".join([
         title,
         f".include {environment['header']}",
         f".include {environment['netlist']}",
         circuit,
-        f".include {ROOT / 'benches' / 'core_start.inc'}" if start else "",
+        *(start or [""]),
         ".control",
         "set num_threads=1",
         "set numdgt=10",
@@ -373,6 +385,28 @@ class Currents:
         return self.net_off - self.net_on
 
 
+class StateCurrents(tuple):
+    """Currents of each rotation state, state 0 first."""
+
+    def __new__(cls, states):
+        states = tuple(states)
+        if len(states) != rotation.STATES or not all(isinstance(state, Currents) for state in states):
+            raise ValueError(f"expected currents for each of the {rotation.STATES} rotation states, got {len(states)}")
+        return super().__new__(cls, states)
+
+    def less(self, leakage):
+        return StateCurrents(state.less(leakage) for state in self)
+
+    def mean(self):
+        return Currents(**{field.name: sum(getattr(state, field.name) for state in self) / len(self)
+                           for field in dataclasses.fields(Currents)})
+
+
+def average(currents):
+    """One set of currents for a part: its own, or the mean over its rotation states."""
+    return currents.mean() if isinstance(currents, StateCurrents) else currents
+
+
 @dataclass(frozen=True)
 class Switching:
     """Packets with the real integrator, at one supply and temperature."""
@@ -399,12 +433,28 @@ def currents_from_tables(off, on, index):
     return Currents(off["ptat"][index], off["net"][index], on["net"][index], sink_input, off["copy"][index])
 
 
-def simulate_codes(environment, temperature):
-    """Currents of every code at one temperature, from the corner's supply."""
-    outputs = [f"codes_packet{packet}.txt" for packet in (0, 1)]
-    off, on = (read_table(path, DC_VECTORS) for path in
-               run(environment, "codes", DC_CIRCUIT, [DC_SAVE, *codes_control(temperature)], outputs, reltol=1e-6,
-                   retry=True))
+def simulate_start(environment):
+    """State 0's operating point of the rotating core's DC circuit at code 8, 37 C and the packet
+    off, by node name: the start of every state's decks, which solve again at reltol 1e-6 from it."""
+    lines = [*rotation.sources(0, environment["vdd"]), f".include {ROOT / 'benches' / 'core_start_rotating.inc'}"]
+
+    def start_deck(name, options):
+        control = ["set filetype=ascii", "save all", *options, f"option temp={trim.TRIM_TEMPERATURE:g}",
+                   f"alter vwalk dc={walk_step(trim.NOMINAL_CODE)}", "alter vpacket dc=0", "op",
+                   f"write {name}.raw all"]
+        title = f"{name}: zamtherm blocks at {environment['corner']}, {environment['sample']}"
+        return deck(title, environment, ROTATING_DC_CIRCUIT, control, 1e-4, lines)
+
+    return rotation.solve_start(environment["directory"], start_deck)
+
+
+def state_lines(environment, operating_point, state):
+    """Sources and node sets of one rotation state, from state 0's operating point."""
+    vdd = environment["vdd"]
+    return [*rotation.sources(state, vdd), *rotation.nodesets(operating_point, state, vdd=vdd)]
+
+
+def read_codes(off, on):
     result = {}
     for code in trim.CODES:
         index = walk_step(code)
@@ -413,6 +463,26 @@ def simulate_codes(environment, temperature):
                 raise ValueError(f"code {code} was read with the trim pins at {table['read_code'][index]:g}")
         result[code] = currents_from_tables(off, on, index)
     return result
+
+
+def simulate_codes(environment, temperature, operating_point=None):
+    """Currents of every code at one temperature, from the corner's supply. Given state 0's
+    operating point, the rotating core's: one deck for each state, and StateCurrents for each code."""
+    if operating_point is None:
+        outputs = [f"codes_packet{packet}.txt" for packet in (0, 1)]
+        off, on = (read_table(path, DC_VECTORS) for path in
+                   run(environment, "codes", DC_CIRCUIT, [DC_SAVE, *codes_control(temperature)], outputs,
+                       reltol=1e-6, retry=True))
+        return read_codes(off, on)
+
+    states = []
+    for state in range(rotation.STATES):
+        name = f"codes_state{state}"
+        outputs = [f"{name}_packet{packet}.txt" for packet in (0, 1)]
+        paths = run(environment, name, ROTATING_DC_CIRCUIT, [DC_SAVE, *codes_control(temperature, name)], outputs,
+                    reltol=1e-6, start=state_lines(environment, operating_point, state), retry=True)
+        states.append(read_codes(*(read_table(path, DC_VECTORS) for path in paths)))
+    return {code: StateCurrents(found[code] for found in states) for code in trim.CODES}
 
 
 def points_of(tables, low, high, code=None):
@@ -458,20 +528,36 @@ def simulate_leakage(environment, bias, start, low, high):
             {supply: take(where) for supply, where in by_supply.items()})
 
 
-def simulate_sweep(environment, code, leakage, start, low, high):
+def sweep_currents(environment, name, circuit, code, start, low, high, initial=True, prefix=""):
+    """Currents of one code over the sweeps of one deck, by temperature and by supply."""
+    outputs = [f"{prefix}{part}_packet{packet}.txt" for packet in (0, 1) for part in SWEEP_PARTS]
+    control = [DC_SAVE, *sweep_control(code, start, low, high, environment["vdd"], prefix)]
+    paths = run(environment, name, circuit, control, outputs, reltol=1e-6, start=initial, retry=True)
+    found = dict(zip(outputs, (read_table(path, DC_VECTORS) for path in paths)))
+    tables = {part: [found[f"{prefix}{part}_packet0.txt"], found[f"{prefix}{part}_packet1.txt"]]
+              for part in SWEEP_PARTS}
+    by_temperature, by_supply = points_of(tables, low, high, code)
+    take = lambda where: currents_from_tables(*tables[where[1]], where[0])  # noqa: E731
+    return ({point: take(where) for point, where in by_temperature.items()},
+            {supply: take(where) for supply, where in by_supply.items()})
+
+
+def simulate_sweep(environment, code, leakage, start, low, high, operating_point=None):
     """Currents of one code from low to high in 1 C steps at the corner's supply, and at 37 C at
     each end of the supply range, with the integrator's leakage (from simulate_leakage over the
-    same points) taken off."""
-    outputs = [f"{part}_packet{packet}.txt" for packet in (0, 1) for part in SWEEP_PARTS]
-    control = [DC_SAVE, *sweep_control(code, start, low, high, environment["vdd"])]
-    paths = run(environment, "sweep", DC_CIRCUIT, control, outputs, reltol=1e-6, retry=True)
-    found = dict(zip(outputs, (read_table(path, DC_VECTORS) for path in paths)))
-    tables = {part: [found[f"{part}_packet0.txt"], found[f"{part}_packet1.txt"]] for part in SWEEP_PARTS}
-    by_temperature, by_supply = points_of(tables, low, high, code)
+    same points) taken off. Given state 0's operating point, the rotating core's: one deck for each
+    state, and StateCurrents at each point."""
+    if operating_point is None:
+        by_temperature, by_supply = sweep_currents(environment, "sweep", DC_CIRCUIT, code, start, low, high)
+    else:
+        states = [sweep_currents(environment, f"sweep_state{state}", ROTATING_DC_CIRCUIT, code, start, low, high,
+                                 state_lines(environment, operating_point, state), f"state{state}_")
+                  for state in range(rotation.STATES)]
+        by_temperature, by_supply = ({point: StateCurrents(found[index][point] for found in states)
+                                      for point in states[0][index]} for index in (0, 1))
     leak_temperature, leak_supply = leakage
-    take = lambda where, leakage: currents_from_tables(*tables[where[1]], where[0]).less(leakage)  # noqa: E731
-    return ({point: take(where, leak_temperature[point]) for point, where in by_temperature.items()},
-            {supply: take(where, leak_supply[supply]) for supply, where in by_supply.items()})
+    return ({point: currents.less(leak_temperature[point]) for point, currents in by_temperature.items()},
+            {supply: currents.less(leak_supply[supply]) for supply, currents in by_supply.items()})
 
 
 def simulate_switching(environment, conditions, currents):
@@ -559,8 +645,9 @@ class Converter:
         self.decision_noise = simulate_decision_noise(environment, feed.bias)
 
     def count(self, currents, supply, temperature, draw, cycles=zamtherm_model.CYCLES):
-        """Count of one conversion. Between the switching runs' temperatures their results are
-        interpolated at the corner's supply; at the other supply a run must exist."""
+        """Count of one conversion, stepping through the rotation states if currents are
+        StateCurrents. Between the switching runs' temperatures their results are interpolated at
+        the corner's supply; at the other supply a run must exist."""
         at_supply = switching_at(self.switching, supply)
         if abs(supply - self.environment["vdd"]) < 1e-9:
             switching = interpolate(at_supply, temperature)
@@ -568,5 +655,8 @@ class Converter:
             switching = at_supply[temperature]
         else:
             raise ValueError(f"no switching run at {supply:g} V and {temperature:g} C")
-        return zamtherm_model.convert(part(currents, switching, self.offset, self.decision_noise), cycles,
-                                      seed=[self.environment["seed"], draw])
+        if isinstance(currents, StateCurrents):
+            parts = [part(state, switching, self.offset, self.decision_noise) for state in currents]
+        else:
+            parts = part(currents, switching, self.offset, self.decision_noise)
+        return zamtherm_model.convert(parts, cycles, seed=[self.environment["seed"], draw])

@@ -5,6 +5,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
+import rotation
 import trim
 
 CYCLES = 8192
@@ -42,31 +43,58 @@ class Part:
         return (self.ptat - self.leakage) / self.sink
 
 
+def rotation_schedule(cycles=CYCLES):
+    """(state, cycles) for each rotation state in the order the control's pointer takes them over
+    one conversion. Its dwell accumulator adds the state count each cycle and steps on each wrap
+    past cycles, so the pointer sits in state 10 n // cycles during cycle n."""
+    # with fewer cycles than states the pointer would have to step more than once a cycle
+    if not isinstance(cycles, int) or cycles < rotation.STATES:
+        raise ValueError(f"a conversion of {cycles!r} cycles, not at least {rotation.STATES}")
+    starts = [-(-state * cycles // rotation.STATES) for state in range(rotation.STATES + 1)]
+    return [(state, end - begin) for state, (begin, end) in enumerate(zip(starts, starts[1:]))]
+
+
 def convert(part, cycles=CYCLES, seed=0):
     """Packets over one conversion from reset, saturating at COUNT_MAX.
 
-    charge is what Cint holds since reset, positive while P is ahead of the packets. The decision
-    at the start of each cycle sets the packet for that whole cycle, and the first decision is
-    taken on the integrator's state left by reset.
+    part is one Part, or one Part for each rotation state, which the conversion takes in turn for
+    the cycles the control spends in each. charge is what Cint holds since reset, positive
+    while P is ahead of the packets. The decision at the start of each cycle sets the packet for
+    that whole cycle, and the first decision is taken on the integrator's state left by reset.
     """
-    noise = (np.random.default_rng(seed).normal(0.0, part.decision_noise, cycles).tolist()
-             if part.decision_noise > 0 else [0.0] * cycles)
-    ptat_charge = part.period * (part.ptat - part.leakage)
-    packet_charge = part.period * part.sink
+    if isinstance(part, Part):
+        schedule = [(part, cycles)]
+    else:
+        parts = list(part)
+        if len(parts) != rotation.STATES or not all(isinstance(each, Part) for each in parts):
+            raise ValueError(f"expected a Part for each of the {rotation.STATES} rotation states")
+        # one noise draw serves the whole conversion
+        if len({each.decision_noise for each in parts}) != 1:
+            raise ValueError("the rotation states differ in decision noise")
+        schedule = [(parts[state], length) for state, length in rotation_schedule(cycles)]
+    decision_noise = schedule[0][0].decision_noise
+
+    noise = (np.random.default_rng(seed).normal(0.0, decision_noise, cycles).tolist()
+             if decision_noise > 0 else [0.0] * cycles)
 
     charge = 0.0
     packets = 0
     previous = None
-    for cycle in range(cycles):
-        packet = charge > part.threshold + noise[cycle]
-        charge += ptat_charge
-        if packet:
-            charge -= packet_charge
-            packets += 1
-            # the decision under reset was the same as the first one, so no pair starts at reset
-            if previous is False:
-                charge -= part.pair_charge
-        previous = packet
+    first = 0
+    for active, length in schedule:
+        ptat_charge = active.period * (active.ptat - active.leakage)
+        packet_charge = active.period * active.sink
+        for cycle in range(first, first + length):
+            packet = charge > active.threshold + noise[cycle]
+            charge += ptat_charge
+            if packet:
+                charge -= packet_charge
+                packets += 1
+                # the decision under reset was the same as the first one, so no pair starts at reset
+                if previous is False:
+                    charge -= active.pair_charge
+            previous = packet
+        first += length
     return min(packets, COUNT_MAX)
 
 

@@ -164,7 +164,7 @@ def test_curve_with_coarse_steps_fails(tmp_path):
 
 def test_written_curve_reads_back(tmp_path, curve):
     path = tmp_path / "curve.csv"
-    path.write_text(nominal_curve.FIRST_LINE + "\n" + nominal_curve.table(curve, 1.2))
+    path.write_text(nominal_curve.FIRST_LINE.format(target="nominal", bench="nominal_curve") + "\n" + nominal_curve.table(curve, 1.2))
     again = trim.read_curve(path)
     assert list(again.temperature) == list(curve.temperature)
     assert list(again.mu) == pytest.approx(list(curve.mu), abs=1e-10)

@@ -155,9 +155,11 @@ The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle
 | `spice/comparator.spice` | gated clock buffer, StrongARM latch, NOR set-reset latch, 2 pF on vcm |
 | `spice/packet_switches.spice` | cascoded long-channel sink mirroring P + C, steering pair, make-before-break drivers |
 | `spice/zamtherm.spice` | the macro: the four blocks, the control's clock buffer, and the control, which the testbench runs from compiled RTL through d_cosim |
-| `rtl/zamtherm_control.sv` | reset and en synchronisers, sequencer (idle, settle, clear, convert), saturating packet counter, and the ten-state rotation pointer (sel, chop) for the npn groups, which the current core does not take yet |
+| `rtl/zamtherm_control.sv` | reset and en synchronisers, sequencer (idle, settle, clear, convert), saturating packet counter, and the ten-state rotation pointer (sel, chop) for the npn groups, which only the rotating core takes |
+| `spice/current_core_rotating.spice` | the current core that is to replace it: ten groups of eight npn13G2 units whose roles (Q1, replica, Q2) rotate with the control's sel lines, with collector cascodes and emitter switches per group and a role hold that makes before it breaks; the loop mirror, MP5 against the packet's C copy and the two P copies chopped by chop; R1 and Ra of four-unit blocks returned through a common unit. It is not in the macro yet |
+| `model/rotation.py` | the rotation states' sel and chop sources, and each state's operating-point start taken from state 0's solution, for the trim search of the rotating core |
 | `spice/current_core_loads.spice` | the drawn core's extracted wire loads per net, for block benches that run the core's schematic |
-| `layout/current_core.py` | the current core drawn with gdstk: common-centroid npn13G2 array with a ring of dummies, one interdigitated rhigh array with dummies, common-centroid mirrors, Miller capacitor, labelled ports |
+| `layout/current_core.py` | the current core drawn with gdstk: common-centroid npn13G2 array with a ring of dummies, one interdigitated rhigh array with dummies, common-centroid mirrors, Miller capacitor, labelled ports; with `--cell current_core_rotating` the rotating core, each group's eight units on two orbits about the array's centre, the four-unit blocks of R1 and Ra interdigitated about one centre, and each group's logic and switches in rows above the array |
 | `model/trim.py`, `model/nominal_curve.py` | the trim procedure (code nearest to the nominal curve at 37 C) and the generator of the nominal transfer curve it reads |
 | `model/zamtherm_model.py` | the conversion model: the integrator's charge cycle by cycle over 8192 cycles, with P, the packet, leakage, pair charge, offset and noise, the trim and the error figures |
 | `model/blocks.py` | the block simulations that give the model its parameters at the run's corner and sample: DC sweeps of the core and sink, leakage, one short switching transient, the comparator's offset and the OTA's noise |
@@ -188,7 +190,15 @@ make nominal  # the nominal transfer curve that the trim search reads (model/nom
 make crossings  # every block's bench once at the four crossings of the ranges, outside CI
 make flow     # the stock OpenROAD flow of the control under build/flow
 make budget   # the trim search's untrimmed spread at tt with mismatch in one class of devices at a time
+make rotation  # the rotating core's trim search at tt, slow_cold and fast_hot, 20 samples each, on the schematic
+make nominal_rotating  # its nominal transfer curve (model/nominal_curve_rotating.csv)
+make rotation_checks  # its class split at tt, the gmin check at tt and fast_hot, and its ten states in one transient
 ```
+
+The model of the rotating core runs as `signoff sim build/rotation.toml model_rotating --corner tt
+--schematic --samples 20` once `make rotation` has written the configuration; it takes each state's
+block simulations and steps through the states as the control does, at about 6 CPU minutes a
+sample, seven times the model of the macro's core, which is why it is not yet in CI.
 
 `doc/datasheet_plots.py` draws the datasheet's plots from a `signoff run` folder; it needs
 matplotlib, which CI does not install.
@@ -208,10 +218,13 @@ Everything not met stands in `signoff/pending`, with its reason and best figure:
 temperature_error, trimmed_error_37 and trim_reach_used, all three under case F1 of the design
 review after three recorded attempts on the core, and untrimmed_spread, the project's row on the
 core's untrimmed spread, which the rotation of the npn groups (case M1) is to bring within 2 C.
-The control already steps the rotation pointer; the rotating core is not in this tree (M1 and
-doc/failures.md say how far it got: on the branch rotation, a transient that steps its states
-reads 0.93 C untrimmed and 0.57 C worst after trim at tt on the schematic, 20 seeds, while its DC
-decks, on which the trim search and the model stand, still lose states under mismatch).
+The control already steps the rotation pointer, and the rotating core stands beside the macro's
+own core in `spice/current_core_rotating.spice`, drawn with DRC and LVS clean but not yet in the
+macro. Its own trim search (`make rotation`, schematic, 20 samples a corner) reads 1.6 to 1.7 C
+one sigma untrimmed and at most 1.46 C after trim (doc/design_review.rst, Mismatch budget), within
+the three rows. What keeps it out of the macro: its DC decks do not yet converge on its extracted
+core, the model and the agreement bench do not yet step through its states, and the check of
+junction leakage (gmin 1e-12 against 1e-15) moves its reading by up to 0.35 C.
 CI's last line for zamtherm is therefore SIGNOFF OPEN, not SIGNOFF PASS, and the macro is not
 signed off. The stretch rows body_range_error and thermal_noise miss and gate nothing. What was
 not simulated: the control's routed netlist with
