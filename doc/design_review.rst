@@ -255,9 +255,10 @@ extracted one; R1 to S2 come from the schematic.
        DC decks now hold on the schematic, each state started from state 0's solution with the
        groups moved on (doc/failures.md, attempt 3), so its trim search runs (``make
        rotation``): untrimmed 1.63, 1.66 and 1.58 C one sigma at tt, slow_cold and fast_hot,
-       within 1.5 C after trim at every sample run, codes 5 to 12 (table below). Open: the same
-       decks on the extracted core, the model and the agreement bench on the rotation, the
-       macro with the rotating core, and the gmin check (0.22 to 0.35 C against 0.1 C).
+       within 1.5 C after trim at every sample run, codes 5 to 12, and its model within 2.0 C
+       at tt and slow_cold (tables below). Open: the same decks on the extracted core, the
+       model's CPU time, the agreement bench on the rotation, the macro with the rotating core,
+       and the gmin check (0.22 to 0.35 C against 0.1 C).
      - ``logic`` (0 failures in 967,000 checks, shares checked at CYCLES 10, 17, 256 and 8192)
        and ``flow`` (0.353 / 0.118 ns), tree after c6a5dc3. Rows ``untrimmed_spread``,
        ``trimmed_error_37``, ``trim_reach_used`` and ``temperature_error`` open.
@@ -358,6 +359,14 @@ Each row is within ``untrimmed_spread`` (2.0 C), ``trimmed_error_37`` (1.5 C) an
 ``trim_reach_used`` (80%). These are not the rows' figures, which CI takes from the macro's own
 core on its drawn layout. The slow_cold corner reads about 1.4 C low before trim, as the core
 before the rotation did (doc/failures.md, nominal slow_cold corner), and uses the most reach.
+
+The model of the rotating core (``model_rotating`` in ``build/rotation.toml``, schematic, 20
+samples, working tree after 0651a7a) runs each state's block simulations and steps the conversion
+through the states as the control does. At tt the worst error after trim from 0 to 70 C is 0.73 C
+and the supply shift at most 0.26 C; at slow_cold 1.48 C and 0.17 C; every sample within
+``temperature_error`` (2.0 C) and the supply row (0.3 C). The body-range error reaches 0.66 and
+0.72 C against the stretch row's 0.5 C. fast_hot was not run. Each sample takes about 6 CPU
+minutes, 75 to 80% of it in the ten states' sweeps, so the model does not yet fit CI.
 
 Without mismatch the reading moves with ngspice's gmin, the conductance it puts across every
 junction: from 1e-12 S (the default, which every deck keeps) to 1e-15 S the trimmed reading at 0,

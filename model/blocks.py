@@ -448,10 +448,16 @@ def simulate_start(environment):
     return rotation.solve_start(environment["directory"], start_deck)
 
 
+# The drivers of the steering pair flip with the packet state, which each deck sweeps both ways, so
+# state 0's start (packet off) gives them no node sets. With them, the packet-on sweeps at
+# slow_cold started from the wrong gates and two of six draws found no operating point.
+PACKET_NODES = ("xswitches.gate_", "xswitches.sum_mid", "xswitches.dump_mid")
+
+
 def state_lines(environment, operating_point, state):
     """Sources and node sets of one rotation state, from state 0's operating point."""
     vdd = environment["vdd"]
-    return [*rotation.sources(state, vdd), *rotation.nodesets(operating_point, state, vdd=vdd)]
+    return [*rotation.sources(state, vdd), *rotation.nodesets(operating_point, state, vdd=vdd, skip=PACKET_NODES)]
 
 
 def read_codes(off, on):

@@ -27,13 +27,15 @@ HOLD = re.compile(r"^(sel|late)(\d+)(_b)?$")
 
 # State 0's start tries these in turn, each in a deck of its own with its log kept. The first
 # failed for 6 of 20 draws at tt and 9 of 20 at slow_cold in the trim search, and the later ones
-# found those, the last of them one draw at slow_cold.
+# found those, the fifth one draw at slow_cold; for one draw of the model's circuit at tt only the
+# last found it. Each state's deck solves again at reltol 1e-6 from the start.
 START_OPTIONS = (
     ("option reltol=1e-4",),
     ("option reltol=1e-4", ngspice.RETRY),
     ("option reltol=1e-4", "option pivrel=1e-6"),
     ("option reltol=1e-6", "option pivrel=1e-6"),
     ("option reltol=1e-6",),
+    ("option reltol=1e-3",),
 )
 
 
@@ -115,18 +117,18 @@ def read_operating_point(path):
     return values
 
 
-def nodesets(values, state, instance="xcore", vdd=None):
+def nodesets(values, state, instance="xcore", vdd=None, skip=()):
     """.nodeset lines for state k from state 0's node voltages.
 
     Nodes inside instance move with the state, the deck's other nodes keep state 0's voltage, and
-    the sel lines and chop, which the state's sources drive, get none. Internal nodes of the kit's
-    device models are left to Newton.
+    the sel lines and chop, which the state's sources drive, get none, nor do nodes that start with
+    one of skip. Internal nodes of the kit's device models are left to Newton.
     """
     check_state(state)
     prefix = f"{instance}."
     lines = []
     for name, value in values.items():
-        if "#" in name or HOLD.match(name) or name in ("chop",):
+        if "#" in name or HOLD.match(name) or name in ("chop",) or name.startswith(tuple(skip)):
             continue
         if name.startswith(prefix):
             node = name[len(prefix):]

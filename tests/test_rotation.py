@@ -268,5 +268,14 @@ def test_start_fails_when_no_option_set_solves(tmp_path, monkeypatch):
         raise rotation.ngspice.SimulationError(f"{name} failed")
 
     monkeypatch.setattr(rotation.ngspice, "run", run)
-    with pytest.raises(rotation.ngspice.SimulationError, match="start_5 failed"):
+    with pytest.raises(rotation.ngspice.SimulationError, match="start_6 failed"):
         rotation.solve_start(tmp_path, lambda name, options: name)
+
+
+def test_nodesets_skip_what_is_asked():
+    values = state_zero()
+    values.update({"xswitches.gate_sum": 1.2, "xswitches.sum_mid": 1.2, "xswitches.sink_top": 0.33})
+    sets = nodeset_values(rotation.nodesets(values, 2, vdd=1.2, skip=("xswitches.gate_", "xswitches.sum_mid")))
+    assert "xswitches.gate_sum" not in sets and "xswitches.sum_mid" not in sets
+    assert sets["xswitches.sink_top"] == pytest.approx(0.33)
+    assert sets["xcore.xg2.c"] == pytest.approx(0.40)

@@ -106,6 +106,15 @@ The picture below is drawn by `doc/layout_plot.py` from the GDS of `make layout`
 
 ![Current core layout](doc/current_core_layout.png)
 
+The rotating core is drawn by the same script (`python3 layout/current_core.py --cell
+current_core_rotating build/layout/current_core_rotating.gds`): 174 by 409 um (71,130 um2), most of
+it routing channels, with DRC clean and LVS matching 716 devices and 22 ports (`signoff run` of a
+scratch configuration of kind analog under build/ with `--only drc,lvs`, working tree after 0651a7a).
+Each group's eight units sit on two orbits of four mirrored positions, so every group's centroid is
+the array's. On its extracted netlist the state decks do not yet solve (doc/failures.md).
+
+![Rotating core layout, first cut](doc/current_core_rotating_layout.png)
+
 The conversion runs the whole macro on transistors with the control as RTL. It powers the macro up
 from zero supply in 10 us and holds rst until 100 us while the core starts, as a power-on reset
 would, then converts 256 cycles. The integrator dithers around vcm, and bs changes only at rising
@@ -222,9 +231,10 @@ The control already steps the rotation pointer, and the rotating core stands bes
 own core in `spice/current_core_rotating.spice`, drawn with DRC and LVS clean but not yet in the
 macro. Its own trim search (`make rotation`, schematic, 20 samples a corner) reads 1.6 to 1.7 C
 one sigma untrimmed and at most 1.46 C after trim (doc/design_review.rst, Mismatch budget), within
-the three rows. What keeps it out of the macro: its DC decks do not yet converge on its extracted
-core, the model and the agreement bench do not yet step through its states, and the check of
-junction leakage (gmin 1e-12 against 1e-15) moves its reading by up to 0.35 C.
+the three rows, and its model reads at most 0.73 C at tt and 1.48 C at slow_cold after trim.
+What keeps it out of the macro: its DC decks do not yet converge on its extracted core, its model
+takes about 6 CPU minutes a sample, the agreement bench does not yet step through its states, and
+the check of junction leakage (gmin 1e-12 against 1e-15) moves its reading by up to 0.35 C.
 CI's last line for zamtherm is therefore SIGNOFF OPEN, not SIGNOFF PASS, and the macro is not
 signed off. The stretch rows body_range_error and thermal_noise miss and gate nothing. What was
 not simulated: the control's routed netlist with

@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Rotating npn groups without operating points under mismatch (open, case M1, attempt 1).** The pair and its replica became ten groups of eight units, each with a cascode and an emitter switch to each role's nodes (Q1 into n1 and e1, Q2 into n2 and e2, the replica into n1b and e4), whose roles move with the control's ten-state pointer; the loop mirror, MP5 against the packet's C copy, the two P copies and the sink's two stacks trade places with chop; the P copies hang on eight and seven stacks; R1, Ra and the trim return through one unit (ecom), so an open emitter switch sits 80 mV above its gate. Without mismatch it runs on the schematic (working tree after c6a5dc3, `signoff sim --schematic`, state 0): P copy 92.4 nA, C 87.5 nA, mu 0.514 at tt; core loop 81.7, 88.0 and 70.9 deg at tt, slow_cold and fast_hot; startup and enable within 0.002% and 0.011% at 200 us. With mismatch the DC decks of the other states did not hold: over 12 seeds at tt and 37 C, a sweep of a state source found no operating point for 4 seeds and dropped single states of others to the zero-current state (mu 0.01 to 0.03), one fresh operating point per state took 80 to 500 s and still failed, and walking the select lines in tenths of a state drove the group logic through mid-supply and collapsed the core. Even without mismatch a fresh operating point in each state found the running core in eight states and a near-zero state (mu 0.035) in states 3 and 6, and the sweep from state 2 failed at state 3, so the node sets of the state-0 deck do not carry to the others. The spread of the state average over the 8 seeds that ran (0.0066 in mu, about 4.4 C) holds collapsed states and is no figure. A first try with an emitter resistor in every group and no emitter switch had no operating point at all (VB 0.43 V, P 1 nA): identical groups under one base carry equal currents, so the 1:1 mirror cannot balance one group against eight. The emitter switches are there because an open 0.15/0.13 lv NMOS with 55 mV across it and its gate 55 mV under its source leaks 20 pA at ff, 70 C (48 pA at 1/0.13, more at longer L), and nine of them between e2 and e1 would move P by three times their sum. The next step is a start for every state (node sets per state, or each state reached by a short transient from the last) before the trim search, the model and the agreement bench can run on it.
 
 - **Rotating core, attempt 2: DC decks still fail, a transient that steps the states does not (open, case M1).** On the tree of fa9d715 (branch rotation: main merged into the rotating core), tt, 37 C, code 8, schematic. What failed: a fresh operating point of each state with the trim search's `reltol=1e-6` never converged, even without mismatch (gmin and source stepping failed, then ngspice's transient op); with `reltol=1e-4` and node sets on e1, e2, e4, ecom, n1b and every group's collector and emitter, state 0 and 1 converged in 6 s without mismatch, but over three seeds one to three states of ten still fell to ngspice's 10 us transient op, whose unsettled result (Rz carrying current, mu 0.03 to 0.18) looks like a second state and is not one; a DC sweep of the state, abrupt or in twentieths with the select lines through mid-supply, lost the running core in a state change, and ngspice's own transient op (`optran`, 600 us) stopped at its first step. Cause: not found beyond Newton's start; the circuit is the same in every state but for which group carries which role. What works: a transient that holds code and temperature, starts in state 0 and steps the state source every 200 us with 2 ns edges, as the control does, reads each state's P and sink over the last 20 us; its values agree with the DC operating points where those converged to within 2.6e-5 of P (seeds 1 and 7, ten states), about as far as DC runs of one seed at `reltol` 1e-4 and 1e-5 lie from each other, and a point 40 us earlier agrees to 1.4e-6, so the loop has settled. Its read-out is not smooth to better than about 0.15 C: the nominal curve taken from it (no mismatch, -10 to 80 C in 5 C steps) scatters by up to 0.15 C about a cubic, and one run with `vntol=1e-7` read P 0.33% lower in every state than the same deck with `abstol=1e-14` or `method=trap` (those two agreed to 3e-6), which is not explained. Its own failure: in 14 of 124 runs ngspice stopped with "timestep too small" in the first nanosecond of a state edge or at the first time point, naming an HBT of group 0 (10 of the 60 runs with mismatch in one class only, 4 of the 42 with `abstol=1e-14`, none of the first 22); of the three that were run again with `method=trap` or with `itl4=100`, each ran through with one of the two, so it is the knife-edge of tool-notes rather than a state of the circuit, but the group logic does break before it makes: in the group leaving Q1, the Q1 emitter switch takes its gate straight from the sel line while the Q2 emitter switch waits for an inverter, the NAND and another inverter, and the Q1 cascode opens one gate before the Q2 cascode closes, so for a few gate delays the group's eight emitters or collectors have no path; the conversion bench would meet this ten times a conversion. The role hold (branch rotation, e41120a) gives about 8.5 ns of overlap at a state edge and did not end the stops: one of two runs of it stopped at an edge, and over the 379 transients that stood in for the trim search 42 needed another option (`method=trap`, `itl4=100` or `vntol=2e-6` or `5e-6`); `vntol` of 5e-6 or 2e-5 did not bring the DC operating points back (one to three of ten states still fell to the transient op, three seeds). One lead for the DC decks: with KLU in place of SPARSE at the trim search's `reltol=1e-6`, seed 1 found seven of the ten states in 56 s, where decks of the same seed with SPARSE at this reltol spent minutes a state in gmin and source stepping; dropping `pivrel=1e-6` or `rshunt`, or more Newton and gmin steps, did not help. Next: the trim search and the model's core simulations on this transient within CI's time, and the layout's resistor blocks and role holds.
-- **Rotating core, attempt 3: the DC decks hold on the schematic, not yet on the extracted core (open, case M1).** The rotating core was rebuilt as `spice/current_core_rotating.spice` (its earlier netlist had not landed) and brought up beside the macro's own core, with the trim search of `make rotation`. What failed first: fresh operating points of each state, as in attempts 1 and 2 (at tt without mismatch, nine of ten states went through gmin stepping, one of them for four minutes, and state 9 found none). Cause: Newton's start, not the circuit. The core is the same in every state but for which group holds which role, so state k's operating point is state 0's with the groups' nodes moved on by k and, in the odd states, the chopped devices' nodes swapped. With state 0's whole solution moved that way as node sets, every state of five draws at tt solved by Newton alone at reltol 1e-6 in about 1.3 s, and a transient that stepped a draw through the ten states every 100 us read the DC values of every state to within 30 ppm of mu over the last 20 us of each. The start of state 0 is still marginal: with a few node sets it failed for one to three draws in twenty at slow_cold under any one option set, so it tries five in turn (reltol 1e-4, more Newton iterations, the pivot threshold of core_start.inc, reltol 1e-6), each of which found draws that another missed. Two sizing faults met on the way: a fixed unit that biases vcasp through 4 units to ecom carries about 45 nA, six times the old unit's share, which pulled vcasp to 0.25 V until the 0.15/60 diode became 0.5/60, and 0.3/0.13 chop switches dropped 34 mV at pc (near 0.5 V at tt), so they are 1/0.13. Still failing: on the extracted core the same node sets do not converge (ngspice reports NaN in the HBTs' temperature limiting at the first iteration and falls to gmin stepping, 1 to 3 minutes a state); the extracted HBTs run with self-heating and their internal nodes cannot take node sets, which is the likely cause, not confirmed. A copy of the extracted netlist with selft=0 on every HBT lost the NaN but still went through gmin stepping. So the rotating core's figures (doc/design_review.rst, Mismatch budget) are on the schematic. And the check of junction leakage misses: the draw without mismatch reads 0.35, 0.32 and 0.29 C higher at 0, 37 and 70 C with gmin 1e-15 than with the default 1e-12 at tt, and 0.25, 0.23 and 0.22 C higher at fast_hot, against 0.1 C; P moves by 0.07% (80 pA) and the sink by 0.008%, as in the core before the rotation.
+- **Rotating core, attempt 3: the DC decks hold on the schematic, not yet on the extracted core (open, case M1).** The rotating core was rebuilt as `spice/current_core_rotating.spice` (its earlier netlist had not landed) and brought up beside the macro's own core, with the trim search of `make rotation`. What failed first: fresh operating points of each state, as in attempts 1 and 2 (at tt without mismatch, nine of ten states went through gmin stepping, one of them for four minutes, and state 9 found none). Cause: Newton's start, not the circuit. The core is the same in every state but for which group holds which role, so state k's operating point is state 0's with the groups' nodes moved on by k and, in the odd states, the chopped devices' nodes swapped. With state 0's whole solution moved that way as node sets, every state of five draws at tt solved by Newton alone at reltol 1e-6 in about 1.3 s, and a transient that stepped a draw through the ten states every 100 us read the DC values of every state to within 30 ppm of mu over the last 20 us of each. The start of state 0 is still marginal: with a few node sets it failed for one to three draws in twenty at slow_cold under any one option set, so it tries five in turn (reltol 1e-4, more Newton iterations, the pivot threshold of core_start.inc, reltol 1e-6), each of which found draws that another missed. Two sizing faults met on the way: a fixed unit that biases vcasp through 4 units to ecom carries about 45 nA, six times the old unit's share, which pulled vcasp to 0.25 V until the 0.15/60 diode became 0.5/60, and 0.3/0.13 chop switches dropped 34 mV at pc (near 0.5 V at tt), so they are 1/0.13. Still failing: on the extracted core the same node sets do not converge (ngspice reports NaN in the HBTs' temperature limiting at the first iteration and falls to gmin stepping, 1 to 3 minutes a state); the extracted HBTs run with self-heating and their internal nodes cannot take node sets, which is the likely cause, not confirmed. A copy of the extracted netlist with selft=0 on every HBT lost the NaN but still went through gmin stepping. So the rotating core's figures (doc/design_review.rst, Mismatch budget) are on the schematic. In the model's DC decks, which sweep both packet states, node sets on the steering pair's drivers (taken with the packet off) made the packet-on sweeps fail for two of the first eight draws at slow_cold; those nodes now get none, and one draw at tt needed a sixth start, at reltol 1e-3. And the check of junction leakage misses: the draw without mismatch reads 0.35, 0.32 and 0.29 C higher at 0, 37 and 70 C with gmin 1e-15 than with the default 1e-12 at tt, and 0.25, 0.23 and 0.22 C higher at fast_hot, against 0.1 C; P moves by 0.07% (80 pA) and the sink by 0.008%, as in the core before the rotation.
 - **Nominal slow_cold corner at 1.4 C after trim.** With no mismatch, the trim search at slow_cold picks code 9 and reads -0.5 C at 37 C and -1.4 C at 70 C. The wcs HBT corner alone leaves +0.8 C at 0 C and -0.9 C at 70 C after a continuous trim: its lower IS raises VBE by about 12 mV, a PTAT shift of C that a trim of R2, which scales C, removes only at 37 C, and its lower beta adds base current to the C copies (about 40% of the residue).
 - **Core not started after en rises.** With the supply held and en rising at 20 us, the current core had not started 420 us later at tt and slow_cold (`enable`, drawn core, CI at 27ff10f: final current 44 pA and 17 pA, and 65 pA at fast_hot). The start-up kick is released by VB through a 1/1 NMOS, which already sinks the starved pull-up's few nA at VB of about 0.1 V, before Q1 conducts, so the core is left almost without current and climbs out by its own loop gain; the review measured 2 to 9 ms. A supply ramp starts it (the `startup` row), because the ramp couples the kick up. A release by a copy of the pair's own current (one pull-up diode, a P/7 copy on n1 into an NMOS mirror that pulls the kick low) started the core within 200 us at tt, slow_cold and fast_hot (0.63% off final at slow_cold, where VB waited near 0.46 V for 60 us; `enable` on the schematic core, a working tree after 7396880 that was not committed), but with it the operating points of `ota_loop` and of `conversion` at slow_cold could not be found by any continuation of ngspice, even with node sets, so it was not kept at first. The operating-point failures were then traced to the OTA's bias (the entry below): both benches hung on ngspice finding the whole loop's operating point with the OTA biased from the core. The OTA-loop bench now biases the OTA through a bounded copy of the C copy's current, and the conversion bench powers the macro up from zero supply in 10 us without an operating point (uic), holding rst until 100 us, as a power-on reset would; with the supply up and this start-up, ngspice found no operating point of the whole macro at ss, 0 C, with or without node sets and a pivot threshold (it had found the one with the earlier start-up). With those benches the pair-current release is kept: on the drawn core, a tree of 5636ee2, the core is within 1% of final 23, 55 and 99 us after en at fast_hot, tt and slow_cold (`enable`) and the row is met at every corner and crossing; the conversion's count errors are 0.68, 1.28 and 1.13 counts at tt, slow_cold and fast_hot, and the OTA loop keeps 86.1 and 89.4 deg at tt and slow_cold. The release branch carries P/7, 9 to 22 nA over the corners.
 - **Trim search without an operating point for two draws.** In the CI run of 28eb989, fast_hot samples 13 and 15 found no operating point at code 8 (ngspice called the matrix singular at the base nodes of the drawn core's zero-bias dummy HBTs), so 58 of 60 draws were read. The trim search's deck now carries the node sets and pivot threshold of the OTA-loop bench: both draws converge, and every other draw reads the same (`trim_search` at tt, slow_cold and fast_hot, the tree after c7ea3e8).
