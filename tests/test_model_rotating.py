@@ -11,7 +11,6 @@ import rotation
 import trim
 import zamtherm_model as model
 
-CASES = Path(__file__).resolve().parent / "cases"
 SINK = 200e-9
 VDD = 1.2
 
@@ -264,12 +263,12 @@ def test_a_state_deck_at_the_wrong_code_fails(stand_in):
                               0.0, 70.0, operating_point=operating_point())
 
 
-def test_start_from_a_garbled_operating_point_fails(tmp_path, monkeypatch):
+def test_start_from_a_garbled_operating_point_fails(tmp_path, monkeypatch, operating_point_files):
     def run(directory, name, deck, outputs, retry=False):
         text = deck([])
         assert name == "start" and "current_core_rotating" in text and "Vsel0 sel0 0 1.2" in text
         path = tmp_path / outputs[0]
-        path.write_bytes((CASES / "rotation_op_garbled.raw").read_bytes())
+        path.write_bytes(operating_point_files["garbled"].read_bytes())
         return [path]
 
     monkeypatch.setattr(rotation.ngspice, "run", run)

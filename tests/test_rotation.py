@@ -9,7 +9,6 @@ import pytest
 import rotation
 import trim_search
 
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 # STATE SOURCES
@@ -62,22 +61,27 @@ def test_chopped_nodes_swap_in_odd_states_only():
 
 
 # OPERATING POINT FILE
-def test_reads_node_voltages_only():
-    values = rotation.read_operating_point(CASES / "rotation_op.raw")
+def test_reads_node_voltages_only(operating_point_files):
+    values = rotation.read_operating_point(operating_point_files["good"])
     assert values["xcore.xg1.c"] == pytest.approx(0.45)
     assert values["pc"] == pytest.approx(0.65)
     assert "i(vdda)" not in values and "vdda" not in values
     assert len(values) == 9
 
 
-@pytest.mark.parametrize("name", ["rotation_op_truncated.raw", "rotation_op_garbled.raw", "missing.raw"])
-def test_broken_operating_point_fails(name):
-    with pytest.raises((ValueError, OSError)):
-        rotation.read_operating_point(CASES / name)
+@pytest.mark.parametrize("name", ["truncated", "garbled"])
+def test_broken_operating_point_fails(name, operating_point_files):
+    with pytest.raises(ValueError):
+        rotation.read_operating_point(operating_point_files[name])
 
 
-def test_two_points_are_no_operating_point(tmp_path):
-    text = (CASES / "rotation_op.raw").read_text().replace("No. Points: 1", "No. Points: 2")
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(OSError):
+        rotation.read_operating_point(tmp_path / "missing.txt")
+
+
+def test_two_points_are_no_operating_point(tmp_path, operating_point_files):
+    text = operating_point_files["good"].read_text().replace("No. Points: 1", "No. Points: 2")
     (tmp_path / "two.raw").write_text(text)
     with pytest.raises(ValueError):
         rotation.read_operating_point(tmp_path / "two.raw")
@@ -119,8 +123,8 @@ def test_nodesets_of_state_zero_are_its_own():
     assert sets["xcore.chop_b"] == pytest.approx(1.2)
 
 
-def test_nodesets_skip_model_nodes():
-    values = rotation.read_operating_point(CASES / "rotation_op.raw")
+def test_nodesets_skip_model_nodes(operating_point_files):
+    values = rotation.read_operating_point(operating_point_files["good"])
     sets = nodeset_values(rotation.nodesets(values, 0, vdd=1.2))
     assert not any("#" in name for name in sets)
     assert sets["xcore.xg1.c"] == pytest.approx(0.45)
@@ -245,7 +249,7 @@ def test_a_state_of_another_draw_fails():
 
 
 # START OF STATE 0
-def test_start_takes_the_first_option_set_that_solves(tmp_path, monkeypatch):
+def test_start_takes_the_first_option_set_that_solves(tmp_path, monkeypatch, operating_point_files):
     tried = []
 
     def run(directory, name, deck, outputs, retry=False):
@@ -253,7 +257,7 @@ def test_start_takes_the_first_option_set_that_solves(tmp_path, monkeypatch):
         if len(tried) < 3:
             raise rotation.ngspice.SimulationError(f"{name}: Transient op started")
         path = tmp_path / outputs[0]
-        path.write_bytes((CASES / "rotation_op.raw").read_bytes())
+        path.write_bytes(operating_point_files["good"].read_bytes())
         return [path]
 
     monkeypatch.setattr(rotation.ngspice, "run", run)
