@@ -1,16 +1,25 @@
 CONFIG := signoff/zamtherm.toml
 PYTHON ?= python3
+PYTHON_PACKAGES := numpy pytest gdstk
+PYTHON_IMPORTS := numpy, pytest, gdstk
 
 # d_cosim loads the compiled RTL at these short settings; the product values stay the defaults
 RTL_CONVERSION := build/rtl/zamtherm_control_256
+LAYOUT := build/layout/current_core.gds
 
-.PHONY: all conversion rtl test plots clean
+.PHONY: all conversion python rtl layout test plots clean
 
 all: conversion
 
-conversion: rtl
+conversion: rtl layout
+	@mkdir -p build
 	signoff sim $(CONFIG) conversion --corner tt | tee build/conversion_tt.log
 	@grep -E '^conversion tt:' build/conversion_tt.log | tr ',' '\n' | grep -E 'count=|mu='
+
+# Installs the packages that the project's Python imports, where they are missing
+python:
+	@$(PYTHON) -c "import $(PYTHON_IMPORTS)" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
 
 rtl: $(RTL_CONVERSION)
 
@@ -18,7 +27,12 @@ $(RTL_CONVERSION): rtl/zamtherm_control.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -P zamtherm_control.CYCLES=256 -P zamtherm_control.SETTLE=4 -o $@ $<
 
-test: rtl
+# The core's GDS is never committed; signoff extracts the netlist that the whole circuit runs.
+# It is drawn again every time, because a planted layout fault patches the script in a copy.
+layout: python
+	$(PYTHON) layout/current_core.py $(LAYOUT)
+
+test: rtl python
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -36,16 +50,10 @@ nominal: layout
 	  'command = "python3 model/nominal_curve.py simulate"' 'cell = ["current_core", "packet_switches"]' > build/nominal.toml
 	$(PYTHON) model/nominal_curve.py write --config build/nominal.toml
 
-# Layout of the current core. It needs gdstk from PyPI (pip install gdstk), which .ci/run must
-# install beside numpy and pytest.
-.PHONY: layout
-layout:
-	$(PYTHON) layout/current_core.py build/layout/current_core.gds
-
 # Crossings of the specification's ranges, run once outside CI. Their configurations live under
 # build/, because CI runs every configuration in signoff/; one for each crossing, so that the
 # runs can go side by side.
-CROSSING_BENCHES := core_op startup core_loop ota_loop reset_clear pair_charge core_supply trim_search conversion
+CROSSING_BENCHES := core_op startup core_loop ota_loop reset_clear pair_charge core_supply conversion
 JOBS ?= 6
 
 .PHONY: crossings
@@ -87,54 +95,23 @@ budget:
 	  grep -h -v '^Not a sign-off' build/budget/$$class.log; done
 	$(PYTHON) benches/mismatch_budget.py summary build/budget --samples $(BUDGET_SAMPLES) $(BUDGET_CLASSES)
 
-# Core of rotating npn groups, brought up beside the macro's own core before it takes its place.
-# Its configuration lives under build/, out of CI's reach. Its benches run on the schematic: on
-# the extracted core the state decks do not yet find their operating points.
-ROTATION_CORNERS := tt slow_cold fast_hot
-ROTATION_SAMPLES := 20
-ROTATION_CLASSES := npn mos rhigh
-ROTATION_CURVE := model/nominal_curve_rotating.csv
-
-.PHONY: rotation rotation_checks nominal_rotating
-build/rotation.toml: Makefile
-	@mkdir -p build
+# Design review runs, outside CI: the ten states in one transient at slow_cold and fast_hot, the
+# nominal draw's trim at gmin 1e-12 and 1e-15 at tt and fast_hot, and the core with every sel
+# line low at tt and slow_cold. Their configuration lives under build/, out of CI's reach.
+.PHONY: review
+review: rtl layout
+	@mkdir -p build/review
 	@bench() { printf '%s\n' '' '[[bench]]' "name = \"$$1\"" "command = \"$$2\"" \
-	    'cell = ["current_core_rotating", "packet_switches"]'; }; \
-	{ printf '%s\n' 'include = "signoff/zamtherm.toml"' 'name = "rotation"' '' '[[cell]]' \
-	    'name = "current_core_rotating"' 'schematic = "spice/current_core_rotating.spice"' \
-	    'layout = "build/layout/current_core_rotating.gds"' 'parasitics = "c"'; \
-	  bench nominal_curve_rotating "python3 model/nominal_curve.py simulate --rotating"; \
-	  bench trim_search_rotating "python3 benches/trim_search.py --rotating --curve $(ROTATION_CURVE)"; \
-	  bench trim_search_rotating_gmin "python3 benches/trim_search.py --rotating --curve $(ROTATION_CURVE) --gmin 1e-15"; \
+	    'cell = ["current_core", "packet_switches", "integrator_ota", "comparator"]'; }; \
+	{ printf '%s\n' 'include = "signoff/zamtherm.toml"' 'name = "review"'; \
 	  bench rotation_states "python3 benches/rotation_states.py"; \
-	  printf '%s\n' '' '[[bench]]' 'name = "model_rotating"' \
-	    'command = "python3 benches/model.py --rotating --curve $(ROTATION_CURVE)"' \
-	    'cell = ["current_core_rotating", "packet_switches", "integrator_ota", "comparator"]'; \
-	  for class in $(ROTATION_CLASSES); do \
-	    bench budget_rotating_$$class "python3 benches/mismatch_budget.py $$class --rotating --curve $(ROTATION_CURVE)"; \
-	  done; } > $@
-
-nominal_rotating: build/rotation.toml
-	$(PYTHON) model/nominal_curve.py write --rotating --config build/rotation.toml
-
-rotation: build/rotation.toml
-	@mkdir -p build/rotation
-	@for corner in $(ROTATION_CORNERS); do \
-	  signoff sim build/rotation.toml trim_search_rotating --corner $$corner --schematic --samples $(ROTATION_SAMPLES) \
-	    -j $(JOBS) --out build/rotation/$$corner > build/rotation/$$corner.log 2>&1; \
-	  grep -h -v '^Not a sign-off' build/rotation/$$corner.log; done
-
-# The class split at tt, the draw without mismatch at tt and fast_hot with gmin at 1e-15 beside
-# the default 1e-12, and the ten states in one transient against their DC currents at tt
-rotation_checks: build/rotation.toml
-	@mkdir -p build/rotation
-	@signoff sim build/rotation.toml rotation_states --corner tt --schematic --out build/rotation/states \
-	  > build/rotation/states.log 2>&1; grep -h -v '^Not a sign-off' build/rotation/states.log
-	@for class in $(ROTATION_CLASSES); do \
-	  signoff sim build/rotation.toml budget_rotating_$$class --corner tt --schematic --samples $(ROTATION_SAMPLES) \
-	    -j $(JOBS) --out build/rotation/budget_$$class > build/rotation/budget_$$class.log 2>&1; \
-	  grep -h -v '^Not a sign-off' build/rotation/budget_$$class.log; done
-	@for corner in tt fast_hot; do for bench in trim_search_rotating trim_search_rotating_gmin; do \
-	  signoff sim build/rotation.toml $$bench --corner $$corner --schematic --out build/rotation/$$bench.$$corner \
-	    > build/rotation/$$bench.$$corner.log 2>&1; \
-	  grep -h -v '^Not a sign-off' build/rotation/$$bench.$$corner.log; done; done
+	  bench trim_gmin_12 "python3 benches/model.py --trim-only --gmin 1e-12"; \
+	  bench trim_gmin_15 "python3 benches/model.py --trim-only --gmin 1e-15"; \
+	  printf '%s\n' '' '[[bench]]' 'name = "core_select_low"' 'deck = "benches/core_select_low.sp"'; \
+	} > build/review.toml
+	@{ for corner in slow_cold fast_hot; do echo "rotation_states $$corner"; done; \
+	  for corner in tt fast_hot; do echo "trim_gmin_12 $$corner"; echo "trim_gmin_15 $$corner"; done; \
+	  for corner in tt slow_cold; do echo "core_select_low $$corner"; done; } | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim build/review.toml $$0 --corner $$1 --out build/review/$$0.$$1 \
+	    > build/review/$$0.$$1.log 2>&1; true'
+	@grep -h -v '^Not a sign-off' build/review/*.log

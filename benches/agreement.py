@@ -10,8 +10,11 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import conversion  # noqa: E402
+import dc  # noqa: E402
 import ngspice  # noqa: E402
+import rotation_states  # noqa: E402
 import trim  # noqa: E402
+import zamtherm_model as model  # noqa: E402
 
 DECK = ROOT / "benches" / "conversion.sp"
 CYCLES = 256
@@ -51,27 +54,45 @@ def transistor_count(environment):
 
 
 def model_count(environment):
-    """The same corner's blocks at trim code 8, the code the conversion deck sets."""
+    """The same corner's blocks at trim code 8, the code the conversion deck sets, stepped through the
+    rotation states as the control steps them in a conversion of CYCLES: the model's count from the
+    states' currents as a transient of the core through the same steps gives them, and from their
+    DC currents.
+
+    The core settles for tens of microseconds after each step, longer than a state lasts here, and
+    each step left 27 fC on the integrator beyond the states' DC currents on average (rotation_states,
+    tt, sample 1, drawn core with its zero-bias dummy units left out), 1.2 counts in this conversion.
+    """
     supply, temperature = environment["vdd"], environment["temperature"]
-    bias = blocks.simulate_codes(environment, temperature)[trim.NOMINAL_CODE].bias
-    leakage = blocks.simulate_leakage(environment, bias, temperature, temperature, temperature)
-    by_temperature, _ = blocks.simulate_sweep(environment, trim.NOMINAL_CODE, leakage, temperature,
-                                              temperature, temperature)
-    currents = by_temperature[round(temperature, 6)]
-    converter = blocks.Converter(environment, currents, [(supply, temperature)])
-    return converter.count(currents, supply, temperature, MODEL_DRAW, cycles=CYCLES)
+    with dc.States(environment, temperature) as states:
+        points = states.codes(temperature, every=False)[trim.NOMINAL_CODE]
+        start = states.start
+    biases = [point.bias for point in points]
+    leakage, _ = blocks.simulate_leakage(environment, sum(biases) / len(biases), temperature, temperature,
+                                         temperature)
+    leakage = leakage[round(temperature, 6)]
+    currents = blocks.StateCurrents.from_points(points, leakage)
+    converter = blocks.Converter(environment, currents.mean(), [(supply, temperature)])
+    dc_count = converter.count(currents, supply, temperature, MODEL_DRAW, cycles=CYCLES)
+
+    # STEPS
+    dwells = [length * model.PERIOD for _, length in model.rotation_schedule(CYCLES)]
+    transient = rotation_states.run_transient(environment, start, dwells, temperature)
+    stepped = blocks.StateCurrents.from_points(rotation_states.state_points(transient, biases), leakage)
+    return converter.count(stepped, supply, temperature, MODEL_DRAW, cycles=CYCLES), dc_count
 
 
 def main():
     try:
         environment = blocks.read_environment()
-        modelled = model_count(environment)
+        modelled, modelled_dc = model_count(environment)
         simulated = transistor_count(environment)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
     print(f"model_count = {modelled}")
+    print(f"model_dc_count = {modelled_dc}")
     print(f"transistor_count = {simulated}")
     print(f"count_delta = {abs(modelled - simulated)}")
     return 0

@@ -8,10 +8,10 @@
 # as in benches/; everything before its model of the control is replaced by the run's kit header,
 # cells and top level, up to the same line.
 # Each phase delays the clock by 7 ns more, so the time steps fall differently on every edge,
-# and the run stops at STOP (default 130u, 30 us into the conversion, which starts at 100 us). Each phase prints the time the transient reached and
+# and the run stops at STOP (default 180u, 30 us into the conversion, which starts at 150 us). Each phase prints the time the transient reached and
 # whether ngspice gave up. Nothing here is a pass: a phase that fails is a failure of the deck.
 set -eu
-run=$(cd "$1" && pwd); deck=$2; out=$3; phases=${4:-12}; stop=${5:-130u}
+run=$(cd "$1" && pwd); deck=$2; out=$3; phases=${4:-12}; stop=${5:-180u}
 root=$(cd "$(dirname "$0")/.." && pwd)
 spice="$run/../../../spice"
 [ -f "$run/run.sp" ] && [ -f "$run/cells.spice" ] && [ -f "$spice/.spiceinit" ] || {

@@ -11,10 +11,15 @@ conversion: whole macro, 256-cycle conversion from reset, against 256 mu of a re
 
 * REFERENCE
 * A second core and sink on a supply of their own, summing and dump nodes held at vcm, give
-* the DC currents that mu is taken from.
-Xref_core vdda_ref 0 vdda_ref vdda_ref 0 0 0 p_ref pc_ref pc_ref ota_ref current_core
-Xref_switches vdda_ref 0 pc_ref 0 vdda_ref sum_ref dump_ref packet_switches
-Vdda_ref vdda_ref 0 {vdd}
+* the DC currents that mu is taken from. They start up as the macro does, from a supply ramp,
+* and their currents are read once settled: an operating point of the extracted core at ss,
+* 0 C fell through gmin and source stepping to a transient start that left P at 0.3 nA.
+* Without mismatch every rotation state is the same circuit with its groups renamed, so state
+* 0's currents are the reference of the whole conversion.
+Xcore vdda_ref 0 vdda_ref vdda_ref 0 0 0 p_ref pc pc ota_ref
++ 0 0 0 0 0 0 0 0 0 vdda_ref 0 current_core
+Xswitches vdda_ref 0 pc 0 vdda_ref sum_ref dump_ref packet_switches
+Vdda_ref vdda_ref 0 pwl(0 0 10u {vdd})
 Vref_p p_ref 0 0.6
 Vref_sum sum_ref 0 0.6
 Vref_dump dump_ref 0 0.6
@@ -27,36 +32,43 @@ Xdut vdda 0 vdd 0 clk vcm vdd rst vdd 0 0 0
 + zamtherm
 
 * SUPPLIES
-* The macro powers up from zero in 10 us, and rst holds the control until 100 us, by which the
-* core's currents are within 0.1% of final at every corner (startup bench: 83 us at slow_cold).
+* The macro powers up from zero in 10 us, and rst holds the control until 150 us, by which the
+* core's currents are within 0.1% of final at every corner (startup bench on the drawn core:
+* 136 us at slow_cold).
 * The transient starts from zero (uic) because ngspice found no operating point of the whole
 * macro with the supply up at ss, 0 C: gmin and source stepping and its transient start failed.
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Vdd vdd 0 pwl(0 0 10u {vdd})
 
 * CLOCK, COMMON MODE AND RESET
-.param clock_start=1u
-Vclk clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n 495n 1u)
+* The clock keeps the phase of one started at clock_start, but stays low for its first 146 periods.
+* rst holds the control in reset until 150 us with or without them, and the comparator would only
+* decide on the integrator held in reset, so those edges would cost a third of the run for nothing. The
+* three edges before rst falls settle the comparator's latch.
+.param clock_start=1u clock_idle=146u
+Vclk clk_source 0 pulse(0 {vdd} {clock_start+clock_idle} 5n 5n 495n 1u)
 Rclk clk_source clk 1k
 Vvcm vcm_source 0 0.6
 Rvcm vcm_source vcm 10k
-Vrst rst 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
+Vrst rst 0 pwl(0 {vdd} 150u {vdd} 150.005u 0)
 
-* EDGE BREAKPOINTS
-* Zero-volt pulses, tied to nothing else, put a breakpoint every 0.25 ns through both clock
-* edges, so no time step spans more than 0.25 ns of an edge. Without them ngspice stepped from
-* the corner of a clock edge 1.5 to 5 ns at once, the clock buffer, comparator and latch switched
-* inside that one step, and Newton could run away to NaN, which no shorter retry recovers from.
-Vedge1 edge1 0 pulse(0 0 {clock_start+0.125n} 0.25n 0.25n 499.75n 1u)
-Vedge2 edge2 0 pulse(0 0 {clock_start+0.625n} 0.25n 0.25n 499.75n 1u)
-Vedge3 edge3 0 pulse(0 0 {clock_start+1.125n} 0.25n 0.25n 499.75n 1u)
-Vedge4 edge4 0 pulse(0 0 {clock_start+1.625n} 0.25n 0.25n 499.75n 1u)
-Vedge5 edge5 0 pulse(0 0 {clock_start+2.125n} 0.25n 0.25n 499.75n 1u)
-Vedge6 edge6 0 pulse(0 0 {clock_start+2.625n} 0.25n 0.25n 499.75n 1u)
-Vedge7 edge7 0 pulse(0 0 {clock_start+3.125n} 0.25n 0.25n 499.75n 1u)
-Vedge8 edge8 0 pulse(0 0 {clock_start+3.625n} 0.25n 0.25n 499.75n 1u)
-Vedge9 edge9 0 pulse(0 0 {clock_start+4.125n} 0.25n 0.25n 499.75n 1u)
-Vedge10 edge10 0 pulse(0 0 {clock_start+4.625n} 0.25n 0.25n 499.75n 1u)
+* EDGE STEP LIMIT
+* Without a limit ngspice stepped from the corner of a clock edge 1.5 to 5 ns at once, the clock
+* buffer, comparator and latch switched inside that one step, and Newton could run away to NaN,
+* which no shorter retry recovers from. Two sources tied to nothing else drive a burst of a sine
+* and a cosine into 10 fF from 1 ns before each edge to 5.5 ns after its start, and the truncation
+* error check on that charge holds every step through an edge under 0.25 ns (reltol 1e-4, trtol 7).
+* Zero-volt pulses with a breakpoint every 0.25 ns did this before, but each breakpoint restarted
+* the integration at first order with a tenth of the step, which cost 30% more Newton iterations a
+* clock period. The cosine keeps the check alive where the sine's curvature passes through zero.
+* The limit scales with chgtol: at 1e-13 it let 1 ns steps through and the run stopped at an edge.
+.param edge_lead=1n edge_span=6.5n edge_rate=1.2e9
+.func edge_phase(t) {t-clock_start-clock_idle+edge_lead-0.5u*floor((t-clock_start-clock_idle+edge_lead)/0.5u)}
+.func edge_window(t) {u(t-clock_start-clock_idle+edge_lead)*u(edge_span-edge_phase(t))*pow(sin(pi*edge_phase(t)/edge_span),2)}
+Bedge_sin edge_sin 0 V = edge_window(time)*sin(edge_rate*edge_phase(time))
+Bedge_cos edge_cos 0 V = edge_window(time)*cos(edge_rate*edge_phase(time))
+Cedge_sin edge_sin 0 10f
+Cedge_cos edge_cos 0 10f
 
 .endif
 
@@ -64,10 +76,11 @@ Vedge10 edge10 0 pulse(0 0 {clock_start+4.625n} 0.25n 0.25n 499.75n 1u)
 set num_threads=1
 
 * REFERENCE CURRENTS
-op
-let ip_ref = i(Vref_p)
-let isum_ref = i(Vref_sum)
-let idump_ref = i(Vref_dump)
+* settled to 0.1% by 136 us at slow_cold (startup bench), read as the mean of the last 50 us
+tran 50n 300u uic
+meas tran ip_ref avg i(Vref_p) from=250u to=300u
+meas tran isum_ref avg i(Vref_sum) from=250u to=300u
+meas tran idump_ref avg i(Vref_dump) from=250u to=300u
 set ip_ref = "$&ip_ref"
 set isum_ref = "$&isum_ref"
 set idump_ref = "$&idump_ref"
@@ -75,10 +88,14 @@ set idump_ref = "$&idump_ref"
 * CONVERSION
 alterparam reference=0
 reset
+* ngspice lowers trtol from its default of 7 to 1 for the whole circuit once it holds XSPICE
+* devices. Here those are the bridges and the control, which integrate nothing, so the
+* transistors get the default back, as in every other deck of the project.
+set xtrtol=7
 save v(vdd) v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset) v(valid) i(Vdda)
 + v(count12) v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
 + v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 20n 366u 0 50n uic
+tran 20n 416u 0 50n uic
 wrdata conversion_wave v(xdut.vint) v(xdut.sum) v(xdut.bs) v(xdut.int_reset)
 meas tran t_start when v(xdut.int_reset)=0.6 fall=1
 meas tran t_valid when v(valid)=0.6 rise=1

@@ -1,5 +1,6 @@
 core_op: operating point of the current core, outputs held at their working voltages
-Xcore vdda 0 vdda vdda 0 0 0 ip_int ip_sum ic_sum ic_ota current_core
+Xcore vdda 0 vdda vdda 0 0 0 ip_int ip_sum ic_sum ic_ota
++ 0 0 0 0 0 0 0 0 0 vdda 0 current_core
 
 * SUPPLY
 Vdda vdda 0 {vdd}

@@ -1,5 +1,6 @@
 core_supply: core and sink over the supply range, summing and dump nodes held at vcm
-Xcore vdda 0 vdda vdda 0 0 0 ip_int pc pc ic_ota current_core
+Xcore vdda 0 vdda vdda 0 0 0 ip_int pc pc ic_ota
++ 0 0 0 0 0 0 0 0 0 vdda 0 current_core
 Xswitches vdda 0 pc vdda 0 sum dump packet_switches
 
 * SUPPLY

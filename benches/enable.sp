@@ -1,5 +1,6 @@
 enable: current core with the supply up, en rising at 20 us after a long power-down
-Xcore vdda 0 en vdda 0 0 0 ip_int ip_sum ic_sum ic_ota current_core
+Xcore vdda 0 en vdda 0 0 0 ip_int ip_sum ic_sum ic_ota
++ 0 0 0 0 0 0 0 0 0 vdda 0 current_core
 
 * SUPPLY AND ENABLE
 Vdda vdda 0 {vdd}

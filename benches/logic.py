@@ -14,7 +14,7 @@ RESET_TESTBENCH = ROOT / "tests" / "logic" / "zamtherm_control_reset_tb.sv"
 
 # Both testbenches check a fixed number of times whatever the design does, so fewer means that a
 # case or a sample loop was cut short.
-LEAST_CHECKS = 967000
+LEAST_CHECKS = 1376138
 LEAST_SAMPLES = 169480
 
 LOGIC_SUMMARY = re.compile(r"^failures (\d+) checks (\d+)$", re.MULTILINE)

@@ -1,4 +1,4 @@
-"""Mismatch budget of the trim search: the untrimmed error with mismatch left on in one class of devices."""
+"""Mismatch budget of the trim: the untrimmed error with mismatch left on in one class of devices."""
 
 import argparse
 import math
@@ -10,15 +10,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TRIM_SEARCH = ROOT / "benches" / "trim_search.py"
-FIGURE = "untrimmed_error_degc"
+MODEL = ROOT / "benches" / "model.py"
+FIGURE = "trim_untrimmed_error_degc"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # KIT DEVICES
 # The kit's subcircuits that draw mismatch and take mm_ok, in lower case, with their class. A kit
 # resistor with mm_ok=0 is not the typical one: the kit then sets nsmm_rsh, nsmm_w and nsmm_l to 1,
-# one sigma, with the model's mismatch switch on. With every device off the untrimmed error at tt
-# read 0.10 C against -0.01 C without mismatch, so compare the classes by their spread, not their mean.
+# one sigma, with the model's mismatch switch on, so compare the classes by their spread, not their mean.
 MISMATCHED = {
     "sg13_lv_nmos": "mos",
     "sg13_lv_pmos": "mos",
@@ -155,7 +154,7 @@ def rewrite(text, name):
     return "\n".join(lines) + "\n", kept, off
 
 
-def run_class(name, environ=os.environ, search=()):
+def run_class(name, environ=os.environ, options=()):
     if name not in CLASSES:
         raise BudgetError(f"no class {name!r}; the classes are {', '.join(CLASSES)}")
     netlist = environ.get("SIGNOFF_NETLIST")
@@ -173,7 +172,8 @@ def run_class(name, environ=os.environ, search=()):
     print(f"mismatch_budget: class {name} keeps mismatch on {kept} kit instances, {off} switched off, in {copy}",
           file=sys.stderr)
 
-    done = subprocess.run([sys.executable, str(TRIM_SEARCH), *search], env=dict(environ, SIGNOFF_NETLIST=str(copy)))
+    done = subprocess.run([sys.executable, str(MODEL), "--trim-only", *options],
+                          env=dict(environ, SIGNOFF_NETLIST=str(copy)))
     return done.returncode
 
 
@@ -244,10 +244,10 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("name", metavar="class", help=", ".join(CLASSES))
-    parser.add_argument("search", nargs=argparse.REMAINDER, help="options of the trim search")
+    parser.add_argument("options", nargs=argparse.REMAINDER, help="options of the model bench")
     args = parser.parse_args(argv)
     try:
-        return run_class(args.name, search=args.search)
+        return run_class(args.name, options=args.options)
     except BudgetError as error:
         print(f"mismatch_budget: {error}", file=sys.stderr)
         return 1

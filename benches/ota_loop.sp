@@ -1,7 +1,8 @@
 ota_loop: integrator loop broken at the OTA output (Tian double injection), real loads
 Xamp vdda 0 vcm sum out ic_ota integrator_ota_amp
 Xfeedback vdda 0 sum vint 0 integrator_ota_feedback
-Xcore vdda 0 vdda vdda 0 0 0 sum pc pc copy current_core
+Xcore vdda 0 vdda vdda 0 0 0 sum pc pc copy
++ 0 0 0 0 0 0 0 0 0 vdda 0 current_core
 Xswitches vdda 0 pc bs bs_b sum vcm packet_switches
 Xcomparator vdda 0 0 vdda vint vcm decision decision_b comparator
 

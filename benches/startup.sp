@@ -1,5 +1,6 @@
 startup: current core from zero state, vdda ramped from 0 in 10 us
-Xcore vdda 0 vdda vdda 0 0 0 ip_int ip_sum ic_sum ic_ota current_core
+Xcore vdda 0 vdda vdda 0 0 0 ip_int ip_sum ic_sum ic_ota
++ 0 0 0 0 0 0 0 0 0 vdda 0 current_core
 
 * SUPPLY
 Vdda vdda 0 pwl(0 0 10u {vdd})

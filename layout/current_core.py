@@ -22,38 +22,38 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 PORT_PIN = (50, 2)
 PORT_TEXT = (50, 25)
-
 PORTS = ["vdda", "vssa", "en", "trim3", "trim2", "trim1", "trim0", "ip_int", "ip_sum", "ic_sum", "ic_ota"]
+PORTS += [f"sel{k}" for k in range(9, -1, -1)] + ["chop"]
+GROUPS = 10
 
 # NPN ARRAY
-# Groups fill the array from the centre outward in fours, so each group sits symmetrically about
-# the centre. The last group fills what is left.
-NPN_GROUPS = [  # name, units, collector, base, emitter
-    ("Q1", 8, "c1", "vb", "e1"),
-    ("Q4", 7, "c4", "vb", "e4"),
-    ("Q4_8", 1, "vcasp", "vb", "e4"),
+NPN_GROUPS = [(f"G{g}", 8, f"gc{g}", "vb", f"ge{g}") for g in range(GROUPS)] + [  # name, units, c, b, e
+    ("Q5", 1, "vcasp", "vb", "e5"),
     ("Qcd", 1, "vcasn_q", "vcasn_q", "vssa"),
-    ("Q2", 64, "c2", "vb", "e2"),
 ]
 NPN_CORE = (14, 6)  # columns, rows inside the dummy ring
-NPN_DUMMY = ("dummy", 0, "vssa", "vssa", "vssa")
+NPN_DUMMY = ("dummy", 0, "kd", "kd", "vssa")  # biased from kd, because the kit's npn13G2 returns NaN at zero bias
 
-# RESISTOR ARRAY
+# RESISTOR ARRAYS
 RES_UNIT = (0.5, 40.0)  # rhigh w, l in um
-RES_GROUPS = [  # name, units in series, first net, last net
+QUADS = [  # name, blocks in series, first net, last net
     ("R1", 4, "e2", "e2a"),
-    ("Ra1", 4, "e1", "vssa"),
-    ("Ra2", 4, "e2a", "vssa"),
-    ("Ra4", 4, "e4", "vssa"),
+    ("Ra1", 4, "e1", "ecom"),
+    ("Ra2", 4, "e2a", "ecom"),
+    ("Ra4", 4, "e4", "ecom"),
+]
+RES_GROUPS = [  # name, units in series, first net, last net
     ("Rz", 10, "cz", "vb"),
     ("R2", 51, "vb", "t3"),
+    ("Ra5", 4, "e5", "ecom"),
+    ("Rcom", 1, "ecom", "vssa"),
 ]
 TRIM_SEGMENT = 0.375  # of the unit length
 TRIM_CHAIN = [  # name, segments in series, first net, last net
     ("Rt3", 8, "t3", "t2"),
     ("Rt2", 4, "t2", "t1"),
     ("Rt1", 2, "t1", "t0"),
-    ("Rt0", 1, "t0", "vssa"),
+    ("Rt0", 1, "t0", "ecom"),
 ]
 TRIM_STACK = 2  # segments in one column
 RES_DUMMIES = 2  # columns at each end
@@ -64,109 +64,6 @@ RES_DUMMIES = 2  # columns at each end
 # or "n_" lies on its side, with its bottom net at the left end, because its gate is too long
 # for a row.
 MOS = {  # name: (type, w, l, gates, bottom net, gate net, top net)
-    "MPd_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPd_12"),
-    "MPd_2": ("p", 4.0, 10.0, 1, "MPd_23", "n1b", "MPd_12"),
-    "MPd_3": ("p", 4.0, 10.0, 1, "MPd_23", "n1b", "MPd_34"),
-    "MPd_4": ("p", 4.0, 10.0, 1, "xd", "n1b", "MPd_34"),
-    "MPi_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPi_12"),
-    "MPi_2": ("p", 4.0, 10.0, 1, "MPi_23", "n1b", "MPi_12"),
-    "MPi_3": ("p", 4.0, 10.0, 1, "MPi_23", "n1b", "MPi_34"),
-    "MPi_4": ("p", 4.0, 10.0, 1, "xi", "n1b", "MPi_34"),
-    "MPs_1": ("p", 4.0, 10.0, 1, "vdda", "n1b", "MPs_12"),
-    "MPs_2": ("p", 4.0, 10.0, 1, "MPs_23", "n1b", "MPs_12"),
-    "MPs_3": ("p", 4.0, 10.0, 1, "MPs_23", "n1b", "MPs_34"),
-    "MPs_4": ("p", 4.0, 10.0, 1, "xs", "n1b", "MPs_34"),
-    "MPdc": ("p", 4.0, 1.0, 1, "xd", "vcasp", "n1b"),
-    "MPic": ("p", 4.0, 1.0, 1, "xi", "vcasp", "ip_int"),
-    "MPsc": ("p", 4.0, 1.0, 1, "xs", "vcasp", "ip_sum"),
-    "MP1_a": ("p", 2.0, 10.0, 1, "vdda", "n1", "MP1_mid"),
-    "MP1_b": ("p", 2.0, 10.0, 1, "n1", "n1", "MP1_mid"),
-    "MP2_a": ("p", 2.0, 10.0, 1, "vdda", "n1", "MP2_mid"),
-    "MP2_b": ("p", 2.0, 10.0, 1, "n2", "n1", "MP2_mid"),
-    "MP5_a": ("p", 2.0, 10.0, 1, "vdda", "n2", "MP5_mid"),
-    "MP5_b": ("p", 2.0, 10.0, 1, "vb", "n2", "MP5_mid"),
-    "MCs_a": ("p", 2.0, 10.0, 1, "vdda", "n2", "MCs_mid"),
-    "MCs_b": ("p", 2.0, 10.0, 1, "ic_sum", "n2", "MCs_mid"),
-    "MCo_a": ("p", 2.0, 10.0, 1, "vdda", "n2", "MCo_mid"),
-    "MCo_b": ("p", 2.0, 10.0, 1, "ic_ota", "n2", "MCo_mid"),
-    "MPcb_a": ("p", 0.5, 10.0, 1, "vdda", "n2", "MPcb_mid"),
-    "MPcb_b": ("p", 0.5, 10.0, 1, "vcasn", "n2", "MPcb_mid"),
-    "MPb": ("p_", 0.15, 60.0, 1, "vdda", "vcasp", "vcasp"),
-    "MPkd": ("p", 0.15, 10.0, 1, "vdda", "ka", "ka"),
-    "MPk": ("p", 0.15, 10.0, 1, "ka", "vb", "kick"),
-    "MPkc1": ("p", 0.3, 10.0, 1, "vdda", "n1", "kc1"),
-    "MPkc2": ("p", 0.3, 10.0, 1, "kd", "n1", "kc1"),
-    "MPen1": ("p", 0.3, 0.3, 1, "vdda", "en", "n1"),
-    "MPen2": ("p", 0.3, 0.3, 1, "vdda", "en", "n2"),
-    "Ien_p": ("p", 0.3, 0.13, 1, "vdda", "en", "en_b"),
-    "It3_p": ("p", 0.3, 0.13, 1, "vdda", "trim3", "trim3_b"),
-    "It2_p": ("p", 0.3, 0.13, 1, "vdda", "trim2", "trim2_b"),
-    "It1_p": ("p", 0.3, 0.13, 1, "vdda", "trim1", "trim1_b"),
-    "It0_p": ("p", 0.3, 0.13, 1, "vdda", "trim0", "trim0_b"),
-    "Mt3": ("n", 4.0, 0.13, 1, "t2", "trim3_b", "t3"),
-    "Mt2": ("n", 4.0, 0.13, 1, "t1", "trim2_b", "t2"),
-    "Mt1": ("n", 4.0, 0.13, 1, "t0", "trim1_b", "t1"),
-    "Mt0": ("n", 4.0, 0.13, 1, "vssa", "trim0_b", "t0"),
-    "MNc1": ("n", 1.0, 1.0, 1, "c1", "vcasn", "n1"),
-    "MNc2": ("n", 1.0, 1.0, 1, "c2", "vcasn", "n2"),
-    "MNc4": ("n", 1.0, 1.0, 1, "c4", "vcasn", "n1b"),
-    "MNcd": ("n", 5.0, 1.0, 1, "vcasn_q", "vcasn", "vcasn"),
-    "MNkd": ("n", 0.5, 2.0, 1, "vssa", "kd", "kd"),
-    "MNk": ("n", 0.5, 2.0, 1, "vssa", "kd", "kick"),
-    "MNkoff": ("n", 0.3, 0.5, 1, "vssa", "en_b", "kick"),
-    "MNs": ("n", 0.15, 0.13, 1, "e2", "kick", "n2"),
-    "MNen": ("n", 0.15, 0.13, 1, "e1", "en_b", "vb"),
-    "Ien_n": ("n", 0.15, 0.13, 1, "vssa", "en", "en_b"),
-    "It3_n": ("n", 0.15, 0.13, 1, "vssa", "trim3", "trim3_b"),
-    "It2_n": ("n", 0.15, 0.13, 1, "vssa", "trim2", "trim2_b"),
-    "It1_n": ("n", 0.15, 0.13, 1, "vssa", "trim1", "trim1_b"),
-    "It0_n": ("n", 0.15, 0.13, 1, "vssa", "trim0", "trim0_b"),
-}
-MOS_ROWS = [  # bottom row first; "tap" is a well or substrate tie
-    ["tap", "MP1_a", "MP2_a", "MP2_b", "MP1_b", "tap", "MP5_a", "MCs_a", "MCo_a", "MCo_b", "MCs_b",
-     "MP5_b", "tap", "MPdc", "MPic", "MPsc", "tap", "MPcb_a", "MPcb_b", "MPkd", "MPk", "MPkc1", "MPkc2",
-     "MPen1", "MPen2", "Ien_p", "It3_p", "It2_p", "It1_p", "It0_p", "tap"],
-    ["tap", "Mt3", "Mt2", "Mt1", "Mt0", "tap", "MNc1", "MNc4", "MNc2", "MNcd", "tap", "MNkd", "MNk", "MNkoff",
-     "MNs", "MNen", "Ien_n", "It3_n", "It2_n", "It1_n", "It0_n", "tap"],
-    ["tap", "MPi_1", "MPd_1", "MPs_1", "MPs_2", "MPd_2", "MPi_2", "tap",
-     "MPi_3", "MPd_3", "MPs_3", "MPs_4", "MPd_4", "MPi_4", "tap"],
-    ["tap", "MPb", "tap"],
-]
-CAP_ROW = 1  # the rows from this one up sit right of the capacitor
-
-# MILLER CAPACITOR
-CAP = (50.0, 50.0, "n2", "cz")  # w, l, top plate, bottom plate
-
-# ROTATING CORE
-ROTATING_PORTS = PORTS + [f"sel{k}" for k in range(9, -1, -1)] + ["chop"]
-ROTATING_GROUPS = 10
-
-ROTATING_NPN_GROUPS = [(f"G{g}", 8, f"G{g}_c", "vb", f"G{g}_e") for g in range(ROTATING_GROUPS)] + [
-    ("Q5", 1, "vcasp", "vb", "e5"),
-    ("Qcd", 1, "vcasn_q", "vcasn_q", "vssa"),
-]
-ROTATING_NPN_CORE = (14, 6)
-
-ROTATING_QUADS = [  # name, blocks in series, first net, last net
-    ("R1", 4, "e2", "e2a"),
-    ("Ra1", 4, "e1", "ecom"),
-    ("Ra2", 4, "e2a", "ecom"),
-    ("Ra4", 4, "e4", "ecom"),
-]
-ROTATING_RES_GROUPS = [
-    ("Rz", 10, "cz", "vb"),
-    ("R2", 51, "vb", "t3"),
-    ("Ra5", 4, "e5", "ecom"),
-    ("Rcom", 1, "ecom", "vssa"),
-]
-ROTATING_TRIM_CHAIN = [
-    ("Rt3", 8, "t3", "t2"),
-    ("Rt2", 4, "t2", "t1"),
-    ("Rt1", 2, "t1", "t0"),
-    ("Rt0", 1, "t0", "ecom"),
-]
-
-ROTATING_MOS = {
     # loop mirror
     "MPa_1": ("p", 2.0, 10.0, 1, "vdda", "n1", "MPa_mid"),
     "MPa_2": ("p", 2.0, 10.0, 1, "m1a", "n1", "MPa_mid"),
@@ -221,34 +118,21 @@ ROTATING_MOS = {
     "Mt1": ("n", 4.0, 0.13, 1, "t0", "trim1_b", "t1"),
     "Mt0": ("n", 4.0, 0.13, 1, "ecom", "trim0_b", "t0"),
 }
-ROTATING_CHOPS = [  # name, a, b, out0, out1
+CHOPS = [  # name, a, b, out0, out1
     ("Sm", "m1a", "m1b", "n1", "n2"),
     ("S5", "m5a", "m5b", "vb", "ic_sum"),
     ("Sp", "pa", "pb", "ip_int", "ip_sum"),
 ]
-for name, a, b, out0, out1 in ROTATING_CHOPS:
-    ROTATING_MOS[f"{name}_a0"] = ("p", 1.0, 0.13, 1, a, "chop", out0)
-    ROTATING_MOS[f"{name}_a1"] = ("p", 1.0, 0.13, 1, a, "chop_b", out1)
-    ROTATING_MOS[f"{name}_b0"] = ("p", 1.0, 0.13, 1, b, "chop_b", out0)
-    ROTATING_MOS[f"{name}_b1"] = ("p", 1.0, 0.13, 1, b, "chop", out1)
-ROTATING_INVERTERS = [("Ien", "en"), ("Ichop", "chop"), ("It3", "trim3"), ("It2", "trim2"), ("It1", "trim1"),
-                      ("It0", "trim0")]
-for name, signal in ROTATING_INVERTERS:
-    ROTATING_MOS[f"{name}_p"] = ("p", 0.3, 0.13, 1, "vdda", signal, f"{signal}_b")
-    ROTATING_MOS[f"{name}_n"] = ("n", 0.15, 0.13, 1, "vssa", signal, f"{signal}_b")
-
-ROTATING_MOS_ROWS = [
-    ["tap", "MPa_1", "MPb_1", "MPb_2", "MPa_2", "Sm_a0", "Sm_a1", "Sm_b0", "Sm_b1", "tap",
-     "MP5a_1", "MCo_1", "MP5b_1", "MP5b_2", "MCo_2", "MP5a_2", "S5_a0", "S5_a1", "S5_b0", "S5_b1", "tap",
-     "MPdc", "MPic", "MPsc", "Sp_a0", "Sp_a1", "Sp_b0", "Sp_b1", "tap",
-     "MPcb_a", "MPcb_b", "MPkd", "MPk", "MPkc1", "MPkc2", "MPen1", "MPen2", "tap"]
-    + [f"{name}_p" for name, _ in ROTATING_INVERTERS] + ["tap"],
-    ["tap", "Mt3", "Mt2", "Mt1", "Mt0", "tap", "MNcd", "tap", "MNkd", "MNk", "MNkoff", "MNs", "MNen"]
-    + [f"{name}_n" for name, _ in ROTATING_INVERTERS] + ["tap"],
-    ["tap", "MPi_1", "MPd_1", "MPs_1", "MPs_2", "MPd_2", "MPi_2", "tap",
-     "MPi_3", "MPd_3", "MPs_3", "MPs_4", "MPd_4", "MPi_4", "tap"],
-    ["tap", "MPbias", "tap"],
-]
+for name, a, b, out0, out1 in CHOPS:
+    MOS[f"{name}_a0"] = ("p", 1.0, 0.13, 1, a, "chop", out0)
+    MOS[f"{name}_a1"] = ("p", 1.0, 0.13, 1, a, "chop_b", out1)
+    MOS[f"{name}_b0"] = ("p", 1.0, 0.13, 1, b, "chop_b", out0)
+    MOS[f"{name}_b1"] = ("p", 1.0, 0.13, 1, b, "chop", out1)
+INVERTERS = [("Ien", "en"), ("Ichop", "chop"), ("It3", "trim3"), ("It2", "trim2"), ("It1", "trim1"),
+             ("It0", "trim0")]
+for name, signal in INVERTERS:
+    MOS[f"{name}_p"] = ("p", 0.3, 0.13, 1, "vdda", signal, f"{signal}_b")
+    MOS[f"{name}_n"] = ("n", 0.15, 0.13, 1, "vssa", signal, f"{signal}_b")
 
 
 def inverter(name, signal, out, width=0.3, length=0.13, high="vdda"):
@@ -264,11 +148,47 @@ def nor(name, a, b, out):
             f"{name}_nb": ("n", 0.15, 0.13, 1, out, b, "vssa")}
 
 
-def rotating_group(g):
+def nor3(name, a, b, c, out):
+    return {f"{name}_pa": ("p", 0.3, 0.13, 1, "vdda", a, f"{name}_m1"),
+            f"{name}_pb": ("p", 0.3, 0.13, 1, f"{name}_m2", b, f"{name}_m1"),
+            f"{name}_pc": ("p", 0.3, 0.13, 1, f"{name}_m2", c, out),
+            f"{name}_na": ("n", 0.15, 0.13, 1, out, a, "vssa"),
+            f"{name}_nb": ("n", 0.15, 0.13, 1, out, b, "vssa"),
+            f"{name}_nc": ("n", 0.15, 0.13, 1, out, c, "vssa")}
+
+
+def nand(name, inputs, out):
+    """NAND of two or three inputs: PMOS in parallel, NMOS in series from out down."""
+    mos = {f"{name}_p{k}": ("p", 0.3, 0.13, 1, out, signal, "vdda") for k, signal in enumerate(inputs)}
+    nodes = [out] + [f"{name}_m{k}" for k in range(1, len(inputs))] + ["vssa"]
+    for k, signal in enumerate(inputs):
+        low, high = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
+        mos[f"{name}_n{k}"] = ("n", 0.15, 0.13, 1, low, signal, high)
+    return mos
+
+
+# ALL LINES LOW
+# group 0 takes the Q1 role while no sel line is high
+FIRST = {}
+FIRST.update(nor3("Na", "sel1", "sel2", "sel3", "none_a"))
+FIRST.update(nor3("Nb", "sel4", "sel5", "sel6", "none_b"))
+FIRST.update(nor3("Nc", "sel7", "sel8", "sel9", "none_c"))
+FIRST.update(nand("An", ["none_a", "none_b", "none_c"], "some"))
+FIRST.update(inverter("I0", "sel0", "sel0_n"))
+FIRST.update(nand("A0", ["sel0_n", "some"], "state0"))
+MOS.update(FIRST)
+
+
+def group_sel(g):
+    return "state0" if g == 0 else f"sel{g}"
+
+
+def npn_group(g):
     """One group's devices, and its PMOS, NMOS and cascode driver runs in row order."""
     prefix = f"G{g}_"
-    sel, late = f"sel{g}", f"late{g}"
-    sel_prev, late_prev = f"sel{(g - 1) % ROTATING_GROUPS}", f"late{(g - 1) % ROTATING_GROUPS}"
+    collector, emitter = f"gc{g}", f"ge{g}"
+    sel, late = group_sel(g), f"late{g}"
+    sel_prev, late_prev = group_sel((g - 1) % GROUPS), f"late{(g - 1) % GROUPS}"
     mos = {}
 
     # role hold and role logic
@@ -284,9 +204,10 @@ def rotating_group(g):
     mos.update(inverter(prefix + "Iq2", prefix + "q2_b", prefix + "q2"))
 
     # switches and cascode drivers
-    for role, drive, node, emitter in (("1", "q1", "n1", "e1"), ("4", "rep", "n1b", "e4"), ("2", "q2", "n2", "e2")):
-        mos[prefix + "ME" + role] = ("n", 0.3, 0.13, 1, prefix + "e", prefix + drive, emitter)
-        mos[prefix + "MC" + role] = ("n", 1.0, 1.0, 1, prefix + "c", prefix + "g" + role, node)
+    for role, drive, node, role_emitter in (("1", "q1", "n1", "e1"), ("4", "rep", "n1b", "e4"),
+                                            ("2", "q2", "n2", "e2")):
+        mos[prefix + "ME" + role] = ("n", 0.3, 0.13, 1, emitter, prefix + drive, role_emitter)
+        mos[prefix + "MC" + role] = ("n", 1.0, 1.0, 1, collector, prefix + "g" + role, node)
         mos.update(inverter(prefix + "D" + role, prefix + drive + "_b", prefix + "g" + role, high="vcasn"))
 
     logic = ["Ha", "Hb", "Nq1", "Iq1", "Nrep", "Irep", "Nnow", "Nlate", "Nq2", "Iq2"]
@@ -298,29 +219,47 @@ def rotating_group(g):
     return mos, pmos, nmos, drivers
 
 
-def rotating_group_rows():
-    """Two groups a row, mirrored about their shared cascode driver well; long runs get a
-    second tie halfway."""
-    mos = {}
-    rows = []
-    for first in range(0, ROTATING_GROUPS, 2):
-        left = rotating_group(first)
-        right = rotating_group(first + 1)
-        for part in (left, right):
-            mos.update(part[0])
-        row = ["tap"] + halves(left[1]) + ["tap"] + halves(left[2]) + ["tap:vcasn"] + left[3] + right[3][::-1]
-        row += ["tap"] + halves(right[2][::-1]) + ["tap"] + halves(right[1][::-1]) + ["tap"]
-        rows.append(row)
-    return mos, rows
-
-
 def halves(run):
     middle = len(run) // 2
     return run[:middle] + ["tap"] + run[middle:]
 
 
-ROTATING_GROUP_MOS, ROTATING_GROUP_ROWS = rotating_group_rows()
-ROTATING_MOS.update(ROTATING_GROUP_MOS)
+def group_rows():
+    """Two groups a row, mirrored about their shared cascode driver well; long runs get a
+    second tie halfway."""
+    rows = []
+    for first in range(0, GROUPS, 2):
+        left = npn_group(first)
+        right = npn_group(first + 1)
+        for part in (left, right):
+            MOS.update(part[0])
+        row = ["tap"] + halves(left[1]) + ["tap"] + halves(left[2]) + ["tap:vcasn"] + left[3] + right[3][::-1]
+        row += ["tap"] + halves(right[2][::-1]) + ["tap"] + halves(right[1][::-1]) + ["tap"]
+        rows.append(row)
+    return rows
+
+
+GROUP_ROWS = group_rows()
+FIRST_PMOS = [name for name in FIRST if MOS[name][0] == "p"]
+FIRST_NMOS = [name for name in FIRST if MOS[name][0] == "n"]
+MOS_ROWS = [  # bottom row first; "tap" is a well or substrate tie
+    ["tap", "MPa_1", "MPb_1", "MPb_2", "MPa_2", "Sm_a0", "Sm_a1", "Sm_b0", "Sm_b1", "tap",
+     "MP5a_1", "MCo_1", "MP5b_1", "MP5b_2", "MCo_2", "MP5a_2", "S5_a0", "S5_a1", "S5_b0", "S5_b1", "tap",
+     "MPdc", "MPic", "MPsc", "Sp_a0", "Sp_a1", "Sp_b0", "Sp_b1", "tap",
+     "MPcb_a", "MPcb_b", "MPkd", "MPk", "MPkc1", "MPkc2", "MPen1", "MPen2", "tap"]
+    + [f"{name}_p" for name, _ in INVERTERS] + ["tap"],
+    ["tap", "Mt3", "Mt2", "Mt1", "Mt0", "tap", "MNcd", "tap", "MNkd", "MNk", "MNkoff", "MNs", "MNen"]
+    + [f"{name}_n" for name, _ in INVERTERS] + ["tap"] + FIRST_NMOS + ["tap"],
+    ["tap", "MPi_1", "MPd_1", "MPs_1", "MPs_2", "MPd_2", "MPi_2", "tap",
+     "MPi_3", "MPd_3", "MPs_3", "MPs_4", "MPd_4", "MPi_4", "tap"] + FIRST_PMOS + ["tap"],
+    ["tap", "MPbias", "tap"],
+]
+CAP_ROW = 1  # the rows from this one up sit right of the Miller capacitor
+
+# CAPACITORS
+MILLER = (60.0, 60.0, "n2", "cz")  # w, l, top plate, bottom plate
+DECOUPLING = (30.0, 30.0, "vcasn", "vssa")
+
 
 # ROUTING
 GRID = 0.005
@@ -503,34 +442,9 @@ def npn_orbits(columns, rows):
     return orbits
 
 
-def npn_spread(groups, size):
-    """Small groups in fours spread from the centre out; the last group fills the rest."""
-    columns, rows = size
-    units = sum(group[1] for group in groups)
-    if units > columns * rows:
-        raise SystemExit(f"{units} npn units do not fit a {columns} x {rows} core")
-    orbits = npn_orbits(columns, rows)
-
-    # the small groups and the spare places go in fours to orbits spread from the centre out,
-    # each group's fours as far apart as the others allow; the last group fills the rest
-    queue = [group for group in groups[:-1] for _ in range(group[1])]
-    queue += [NPN_DUMMY] * (columns * rows - units)
-    fours = [queue[k:k + 4] for k in range(0, len(queue), 4)]
-    leaders = [four[0][0] for four in fours]
-    order = sorted(range(len(fours)), key=lambda k: (leaders[:k].count(leaders[k]) / leaders.count(leaders[k]), k))
-    picked = sorted({int((k + 0.5) * len(orbits) / len(fours)) for k in range(len(fours))})
-    placement = {}
-    for rank, k in zip(picked, order):
-        for position, group in zip(orbits[rank], fours[k]):
-            placement[position] = group
-    filler = groups[-1]
-    for orbit in orbits:
-        for position in orbit:
-            placement.setdefault(position, filler)
-    return placement
 
 
-def npn_paired(groups, size):
+def npn_placement(groups, size):
     """Groups of eight take one orbit near the centre and its partner as far out; single units
     and spare places fill the orbits left over."""
     columns, rows = size
@@ -551,9 +465,11 @@ def npn_paired(groups, size):
     return placement
 
 
-def npn_array(top, cells, base_y, core):
-    columns, rows = core.npn_core
-    placement = core.npn_placement(core.npn_groups, core.npn_core)
+
+
+def npn_array(top, cells, base_y):
+    columns, rows = NPN_CORE
+    placement = npn_placement(NPN_GROUPS, NPN_CORE)
     grid = {}
     for c in range(columns + 2):
         for r in range(rows + 2):
@@ -587,6 +503,8 @@ def npn_array(top, cells, base_y, core):
     right = x0 + (columns + 1) * NPN_PITCH_X + NPN_PITCH_X / 2
     height = first + (rows + 1) * pitch + 1.6 + (upper - 1) * TRACK_PITCH + 0.5
     return channels, right, height
+
+
 
 
 # RESISTOR ARRAY
@@ -900,7 +818,7 @@ def mos_rows(top, cells, base_y, tracks, beside_x, mos, rows, cap_row, key="mos"
     return channels, right, y, cap_y
 
 
-# MILLER CAPACITOR
+# CAPACITORS
 def mim_cap(top, x, y, w, l):
     """cap_cmim as the kit draws it: Metal5 bottom plate, TopMetal1 top plate on Vmim."""
     rect(top, MIM, x, y, x + w, y + l)
@@ -915,46 +833,77 @@ def mim_cap(top, x, y, w, l):
         via_x += 1.26
 
 
-def draw(core, tracks):
-    library = gdstk.Library(core.name, unit=1e-6, precision=1e-9)
-    top = library.new_cell(core.name)
+def place_cap(top, trunks, spans, x, y, cap):
+    """A capacitor and the straps of its plates to their trunks, the bottom plate's on Metal5
+    and the top plate's on TopMetal1, each at its own height."""
+    w, l, top_net, bottom_net = cap
+    mim_cap(top, x, y, w, l)
+    bottom_y = snap(y + 3.0)
+    top_y = snap(y + l - 3.0)
+    for net, ty in ((bottom_net, bottom_y), (top_net, top_y)):
+        low, high = spans.get(net, (ty, ty))
+        spans[net] = (min(low, ty), max(high, ty))
+    return lambda: cap_straps(top, trunks, x, w, bottom_y, top_y, top_net, bottom_net)
+
+
+def cap_straps(top, trunks, x, w, bottom_y, top_y, top_net, bottom_net):
+    bottom_x = trunks[bottom_net].x
+    rect(top, METAL[5], x + w, bottom_y - 0.5, bottom_x + PAD / 2, bottom_y + 0.5)
+    via_stack(top, bottom_x, bottom_y, 4, 5)
+    trunks[bottom_net].reach(bottom_y)
+    top_x = trunks[top_net].x
+    rect(top, TOPMETAL1, x + w - 1.0, top_y - 0.82, top_x + 0.82, top_y + 0.82)
+    rect(top, TOPVIA1, top_x - 0.21, top_y - 0.21, top_x + 0.21, top_y + 0.21)
+    square(top, METAL[5], top_x, top_y, 0.62)
+    via_stack(top, top_x, top_y, 4, 5)
+    trunks[top_net].reach(top_y)
+
+
+BLOCKS = [("npn", "npn"), ("mos", "group", GROUP_ROWS, None), ("quads", "quad", QUADS),
+          ("resistors", "res", RES_GROUPS, TRIM_CHAIN), ("mos", "mos", MOS_ROWS, CAP_ROW)]
+
+
+def draw(tracks):
+    library = gdstk.Library("current_core", unit=1e-6, precision=1e-9)
+    top = library.new_cell("current_core")
     cells = kit_cells(library)
 
     # BLOCKS
-    # stacked from the bottom in the core's order, the capacitor with the MOS rows at its right;
-    # every track runs right to the trunks, the capacitor's on Metal5 and TopMetal1
-    cap_w, cap_l, cap_top, cap_bottom = core.cap
-    cap_x = 1.6
+    # stacked from the bottom in the core's order, the Miller capacitor with the MOS rows from
+    # CAP_ROW up at its right; every track runs right to the trunks
+    miller_x = 1.6
     channels = []
-    rights = []
-    cap_y = None
+    extents = {}
+    miller_y = None
     y = -1.0
-    for kind, key, *data in core.blocks:
+    for kind, key, *data in BLOCKS:
+        base = y + 1.0
         if kind == "npn":
-            block_channels, right, y = npn_array(top, cells, y + 1.0, core)
+            block_channels, right, y = npn_array(top, cells, base)
         elif kind == "resistors":
             groups, chain = data
             columns = resistor_columns(groups, chain)
             pins, stacks = resistor_pins(columns, groups, chain)
-            block_channels, right, y = resistor_array(top, y + 1.0, tracks, columns, pins, stacks, chain, key)
+            block_channels, right, y = resistor_array(top, base, tracks, columns, pins, stacks, chain, key)
         elif kind == "quads":
             columns, pins, stacks = quad_columns(data[0])
-            block_channels, right, y = resistor_array(top, y + 1.0, tracks, columns, pins, stacks, [], key)
+            block_channels, right, y = resistor_array(top, base, tracks, columns, pins, stacks, [], key)
         else:
             rows, cap_row = data
-            block_channels, right, y, row_cap_y = mos_rows(top, cells, y + 1.0, tracks, snap(cap_x + cap_w + 4.0),
-                                                           core.mos, rows, cap_row, key)
-            cap_y = row_cap_y if row_cap_y is not None else cap_y
+            block_channels, right, y, row_cap_y = mos_rows(top, cells, base, tracks,
+                                                           snap(miller_x + MILLER[0] + 4.0), MOS, rows, cap_row, key)
+            miller_y = row_cap_y if row_cap_y is not None else miller_y
         channels += block_channels
-        rights.append(right)
-    block_right = max(rights)
+        extents[key] = (base, y, right)
+    trunk_x = snap(max(right for _, _, right in extents.values()) + 2.0)
 
     # NETS THAT LEAVE THEIR CHANNEL
     seen = {}
     for channel in channels:
         for net in channel.nets():
             seen[net] = seen.get(net, 0) + 1
-    global_nets = {net for net, count in seen.items() if count > 1} | set(core.ports) | {cap_top, cap_bottom}
+    global_nets = {net for net, count in seen.items() if count > 1} | set(PORTS)
+    global_nets |= {MILLER[2], MILLER[3], DECOUPLING[2], DECOUPLING[3]}
     for channel in channels:
         channel.assign(global_nets)
     trunks = {net: Trunk(net) for net in global_nets}
@@ -965,28 +914,24 @@ def draw(core, tracks):
             if net in trunks:
                 low, high = spans.get(net, (ty, ty))
                 spans[net] = (min(low, ty), max(high, ty))
-    bottom_y = snap(cap_y + 3.0)
-    top_y = snap(cap_y + cap_l - 3.0)
-    for net, ty in ((cap_bottom, bottom_y), (cap_top, top_y)):
-        low, high = spans.get(net, (ty, ty))
-        spans[net] = (min(low, ty), max(high, ty))
-    for net in core.ports:
+
+    # CAPACITORS
+    # the decoupling capacitor sits beside the quad array, over the tracks that run to the trunks
+    straps = [place_cap(top, trunks, spans, miller_x, miller_y, MILLER)]
+    quad_bottom, quad_top, _ = extents["quad"]
+    decoupling_y = snap((quad_bottom + quad_top - DECOUPLING[1]) / 2)
+    beside = [right for bottom, high, right in extents.values()
+              if bottom < decoupling_y + DECOUPLING[1] + 1.0 and high > decoupling_y - 1.0]
+    decoupling_x = snap(max(beside) + 3.0)
+    if decoupling_x + DECOUPLING[0] + 3.0 > trunk_x:
+        raise SystemExit("no room for the decoupling capacitor beside the quad array")
+    straps.append(place_cap(top, trunks, spans, decoupling_x, decoupling_y, DECOUPLING))
+    for net in PORTS:
         if net not in spans:
             raise SystemExit(f"port {net} reaches no device")
-    place_trunks(trunks, spans, snap(block_right + 2.0))
-
-    # CAPACITOR
-    mim_cap(top, cap_x, cap_y, cap_w, cap_l)
-    bottom_x = trunks[cap_bottom].x
-    rect(top, METAL[5], cap_x + cap_w, bottom_y - 0.5, bottom_x + PAD / 2, bottom_y + 0.5)
-    via_stack(top, bottom_x, bottom_y, 4, 5)
-    trunks[cap_bottom].reach(bottom_y)
-    top_x = trunks[cap_top].x
-    rect(top, TOPMETAL1, cap_x + cap_w - 1.0, top_y - 0.82, top_x + 0.82, top_y + 0.82)
-    rect(top, TOPVIA1, top_x - 0.21, top_y - 0.21, top_x + 0.21, top_y + 0.21)
-    square(top, METAL[5], top_x, top_y, 0.62)
-    via_stack(top, top_x, top_y, 4, 5)
-    trunks[cap_top].reach(top_y)
+    place_trunks(trunks, spans, trunk_x)
+    for strap in straps:
+        strap()
 
     # ROUTING
     for channel in channels:
@@ -995,7 +940,7 @@ def draw(core, tracks):
         trunk.draw(top)
 
     # PORTS
-    for net in core.ports:
+    for net in PORTS:
         trunk = trunks[net]
         rect(top, PORT_PIN, trunk.x - TRUNK_WIDTH / 2, trunk.low, trunk.x + TRUNK_WIDTH / 2, trunk.low + 0.5)
         top.add(gdstk.Label(net, (trunk.x, trunk.low + 0.25), layer=PORT_PIN[0], texttype=PORT_PIN[1]))
@@ -1004,42 +949,21 @@ def draw(core, tracks):
     return library, top, {channel.key: channel.tracks() for channel in channels}
 
 
-class Core:
-    def __init__(self, name, **tables):
-        self.name = name
-        self.__dict__.update(tables)
-
-
-CORES = {
-    "current_core": Core(
-        "current_core", ports=PORTS, npn_groups=NPN_GROUPS, npn_core=NPN_CORE, npn_placement=npn_spread,
-        mos=MOS, cap=CAP,
-        blocks=[("npn", "npn"), ("resistors", "res", RES_GROUPS, TRIM_CHAIN), ("mos", "mos", MOS_ROWS, CAP_ROW)]),
-    "current_core_rotating": Core(
-        "current_core_rotating", ports=ROTATING_PORTS, npn_groups=ROTATING_NPN_GROUPS,
-        npn_core=ROTATING_NPN_CORE, npn_placement=npn_paired, mos=ROTATING_MOS, cap=CAP,
-        blocks=[("npn", "npn"), ("mos", "group", ROTATING_GROUP_ROWS, None), ("quads", "quad", ROTATING_QUADS),
-                ("resistors", "res", ROTATING_RES_GROUPS, ROTATING_TRIM_CHAIN),
-                ("mos", "mos", ROTATING_MOS_ROWS, CAP_ROW)]),
-}
-
-
-def build(core, path):
+def build(path):
     # the first pass only counts the tracks of each channel, the second packs the blocks to them
-    _, _, tracks = draw(core, {})
-    library, top, _ = draw(core, tracks)
+    _, _, tracks = draw({})
+    library, top, _ = draw(tracks)
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{core.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {path}")
+    print(f"current_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {path}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Writes the layout of a current core as GDS.")
+    parser = argparse.ArgumentParser(description="Writes the layout of the current core as GDS.")
     parser.add_argument("output")
-    parser.add_argument("--cell", choices=sorted(CORES), default="current_core")
     args = parser.parse_args()
-    build(CORES[args.cell], args.output)
+    build(args.output)
 
 
 if __name__ == "__main__":

@@ -6,63 +6,20 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+import dc
 import ngspice
 import noise_spectra
 import rotation
-import trim
 import zamtherm_model
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = (1.14, 1.32)
+SUPPLIES = dc.SUPPLIES
 TEMPERATURES = (0.0, 37.0, 70.0)
 SWEEP_STEP = 1.0
 SUPPLY_STEP = 0.02
 VCM = 0.6
-SUMMING_NODE = 0.6
-
-# DC CIRCUIT
-# Every DC deck of the core holds this same circuit, so that a sample's seed gives each the same
-# mismatch. The summing node sits at 0.6 V, the packet state and trim code are set by sources, and
-# vptat and vswitch measure P and the switch's current. vsum takes what Cint would, less the
-# integrator's own leakage, which a deck of its own gives: with the integrator on this node, ngspice
-# found no operating point at ss, 0 C.
-DC_CIRCUIT = """\
-Xcore vdda 0 vdda trim3 trim2 trim1 trim0 ip_int pc pc copy current_core
-Xswitches vdda 0 pc bs bs_b switch_sum dump packet_switches
-
-* SUPPLY
-Vdda vdda 0 {vdd}
-
-* TRIM PINS
-* vwalk walks the codes 8, 9 ... 15, 7, 6 ... 0 in one sweep, because cold operating points of
-* single codes failed on the drawn core.
-Vwalk walk 0 0
-Bcode code 0 V = v(walk) < 7.5 ? v(walk) + 8 : 15 - v(walk)
-Btrim3 trim3 0 V = v(vdda) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-Btrim2 trim2 0 V = v(vdda) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-Btrim1 trim1 0 V = v(vdda) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-Btrim0 trim0 0 V = v(vdda) * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
-Bread_code read_code 0 V = (8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdda)
-
-* PACKET STATE
-Vpacket packet 0 0
-Bbs bs 0 V = v(packet) > 0.5 ? v(vdda) : 0
-Bbs_b bs_b 0 V = v(packet) > 0.5 ? 0 : v(vdda)
-
-* HELD NODES
-Vptat ip_int sum 0
-Vswitch sum switch_sum 0
-Vsum sum 0 0.6
-Vdump dump 0 0.6
-Vcopy copy 0 0.3
-"""
-
-# ROTATING CORE
-# The same circuit with the core of rotating npn groups, whose sel lines and chop each state's
-# sources drive. Every deck of a state carries node sets taken from one operating point of state 0
-# (simulate_start), since a state started from the junctions' defaults often found none.
-ROTATING_DC_CIRCUIT = DC_CIRCUIT.replace("pc pc copy current_core\n",
-                                         f"pc pc copy {rotation.SEL_PINS} current_core_rotating\n")
 
 # INTEGRATOR LEAKAGE
 # The integrator alone with its summing node and output held at 0.6 V and reset off, biased at
@@ -76,42 +33,9 @@ Vvcm vcm 0 0.6
 Ibias 0 ota_bias {bias}
 """
 
-DC_VECTORS = ("read_code", "ptat", "net", "switch", "dump", "copy")
-DC_SAVE = "save v(read_code) i(vptat) i(vsum) i(vswitch) i(vdump) i(vcopy) v(vdda)"
-DC_LETS = (
-    "let ptat = i(vptat)",
-    "let net = i(vsum)",
-    "let switch = i(vswitch)",
-    "let dump = i(vdump)",
-    "let copy = i(vcopy)",
-)
-
-
-def walk_step(code):
-    """Where vwalk sets a code."""
-    if code not in trim.CODES:
-        raise ValueError(f"trim code {code} outside {trim.CODES[0]} to {trim.CODES[-1]}")
-    return code - trim.NOMINAL_CODE if code >= trim.NOMINAL_CODE else trim.CODES[-1] - code
-
-
-def dc_write(name):
-    return [*DC_LETS, f"wrdata {name} {' '.join(DC_VECTORS)}"]
-
-
-def codes_control(temperature, name="codes"):
-    """Every code at one temperature, each packet state in one walk."""
-    lines = [f"option temp={temperature:g}"]
-    for packet in (0, 1):
-        lines += [f"alter vpacket dc={packet}", f"dc vwalk 0 {len(trim.CODES) - 1} 1",
-                  *dc_write(f"{name}_packet{packet}.txt")]
-    return lines
-
-
 def sweeps(start, low, high, vdd, write, temperature=37.0):
     """Temperature from start down to low and up to high in 1 C steps, then the supply from vdd down
-    to the range's low end and up to its high end at temperature. Each sweep starts from a full
-    operating point and goes on from the last solution: a fresh operating point at 1.14 V and tt
-    failed on the drawn core, at one of its dummy HBTs."""
+    to the range's low end and up to its high end at temperature."""
     lines = []
     for end, step, part in ((low, -SWEEP_STEP, "down"), (high, SWEEP_STEP, "up")):
         # Stop half a step past the end: ngspice drops an end point that its sum of steps overshoots.
@@ -120,15 +44,6 @@ def sweeps(start, low, high, vdd, write, temperature=37.0):
     for end, step, part in ((SUPPLIES[0], -SUPPLY_STEP, "down"), (SUPPLIES[-1], SUPPLY_STEP, "up")):
         lines += [f"option temp={temperature:g}", f"dc vdda {vdd:g} {end + step / 2:g} {step:g}",
                   *write(f"supply_{part}")]
-    return lines
-
-
-def sweep_control(code, start, low, high, vdd, prefix=""):
-    """One code over temperature and supply, each packet state."""
-    lines = [f"alter vwalk dc={walk_step(code)}"]
-    for packet in (0, 1):
-        lines += [f"alter vpacket dc={packet}",
-                  *sweeps(start, low, high, vdd, lambda part: dc_write(f"{prefix}{part}_packet{packet}.txt"))]
     return lines
 
 
@@ -275,22 +190,19 @@ def read_environment(environ=os.environ):
     return environment
 
 
-def deck(title, environment, circuit, control, reltol, start=True):
-    """start: the core's operating-point help, none, or the lines of one rotation state."""
-    if start is True:
-        start = [f".include {ROOT / 'benches' / 'core_start.inc'}"]
+def deck(title, environment, circuit, control, reltol):
     return "\n".join([
         title,
         f".include {environment['header']}",
         f".include {environment['netlist']}",
         circuit,
-        *(start or [""]),
         ".control",
         "set num_threads=1",
         "set numdgt=10",
         "set wr_singlescale",
         "set wr_vecnames",
         f"option reltol={reltol:g}",
+        *environment.get("options", []),
         *control,
         ".endc",
         ".end",
@@ -298,12 +210,11 @@ def deck(title, environment, circuit, control, reltol, start=True):
     ])
 
 
-def run(environment, name, circuit, control, outputs, reltol=1e-4, start=True, retry=False):
-    """One ngspice run in the bench's folder; a DC deck is retried once (ngspice.run)."""
+def run(environment, name, circuit, control, outputs, reltol=1e-4):
+    """One ngspice run in the bench's folder."""
     title = f"{name}: zamtherm blocks at {environment['corner']}, {environment['sample']}"
     return ngspice.run(environment["directory"], name,
-                       lambda first: deck(title, environment, circuit, [*first, *control], reltol, start),
-                       outputs, retry)
+                       lambda first: deck(title, environment, circuit, [*first, *control], reltol), outputs)
 
 
 # READERS
@@ -364,13 +275,19 @@ class Currents:
     ptat: float
     net_off: float
     net_on: float
-    sink_input: float = 0.0  # into the sink's diode
+    sink_input: float = 0.0  # into the sink, both switches
     bias: float = 0.0  # the C copy that biases the OTA
 
     def __post_init__(self):
         if not self.net_on < 0 < self.net_off <= self.ptat * 1.01:
             raise ValueError(f"summing node currents out of order: P {self.ptat:.4g} A, "
                              f"{self.net_off:.4g} A off and {self.net_on:.4g} A on")
+
+    @classmethod
+    def from_point(cls, point):
+        """A state's point with the packet on; the summing node's switch leaks with the packet off
+        what the dump switch does with it on (dc.py)."""
+        return cls(point.ptat, point.ptat - point.dump_leakage, point.net_on, point.sink_input, point.bias)
 
     @property
     def leakage(self):
@@ -393,6 +310,11 @@ class StateCurrents(tuple):
         if len(states) != rotation.STATES or not all(isinstance(state, Currents) for state in states):
             raise ValueError(f"expected currents for each of the {rotation.STATES} rotation states, got {len(states)}")
         return super().__new__(cls, states)
+
+    @classmethod
+    def from_points(cls, points, leakage=0.0):
+        """The states' points, and the integrator's leakage."""
+        return cls(Currents.from_point(point).less(leakage) for point in points)
 
     def less(self, leakage):
         return StateCurrents(state.less(leakage) for state in self)
@@ -427,82 +349,46 @@ class Switching:
         return cls(pair_charge, values["v_reset"], (ptat - values["off"]) * 0.6 * period / fall)
 
 
-def currents_from_tables(off, on, index):
-    # the held dump source gives the dump switch its current, so its reading is negative
-    sink_input = on["switch"][index] - on["dump"][index]
-    return Currents(off["ptat"][index], off["net"][index], on["net"][index], sink_input, off["copy"][index])
+# DC POINTS OVER TEMPERATURE
+# The core's currents are swept at a few temperatures and taken between them from the polynomial
+# through all of them. Against a sweep in 1 C steps on the nominal draw at tt (drawn core, its
+# zero-bias dummy units left out), the reading of the states' mean mu at code 8 differed by at most
+# 0.0016 C from 0 to 70 C, and no state's current by more than 2.9e-5 of itself.
+def polynomial(points, values, at):
+    """The value at each of at of the polynomial through (points, values), centred for conditioning."""
+    points = np.asarray(points, dtype=float)
+    centre, scale = (points[0] + points[-1]) / 2, (points[-1] - points[0]) / 2 or 1.0
+    coefficients = np.polyfit((points - centre) / scale, np.asarray(values, dtype=float), len(points) - 1)
+    return np.polyval(coefficients, (np.asarray(at, dtype=float) - centre) / scale)
 
 
-def simulate_start(environment):
-    """State 0's operating point of the rotating core's DC circuit at code 8, 37 C and the packet
-    off, by node name: the start of every state's decks, which solve again at reltol 1e-6 from it."""
-    lines = [*rotation.sources(0, environment["vdd"]), f".include {ROOT / 'benches' / 'core_start_rotating.inc'}"]
-
-    def start_deck(name, options):
-        control = ["set filetype=ascii", "save all", *options, f"option temp={trim.TRIM_TEMPERATURE:g}",
-                   f"alter vwalk dc={walk_step(trim.NOMINAL_CODE)}", "alter vpacket dc=0", "op",
-                   f"write {name}.raw all"]
-        title = f"{name}: zamtherm blocks at {environment['corner']}, {environment['sample']}"
-        return deck(title, environment, ROTATING_DC_CIRCUIT, control, 1e-4, lines)
-
-    return rotation.solve_start(environment["directory"], start_deck)
-
-
-# The drivers of the steering pair flip with the packet state, which each deck sweeps both ways, so
-# state 0's start (packet off) gives them no node sets. With them, the packet-on sweeps at
-# slow_cold started from the wrong gates and two of six draws found no operating point.
-PACKET_NODES = ("xswitches.gate_", "xswitches.sum_mid", "xswitches.dump_mid")
+def interpolate_points(by_temperature, temperatures):
+    """Points of each state at temperatures, from the points at the swept ones, which must span them."""
+    swept = sorted(by_temperature)
+    if len(swept) < 2 or min(temperatures) < swept[0] - 1e-9 or max(temperatures) > swept[-1] + 1e-9:
+        raise ValueError(f"points at {swept} C do not span {min(temperatures):g} to {max(temperatures):g} C")
+    states = len(by_temperature[swept[0]])
+    if any(len(by_temperature[temperature]) != states for temperature in swept):
+        raise ValueError("the swept temperatures hold different numbers of states")
+    fields = [field.name for field in dataclasses.fields(dc.Point)]
+    found = {temperature: [] for temperature in temperatures}
+    for state in range(states):
+        columns = {name: polynomial(swept, [getattr(by_temperature[t][state], name) for t in swept], temperatures)
+                   for name in fields}
+        for index, temperature in enumerate(temperatures):
+            found[temperature].append(dc.Point(**{name: float(columns[name][index]) for name in fields}))
+    return {temperature: tuple(points) for temperature, points in found.items()}
 
 
-def state_lines(environment, operating_point, state):
-    """Sources and node sets of one rotation state, from state 0's operating point."""
-    vdd = environment["vdd"]
-    return [*rotation.sources(state, vdd), *rotation.nodesets(operating_point, state, vdd=vdd, skip=PACKET_NODES)]
+SWEEP_PARTS = ("temperature_down", "temperature_up", "supply_down", "supply_up")
 
 
-def read_codes(off, on):
-    result = {}
-    for code in trim.CODES:
-        index = walk_step(code)
-        for table in (off, on):
-            if abs(table["read_code"][index] - code) > 1e-6:
-                raise ValueError(f"code {code} was read with the trim pins at {table['read_code'][index]:g}")
-        result[code] = currents_from_tables(off, on, index)
-    return result
-
-
-def simulate_codes(environment, temperature, operating_point=None):
-    """Currents of every code at one temperature, from the corner's supply. Given state 0's
-    operating point, the rotating core's: one deck for each state, and StateCurrents for each code."""
-    if operating_point is None:
-        outputs = [f"codes_packet{packet}.txt" for packet in (0, 1)]
-        off, on = (read_table(path, DC_VECTORS) for path in
-                   run(environment, "codes", DC_CIRCUIT, [DC_SAVE, *codes_control(temperature)], outputs,
-                       reltol=1e-6, retry=True))
-        return read_codes(off, on)
-
-    states = []
-    for state in range(rotation.STATES):
-        name = f"codes_state{state}"
-        outputs = [f"{name}_packet{packet}.txt" for packet in (0, 1)]
-        paths = run(environment, name, ROTATING_DC_CIRCUIT, [DC_SAVE, *codes_control(temperature, name)], outputs,
-                    reltol=1e-6, start=state_lines(environment, operating_point, state), retry=True)
-        states.append(read_codes(*(read_table(path, DC_VECTORS) for path in paths)))
-    return {code: StateCurrents(found[code] for found in states) for code in trim.CODES}
-
-
-def points_of(tables, low, high, code=None):
-    """Rows of the down and up sweeps by temperature, and of the supply sweep by supply, checked
+def points_of(tables, low, high):
+    """Rows of the down and up sweeps by temperature, and of the supply sweeps by supply, checked
     against what was asked for."""
     by_temperature = {}
     for part in ("temperature_down", "temperature_up"):
-        table = tables[part]
-        for index, point in enumerate(table[0]["scale"]):
-            for state in table:
-                if abs(state["scale"][index] - point) > 1e-9:
-                    raise ValueError(f"{part}: the runs were swept over different temperatures")
-                if code is not None and abs(state["read_code"][index] - code) > 1e-6:
-                    raise ValueError(f"{part} at {point:g} C ran with the trim pins at {state['read_code'][index]:g}")
+        for index, point in enumerate(tables[part]["scale"]):
             by_temperature[round(point, 6)] = index, part
     wanted = [round(low + step * SWEEP_STEP, 6) for step in range(int(round((high - low) / SWEEP_STEP)) + 1)]
     missing = [point for point in wanted if point not in by_temperature]
@@ -510,68 +396,33 @@ def points_of(tables, low, high, code=None):
         raise ValueError(f"the sweep missed {missing} C")
     by_supply = {}
     for supply, part in ((SUPPLIES[0], "supply_down"), (SUPPLIES[-1], "supply_up")):
-        scale = tables[part][0]["scale"]
+        scale = tables[part]["scale"]
         index = min(range(len(scale)), key=lambda i: abs(scale[i] - supply))
-        if any(abs(state["scale"][index] - supply) > 1e-6 for state in tables[part]):
+        if abs(scale[index] - supply) > 1e-6:
             raise ValueError(f"the supply sweep missed {supply:g} V")
         by_supply[supply] = index, part
     return {point: by_temperature[point] for point in wanted}, by_supply
 
 
-SWEEP_PARTS = ("temperature_down", "temperature_up", "supply_down", "supply_up")
-
-
 def simulate_leakage(environment, bias, start, low, high):
-    """What the integrator draws from its summing node, over the same points as simulate_sweep."""
+    """What the integrator draws from its summing node from low to high in 1 C steps, and at 37 C
+    at each end of the supply range."""
     circuit = LEAKAGE_CIRCUIT.replace("{bias}", f"{bias:.6e}")
     outputs = [f"leakage_{part}.txt" for part in SWEEP_PARTS]
     paths = run(environment, "leakage", circuit, ["save i(vsum)", *leakage_control(start, low, high, environment["vdd"])],
-                outputs, reltol=1e-6, start=False)
-    tables = {part: [read_table(path, ("leakage",))] for part, path in zip(SWEEP_PARTS, paths)}
+                outputs, reltol=1e-6)
+    tables = {part: read_table(path, ("leakage",)) for part, path in zip(SWEEP_PARTS, paths)}
     by_temperature, by_supply = points_of(tables, low, high)
-    take = lambda where: tables[where[1]][0]["leakage"][where[0]]  # noqa: E731
+    take = lambda where: tables[where[1]]["leakage"][where[0]]  # noqa: E731
     return ({point: take(where) for point, where in by_temperature.items()},
             {supply: take(where) for supply, where in by_supply.items()})
-
-
-def sweep_currents(environment, name, circuit, code, start, low, high, initial=True, prefix=""):
-    """Currents of one code over the sweeps of one deck, by temperature and by supply."""
-    outputs = [f"{prefix}{part}_packet{packet}.txt" for packet in (0, 1) for part in SWEEP_PARTS]
-    control = [DC_SAVE, *sweep_control(code, start, low, high, environment["vdd"], prefix)]
-    paths = run(environment, name, circuit, control, outputs, reltol=1e-6, start=initial, retry=True)
-    found = dict(zip(outputs, (read_table(path, DC_VECTORS) for path in paths)))
-    tables = {part: [found[f"{prefix}{part}_packet0.txt"], found[f"{prefix}{part}_packet1.txt"]]
-              for part in SWEEP_PARTS}
-    by_temperature, by_supply = points_of(tables, low, high, code)
-    take = lambda where: currents_from_tables(*tables[where[1]], where[0])  # noqa: E731
-    return ({point: take(where) for point, where in by_temperature.items()},
-            {supply: take(where) for supply, where in by_supply.items()})
-
-
-def simulate_sweep(environment, code, leakage, start, low, high, operating_point=None):
-    """Currents of one code from low to high in 1 C steps at the corner's supply, and at 37 C at
-    each end of the supply range, with the integrator's leakage (from simulate_leakage over the
-    same points) taken off. Given state 0's operating point, the rotating core's: one deck for each
-    state, and StateCurrents at each point."""
-    if operating_point is None:
-        by_temperature, by_supply = sweep_currents(environment, "sweep", DC_CIRCUIT, code, start, low, high)
-    else:
-        states = [sweep_currents(environment, f"sweep_state{state}", ROTATING_DC_CIRCUIT, code, start, low, high,
-                                 state_lines(environment, operating_point, state), f"state{state}_")
-                  for state in range(rotation.STATES)]
-        by_temperature, by_supply = ({point: StateCurrents(found[index][point] for found in states)
-                                      for point in states[0][index]} for index in (0, 1))
-    leak_temperature, leak_supply = leakage
-    return ({point: currents.less(leak_temperature[point]) for point, currents in by_temperature.items()},
-            {supply: currents.less(leak_supply[supply]) for supply, currents in by_supply.items()})
 
 
 def simulate_switching(environment, conditions, currents):
     """Switching at each (supply, temperature), fed at one set of DC currents."""
     results = "switching.txt"
     control = ["save v(vint) v(vcm) i(vswitch)", *switching_control(conditions, currents, results)]
-    (path,) = run(environment, "switching", SWITCHING_PARAMETERS + "\n" + SWITCHING_CIRCUIT, control, [results],
-                  start=False)
+    (path,) = run(environment, "switching", SWITCHING_PARAMETERS + "\n" + SWITCHING_CIRCUIT, control, [results])
     blocks = read_values(path, SWITCHING_RESULTS)
     found = [block.get("condition") for block in blocks]
     if found != [(float(s), float(t)) for s, t in conditions]:
@@ -583,7 +434,7 @@ def simulate_offset(environment):
     """The comparator's offset: the level of vint above vcm below which it calls for a packet."""
     results = "offset.txt"
     (path,) = run(environment, "offset", COMPARATOR_CIRCUIT, ["save v(bs) v(bs_b)", *comparator_control(results)],
-                  [results], start=False)
+                  [results])
     (values,) = read_values(path, ("offset", "span_low", "span_high"))
     edge = OFFSET_SPAN * (1 - 2 ** -OFFSET_HALVINGS)
     if not -edge < values["offset"] < edge:
@@ -651,9 +502,9 @@ class Converter:
         self.decision_noise = simulate_decision_noise(environment, feed.bias)
 
     def count(self, currents, supply, temperature, draw, cycles=zamtherm_model.CYCLES):
-        """Count of one conversion, stepping through the rotation states if currents are
-        StateCurrents. Between the switching runs' temperatures their results are interpolated at
-        the corner's supply; at the other supply a run must exist."""
+        """Count of one conversion, stepping through the rotation states as the control does.
+        Between the switching runs' temperatures their results are interpolated at the corner's
+        supply; at the other supply a run must exist."""
         at_supply = switching_at(self.switching, supply)
         if abs(supply - self.environment["vdd"]) < 1e-9:
             switching = interpolate(at_supply, temperature)

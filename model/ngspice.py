@@ -1,8 +1,4 @@
-"""One batch run of ngspice in a bench's folder, its log check and the retry of a DC deck.
-
-The trim search, the model's block simulations, the noise estimate and the agreement bench all
-run their decks through here.
-"""
+"""ngspice runs in a bench's folder: one batch deck, or a session that keeps one circuit loaded."""
 
 import math
 import subprocess
@@ -13,24 +9,31 @@ from pathlib import Path
 # warning.
 FAILURE_SIGNS = ("Error:", "Transient op started", "upper limit", "lower limit", "no such vector",
                  "Timestep too small", "aborted")
+GMIN_STEPPING = "Starting dynamic gmin stepping"
 
 # A draw whose DC start is marginal can find no operating point at one point of a sweep (trim
 # search at tt, sample 9, and the model at slow_cold, sample 20, "timestep too small" at 37 C at an
 # HBT of the drawn core). The retry gives Newton more iterations and leaves the circuit alone. A
 # smaller gmin also found those points, but it moved P by 0.08% and the C copy by 0.1% (about
-# 0.3 C), so a retried deck no longer matched the other decks of its draw; the trim search caught it.
+# 0.3 C), so a retried deck no longer matched the other decks of its draw.
 RETRY = "option itl1=500 itl2=500"
+
+DONE = "@@zamtherm-done@@"
 
 
 class SimulationError(RuntimeError):
     pass
 
 
+def check_text(lines, where):
+    for line in lines:
+        if any(sign in line for sign in FAILURE_SIGNS):
+            raise SimulationError(f"{where}: {line.strip()}")
+
+
 def check_log(path):
     with open(path, errors="replace") as log:
-        for line in log:
-            if any(sign in line for sign in FAILURE_SIGNS):
-                raise SimulationError(f"{path}: {line.strip()}")
+        check_text(log, path)
 
 
 def run(directory, name, deck, outputs, retry=False):
@@ -64,6 +67,82 @@ def run(directory, name, deck, outputs, retry=False):
                 raise
             continue
         return [directory / output for output in outputs]
+
+
+class Session:
+    """ngspice in pipe mode on NAME.sp, taking control lines batch by batch.
+
+    The circuit is parsed once, which on the drawn core costs as much as a dozen sweep points, and
+    its mismatch draw holds for every batch. Everything ngspice prints goes to NAME.log.
+    """
+
+    def __init__(self, directory, name, text):
+        self.directory = Path(directory)
+        self.name = name
+        self.log_path = self.directory / f"{name}.log"
+        self.gmin_stepping = 0
+        (self.directory / f"{name}.sp").write_text(text)
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.directory, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(["set num_threads=1"])
+
+    def send(self, lines):
+        """Run control lines and return what ngspice printed; a failure sign in it is an error."""
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {DONE}", ""]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"ngspice on {self.name}.sp has stopped, see {self.log_path}") from None
+        printed = []
+        for line in self.process.stdout:
+            if line.strip() == DONE:
+                break
+            printed.append(line)
+            self.log.write(line)
+        else:
+            self.log.flush()
+            raise SimulationError(f"ngspice on {self.name}.sp stopped, see {self.log_path}")
+        self.log.flush()
+        self.gmin_stepping += sum(GMIN_STEPPING in line for line in printed)
+        check_text(printed, self.log_path)
+        return printed
+
+    def analyse(self, lines, outputs):
+        """Run an analysis whose lines write outputs, retried once with RETRY if it fails."""
+        for attempt in (1, 2):
+            for output in outputs:
+                (self.directory / output).unlink(missing_ok=True)
+            try:
+                self.send(lines if attempt == 1 else [RETRY, *lines])
+                missing = [output for output in outputs if not (self.directory / output).is_file()]
+                if missing:
+                    raise SimulationError(f"{self.name}.sp wrote no {', '.join(missing)}")
+                return [self.directory / output for output in outputs]
+            except SimulationError:
+                if attempt == 2:
+                    raise
+                self.log.write(f"* retried with {RETRY}\n")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def read_assignments(path):

@@ -10,11 +10,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-# appended, because benches/noise.py would shadow this module
-sys.path.append(str(ROOT / "benches"))
+import dc  # noqa: E402
 import ngspice  # noqa: E402
+import rotation  # noqa: E402
 import trim  # noqa: E402
-import trim_search  # noqa: E402
 
 CYCLE = 1e-6
 CYCLES = 8192
@@ -40,8 +39,13 @@ NOTE = (
 
 # mu = P/S. Its small-signal gain at the noise run's own operating point is dP/S0 - P0 dS/S0^2, so
 # one run keeps the correlation of P and S, which share the PTAT part. The 1 nA floor keeps the
-# division finite while ngspice searches the operating point.
-MU_SOURCE = "Bmu mu_out 0 V = i(Vint) / max(-(i(Vsum) + i(Vdump)), 1n)"
+# division finite while ngspice searches the operating point. The packet is on, so S is the
+# switch's current and the dump switch's leakage.
+MU_SOURCE = "Bmu mu_out 0 V = i(Vptat) / max(i(Vswitch) - i(Vdump), 1n)"
+
+# The core runs in rotation state 0. The states differ by the npn groups' mismatch, a percent or
+# so of P, and the noise comes from the mirrors, which no state changes.
+NOISE_STATE = 0
 
 # The bias is the C copy's current from the core run, from an ideal source, so the copy's noise is
 # not in the OTA's.
@@ -69,10 +73,8 @@ class Results:
 
 
 # DECKS
-def deck(title, environment, circuit, control, core=True):
+def deck(title, environment, circuit, control):
     lines = [title, f".include {environment['header']}", f".include {environment['netlist']}", circuit]
-    if core:
-        lines.append(f".include {ROOT / 'benches' / 'core_start.inc'}")
     lines += [".control", "set num_threads=1", "set numdgt=10", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -87,41 +89,44 @@ def temperatures(temperature):
     return [temperature - TEMPERATURE_STEP, temperature, temperature + TEMPERATURE_STEP]
 
 
-def core_control(temperature, vdd):
+def core_control(temperature):
     lines = [
         "option reltol=1e-6",
+        f"option temp={temperature:g}",
+        "alter vwalk dc=0",
+        "alter vpacket dc=1",
         "op",
-        "let op_ptat = i(vint)",
-        "let op_sink = -(i(vsum) + i(vdump))",
-        "let op_bias = i(vota)",
+        "let op_ptat = i(vptat)",
+        "let op_sink = i(vswitch) - i(vdump)",
+        "let op_bias = i(vcopy)",
         "let op_mu = v(mu_out)",
         "print op_ptat op_sink op_bias op_mu >> core_op.txt",
-        # noise needs an input source with an AC value, and only its output spectrum is used
-        "alter @vdda[acmag]=1",
-        *noise_sweep("v(mu_out)", "vdda", POINTS_PER_DECADE, CORE_SWEEP_END, {"mu_noise": "onoise_spectrum"}),
-        *noise_sweep(
-            "v(mu_out)", "vdda", CHECK_POINTS_PER_DECADE, CORE_SWEEP_END, {"mu_noise_check": "onoise_spectrum"}
-        ),
-        "alter @vdda[acmag]=0",
-        # ip_int and sum are one node in the converter
-        "alter @vint[acmag]=1",
+        # noise needs an input source with an AC value, and only its output spectrum is used; ip_int
+        # and the switch's side are one node in the converter, and vsum holds both
         "alter @vsum[acmag]=1",
+        *noise_sweep("v(mu_out)", "vsum", POINTS_PER_DECADE, CORE_SWEEP_END, {"mu_noise": "onoise_spectrum"}),
+        *noise_sweep(
+            "v(mu_out)", "vsum", CHECK_POINTS_PER_DECADE, CORE_SWEEP_END, {"mu_noise_check": "onoise_spectrum"}
+        ),
         f"ac dec {POINTS_PER_DECADE} {LOW_FREQUENCY:g} {CORE_SWEEP_END:g}",
-        "let sum_admittance = -(i(vint) + i(vsum))",
+        "let sum_admittance = -i(vsum)",
         "wrdata sum_admittance sum_admittance",
-        "alter @vint[acmag]=0",
         "alter @vsum[acmag]=0",
+        # the slope of mu, from a sweep through the temperatures around the operating point
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc temp {temperature - TEMPERATURE_STEP:g} {temperature + 1.5 * TEMPERATURE_STEP:g} {TEMPERATURE_STEP:g}",
+        *dc.LETS,
+        f"wrdata core_temperatures.txt {' '.join(dc.COLUMNS)}",
     ]
-    lines += trim_search.temperature_control(
-        trim.NOMINAL_CODE, temperatures(temperature), temperature, vdd, "core_temperatures.txt"
-    )
     return lines
 
 
 def core_deck(environment):
     title = f"core_noise: current core and sink at {environment['corner']}, {environment['sample']}"
-    circuit = "\n".join([trim_search.CIRCUIT, "* MU", MU_SOURCE, ""])
-    return deck(title, environment, circuit, core_control(environment["temperature"], environment["vdd"]))
+    circuit = "\n".join([dc.circuit(environment["vdd"], NOISE_STATE), "* MU", MU_SOURCE, "* START",
+                         *rotation.start_nodesets(environment["vdd"], NOISE_STATE), ""])
+    return deck(title, environment, circuit, core_control(environment["temperature"]))
 
 
 def ota_deck(environment, bias):
@@ -139,7 +144,7 @@ def ota_deck(environment, bias):
             {"ota_input_noise": "inoise_spectrum", "ota_output_noise": "onoise_spectrum"},
         ),
     ]
-    return deck(title, environment, OTA_CIRCUIT.format(vcm=VCM, bias=bias), control, core=False)
+    return deck(title, environment, OTA_CIRCUIT.format(vcm=VCM, bias=bias), control)
 
 
 # READING
@@ -201,11 +206,30 @@ def read_op(path):
 
 # SIMULATION
 def read_environment(environ=os.environ):
-    environment = trim_search.read_environment(environ)
-    if not environ.get("SIGNOFF_TEMP"):
-        raise ValueError("not run by signoff: SIGNOFF_TEMP unset")
-    environment["temperature"] = float(environ["SIGNOFF_TEMP"])
+    keys = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "directory": "SIGNOFF_DIR",
+            "vdd": "SIGNOFF_VDD", "temperature": "SIGNOFF_TEMP", "corner": "SIGNOFF_CORNER"}
+    missing = [key for key in keys.values() if not environ.get(key)]
+    if missing:
+        raise ValueError(f"not run by signoff: {', '.join(missing)} unset")
+    environment = {name: environ[key] for name, key in keys.items()}
+    environment["vdd"] = float(environment["vdd"])
+    environment["temperature"] = float(environment["temperature"])
+    seed = environ.get("SIGNOFF_SEED", "")
+    environment["sample"] = f"sample {seed}" if seed else "no mismatch"
     return environment
+
+
+def read_temperatures(path, temperatures):
+    """mu at each temperature of the core's sweep, checked against what was asked for."""
+    rows = dc.read_table(path)
+    if len(rows) != len(temperatures):
+        raise ValueError(f"{path}: {len(rows)} points, not {len(temperatures)}")
+    mus = []
+    for temperature, row in zip(temperatures, rows):
+        where = f"{path} at {temperature:g} C"
+        dc.check_point(row, where, code=trim.NOMINAL_CODE, packet=1, temperature=temperature)
+        mus.append(dc.Point.from_row(row).mu)
+    return mus
 
 
 def simulate(environment):
@@ -216,8 +240,7 @@ def simulate(environment):
     outputs = ("core_op.txt", "mu_noise", "mu_noise_check", "sum_admittance", "core_temperatures.txt")
     ngspice.run(directory, "core_noise", lambda first: core_deck(environment), outputs)
     op = read_op(directory / "core_op.txt")
-    points = [(trim.NOMINAL_CODE, point) for point in temperatures(temperature)]
-    mus = trim_search.read_results(directory / "core_temperatures.txt", points, temperature_swept=True)
+    mus = read_temperatures(directory / "core_temperatures.txt", temperatures(temperature))
     if abs(mus[1] - op["op_mu"]) > SAME_POINT:
         raise ValueError(f"mu {op['op_mu']:.8f} at the operating point, {mus[1]:.8f} at {temperature:g} C in the sweep")
 

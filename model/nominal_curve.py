@@ -11,15 +11,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import dc  # noqa: E402
+import ngspice  # noqa: E402
 import trim  # noqa: E402
-import trim_search  # noqa: E402
 
 BENCH = "nominal_curve"
 TEMPERATURES = tuple(range(-20, 95, 5))
 SWEEP_FROM = 35
 CURVE = ROOT / "model" / "nominal_curve.csv"
-ROTATING_CURVE = ROOT / "model" / "nominal_curve_rotating.csv"
 RUN = ROOT / "build" / "nominal_curve"
 TABLE = "nominal_curve.csv"
 FIRST_LINE = (
@@ -33,11 +33,10 @@ def netlists(path):
     found = {}
     with open(path) as text:
         for line in text:
-            match = re.fullmatch(r"\* (current_core|current_core_rotating|packet_switches)(?:, (.+))?", line.strip())
+            match = re.fullmatch(r"\* (current_core|packet_switches)(?:, (.+))?", line.strip())
             if match:
                 found[match[1]] = match[2] or "schematic"
-    core = "current_core_rotating" if "current_core_rotating" in found else "current_core"
-    return ", ".join(f"{cell} {found.get(cell, 'not named')}" for cell in (core, "packet_switches"))
+    return ", ".join(f"{cell} {found.get(cell, 'not named')}" for cell in ("current_core", "packet_switches"))
 
 
 def table(curve, vdd, sources="netlists not named"):
@@ -46,24 +45,17 @@ def table(curve, vdd, sources="netlists not named"):
     return "\n".join(lines) + "\n"
 
 
-def simulate(environ=os.environ, rotating=False):
+def simulate(environ=os.environ):
     """The bench: run under signoff, it writes the curve into its run folder."""
-    environment = trim_search.read_environment(environ)
+    environment = blocks.read_environment(environ)
     corner = {key: environ.get(f"SIGNOFF_{key}", "") for key in ("PROCESS", "RES", "CAP", "HBT", "SEED")}
     nominal = {"PROCESS": "tt", "RES": "typ", "CAP": "typ", "HBT": "typ", "SEED": ""}
     if corner != nominal:
         raise ValueError(f"the nominal curve is taken at tt without mismatch, not at {corner}")
 
-    directory = environment["directory"]
-    if rotating:
-        start = trim_search.simulate_start(directory, environment)
-        mus = trim_search.state_average([
-            trim_search.simulate_temperatures(directory, f"nominal_state{state}", trim.NOMINAL_CODE, TEMPERATURES,
-                                              SWEEP_FROM, environment, state, start)
-            for state in range(trim_search.rotation.STATES)])
-    else:
-        mus = trim_search.simulate_temperatures(directory, "nominal", trim.NOMINAL_CODE, TEMPERATURES, SWEEP_FROM,
-                                                environment)
+    with dc.States(environment) as states:
+        sweep = states.sweeps(trim.NOMINAL_CODE, TEMPERATURES, supplies=False, start=SWEEP_FROM)
+    mus = [dc.state_mean_mu(sweep.by_temperature[temperature]) for temperature in TEMPERATURES]
     curve = trim.check_curve(trim.Curve(np.array(TEMPERATURES, dtype=float), np.array(mus)), "nominal run")
     sources = netlists(environment["netlist"])
     (Path(environment["directory"]) / TABLE).write_text(table(curve, environment["vdd"], sources))
@@ -73,9 +65,9 @@ def simulate(environ=os.environ, rotating=False):
         print(f"mu_{temperature:.0f}c = {np.interp(temperature, curve.temperature, curve.mu):.6f}")
 
 
-def write(config, output, bench=BENCH, target="nominal", schematic=False):
+def write(config, output, bench=BENCH, target="nominal"):
     """make nominal: run the bench at tt through signoff and keep its curve."""
-    command = ["signoff", "sim", config, bench, "--corner", "tt", "--out", str(RUN)] + (["--schematic"] if schematic else [])
+    command = ["signoff", "sim", config, bench, "--corner", "tt", "--out", str(RUN)]
     made = RUN / "spec" / bench / "tt" / TABLE
     made.unlink(missing_ok=True)
     done = subprocess.run(command, cwd=ROOT)
@@ -97,17 +89,14 @@ def main(argv=None):
     parser.add_argument("step", choices=("simulate", "write"))
     parser.add_argument("--config", default="signoff/zamtherm.toml")
     parser.add_argument("--output")
-    parser.add_argument("--rotating", action="store_true", help="the core of rotating npn groups")
     args = parser.parse_args(argv)
 
     try:
         if args.step == "simulate":
-            simulate(rotating=args.rotating)
-        elif args.rotating:
-            write(args.config, Path(args.output or ROTATING_CURVE), f"{BENCH}_rotating", "nominal_rotating", True)
+            simulate()
         else:
             write(args.config, Path(args.output or CURVE))
-    except (OSError, ValueError, RuntimeError) as error:
+    except (OSError, ValueError, RuntimeError, ngspice.SimulationError) as error:
         print(f"nominal_curve: {error}", file=sys.stderr)
         return 1
     return 0

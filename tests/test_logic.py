@@ -7,6 +7,9 @@ import logic
 
 CASES = Path(__file__).resolve().parent / "cases"
 
+# The recorded logs come from a testbench with fewer cases, so they are read with its floor.
+RECORDED_CHECKS = 967000
+
 
 def case(name):
     return (CASES / name).read_text()
@@ -14,11 +17,11 @@ def case(name):
 
 # LOGIC TESTBENCH
 def test_clean_run_has_no_failures():
-    assert logic.parse_logic(case("logic_tb_clean.log")) == 0
+    assert logic.parse_logic(case("logic_tb_clean.log"), RECORDED_CHECKS) == 0
 
 
 def test_failures_of_a_faulted_run():
-    assert logic.parse_logic(case("logic_tb_faulted.log")) == 45656
+    assert logic.parse_logic(case("logic_tb_faulted.log"), RECORDED_CHECKS) == 45656
 
 
 def test_run_stopped_by_the_watchdog_fails():
@@ -30,12 +33,14 @@ def test_run_stopped_by_the_watchdog_fails():
 
 def test_too_few_checks_fail():
     with pytest.raises(logic.BenchError):
-        logic.parse_logic("failures 0 checks 966999\n")
+        logic.parse_logic(f"failures 0 checks {logic.LEAST_CHECKS - 1}\n")
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(f"failures 0 checks {RECORDED_CHECKS}\n")
     with pytest.raises(logic.BenchError):
         logic.parse_logic("failures 0 checks 0\n", least_checks=0)
     with pytest.raises(logic.BenchError):
         logic.parse_reset("unknown_outputs 0 samples 0\n", least_samples=0)
-    assert logic.parse_logic("failures 2 checks 967001\n") == 2
+    assert logic.parse_logic(f"failures 2 checks {logic.LEAST_CHECKS + 1}\n") == 2
 
 
 @pytest.mark.parametrize(
@@ -52,7 +57,7 @@ def test_too_few_checks_fail():
 )
 def test_garbled_logic_summary_fails(text):
     with pytest.raises(logic.BenchError):
-        logic.parse_logic(text)
+        logic.parse_logic(text, RECORDED_CHECKS)
 
 
 # RESET TEST
@@ -89,7 +94,7 @@ def test_summaries_are_not_confused():
         case("logic_tb_faulted.log") + case("logic_reset_unknown.log"),
         case("logic_reset_unknown.log") + case("logic_tb_faulted.log"),
     ):
-        assert logic.parse_logic(text) == 45656
+        assert logic.parse_logic(text, RECORDED_CHECKS) == 45656
         assert logic.parse_reset(text) == 10
 
 

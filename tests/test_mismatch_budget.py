@@ -96,16 +96,16 @@ def test_bench_fails_before_the_search(tmp_path, name, netlist, message):
     assert not list(tmp_path.glob("*.spice"))
 
 
-def test_bench_runs_the_search_on_the_copy(tmp_path, monkeypatch, capfd):
-    search = tmp_path / "search.py"
-    search.write_text("import os, sys\n"
-                      "text = open(os.environ['SIGNOFF_NETLIST']).read()\n"
-                      "print('untrimmed_error_degc =', text.count('mm_ok=0'))\n"
-                      "sys.exit(3)\n")
-    monkeypatch.setattr(budget, "TRIM_SEARCH", search)
+def test_bench_runs_the_trim_on_the_copy(tmp_path, monkeypatch, capfd):
+    model = tmp_path / "model.py"
+    model.write_text("import os, sys\n"
+                     "text = open(os.environ['SIGNOFF_NETLIST']).read()\n"
+                     "print('trim_untrimmed_error_degc =', text.count('mm_ok=0'), *sys.argv[1:])\n"
+                     "sys.exit(3)\n")
+    monkeypatch.setattr(budget, "MODEL", model)
     environment = {"SIGNOFF_NETLIST": str(CELLS), "SIGNOFF_DIR": str(tmp_path)}
-    assert budget.run_class("mos_core", environment) == 3
-    assert capfd.readouterr().out == "untrimmed_error_degc = 6\n"
+    assert budget.run_class("mos_core", environment, ["--curve", "c.csv"]) == 3
+    assert capfd.readouterr().out == "trim_untrimmed_error_degc = 6 --trim-only --curve c.csv\n"
     assert (tmp_path / "cells_mos_core.spice").is_file()
 
 
@@ -116,7 +116,7 @@ def runs_of(tmp_path, logs):
     for name, texts in logs.items():
         for number, text in enumerate(texts, 1):
             if isinstance(text, float):
-                text = clean.replace("untrimmed_error_degc = 1.84216", f"untrimmed_error_degc = {text:g}")
+                text = clean.replace("trim_untrimmed_error_degc = 1.84216", f"trim_untrimmed_error_degc = {text:g}")
             sample = tmp_path / name / "spec" / f"budget_{name}" / f"tt_sample_{number}"
             sample.mkdir(parents=True)
             (sample / "command.log").write_text(text)
@@ -144,7 +144,7 @@ def test_samples_are_read_in_order(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("mismatch_budget_log_garbled.txt", "is no number"),
-    ("mismatch_budget_log_failed.txt", "no untrimmed_error_degc"),
+    ("mismatch_budget_log_failed.txt", "no trim_untrimmed_error_degc"),
 ])
 def test_sample_without_a_figure_fails(tmp_path, case, message):
     runs = runs_of(tmp_path, {"npn": [1.0, 2.0, (CASES / case).read_text()]})
@@ -154,7 +154,7 @@ def test_sample_without_a_figure_fails(tmp_path, case, message):
 
 def test_figure_printed_twice_fails(tmp_path):
     clean = (CASES / "mismatch_budget_log_clean.txt").read_text()
-    runs = runs_of(tmp_path, {"npn": [1.0, clean + "untrimmed_error_degc = 2\n"]})
+    runs = runs_of(tmp_path, {"npn": [1.0, clean + "trim_untrimmed_error_degc = 2\n"]})
     with pytest.raises(budget.BudgetError, match="2 times"):
         budget.summary(runs, ["npn"], 2)
 

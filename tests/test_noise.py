@@ -144,11 +144,12 @@ def test_mu_output_rises_with_p_and_falls_with_s(tmp_path):
         [
             "mu output sign",
             "Iptat 0 ip_int dc 100n",
-            "Isum sum 0 dc 150n",
-            "Idump dump 0 dc 50n",
-            "Vint ip_int 0 0.6",
+            "Vptat ip_int 0 0.6",
             "Vsum sum 0 0.6",
+            "Vswitch sum switch_sum 0",
+            "Isum switch_sum 0 dc 150n",
             "Vdump dump 0 0.6",
+            "Idump dump 0 dc 50n",
             noise.MU_SOURCE,
             ".control",
             "op",
@@ -217,6 +218,25 @@ def test_garbled_spectrum_fails(tmp_path, change):
     path.write_text("\n".join(change(rows)) + "\n")
     with pytest.raises(ValueError):
         noise.read_spectrum(path)
+
+
+def test_temperatures_give_mu_of_each():
+    mus = noise.read_temperatures(CASES / "noise_temperatures.txt", [26.0, 27.0, 28.0])
+    assert mus == pytest.approx([0.54875, 0.55, 0.55125])
+    assert noise.mu_slope(dict(zip([26.0, 27.0, 28.0], mus))) == pytest.approx(0.00125)
+
+
+@pytest.mark.parametrize("temperatures", [[25.0, 26.0, 27.0], [26.0, 27.0], [26.0, 27.0, 28.0, 29.0]])
+def test_temperatures_read_elsewhere_fail(temperatures):
+    with pytest.raises(ValueError):
+        noise.read_temperatures(CASES / "noise_temperatures.txt", temperatures)
+
+
+def test_temperatures_at_another_code_fail(tmp_path):
+    text = (CASES / "noise_temperatures.txt").read_text().replace(" 27 8 1 ", " 27 9 1 ")
+    (tmp_path / "temperatures.txt").write_text(text)
+    with pytest.raises(ValueError):
+        noise.read_temperatures(tmp_path / "temperatures.txt", [26.0, 27.0, 28.0])
 
 
 def test_operating_point():

@@ -8,10 +8,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np
 import pytest
 
+import model as model_bench
 import ngspice
 import nominal_curve
 import trim
-import trim_search
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -190,118 +190,44 @@ def test_nominal_curve_refuses_a_mismatch_sample(tmp_path):
         "SIGNOFF_SEED": "3",
     }
     with pytest.raises(ValueError):
-        nominal_curve.simulate(environ)
+        nominal_curve.simulate(dict(environ, SIGNOFF_TEMP="27"))
 
 
-# DECK AND SIMULATION OUTPUT
-def test_code_search_walks_every_code_from_8():
-    control = trim_search.code_search_control(37.0, 1.2, "out.txt")
-    assert control[:2] == ["option temp=37", "dc vwalk 0 15 1"]
-    assert "let point8_code = sweep_code[0]" in control
-    assert "let point15_ptat = sweep_ptat[7]" in control
-    assert "let point7_sink = sweep_sink[8]" in control
-    assert "let point0_ptat = sweep_ptat[15]" in control
-    assert "let sweep_code = (8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / 1.2" in control
-    assert sum(line.startswith("print point") for line in control) == 16
+# TRIM FIGURES FROM THE DC CURRENTS
+def test_trim_figures_known_answer(curve):
+    mu_by_code = codes_reading(40.5, 0.75)
+    mu_by_temperature = {0.0: mu_at(0.5), 37.0: mu_by_code[3], 70.0: mu_at(69.0)}
+    result = model_bench.trim_figures(curve, mu_by_code, mu_by_temperature, trim.pick_code(curve, mu_by_code))
+    assert result["trim_untrimmed_error_degc"] == pytest.approx(3.5)
+    assert result["trim_code"] == 3
+    assert result["trim_reach_used_pct"] == pytest.approx(62.5)
+    assert result["trim_trimmed_error_degc"] == pytest.approx(1.0)
+    assert result["trim_trimmed_error_0c_degc"] == pytest.approx(0.5)
+    assert result["trim_trimmed_error_37c_degc"] == pytest.approx(-0.25)
+    assert result["trim_trimmed_error_70c_degc"] == pytest.approx(-1.0)
+    assert result["trim_residual_0c_degc"] == pytest.approx(0.75)
+    assert result["trim_residual_70c_degc"] == pytest.approx(-0.75)
 
 
-@pytest.mark.parametrize("code, step", [(8, 0), (9, 1), (15, 7), (7, 8), (0, 15)])
-def test_walk_steps(code, step):
-    assert trim_search.walk_step(code) == step
+def test_trim_figures_of_a_low_reading(curve):
+    mu_by_code = codes_reading(33.5, 0.75)
+    mu_by_temperature = {0.0: mu_at(-1.5), 37.0: mu_by_code[13], 70.0: mu_at(70.25)}
+    result = model_bench.trim_figures(curve, mu_by_code, mu_by_temperature, trim.pick_code(curve, mu_by_code))
+    assert result["trim_untrimmed_error_degc"] == pytest.approx(-3.5)
+    assert result["trim_code"] == 13
+    assert result["trim_trimmed_error_degc"] == pytest.approx(1.5)
+    assert result["trim_trimmed_error_0c_degc"] == pytest.approx(-1.5)
 
 
-def test_temperature_sweeps_land_on_each_temperature():
-    control = trim_search.temperature_control(3, [0.0, 37.0, 70.0], 37.0, 1.2, "out.txt")
-    assert control[0] == "alter vwalk dc=12"
-    down = control.index(f"dc temp 37 {-37 / 30:.17g} {-37 / 15:.17g}")
-    up = control.index(f"dc temp 37 {70 + 33 / 28:.17g} {33 / 14:.17g}")
-    assert down < control.index("let point0_temp = sweep_temp[15]") < up
-    assert down < control.index("let point1_ptat = sweep_ptat[0]") < up
-    assert up < control.index("let point2_sink = sweep_sink[14]")
-    assert "print point1_code point1_temp point1_ptat point1_sink >> out.txt" in control
-    assert sum(line.startswith("print point1_") for line in control) == 1
-
-
-def test_temperature_sweeps_over_the_nominal_grid():
-    temperatures = [float(t) for t in range(-20, 95, 5)]
-    control = trim_search.temperature_control(8, temperatures, 35.0, 1.2, "out.txt")
-    assert [line for line in control if line.startswith("dc ")] == ["dc temp 35 -21.25 -2.5", "dc temp 35 91.25 2.5"]
-    assert "let point0_temp = sweep_temp[22]" in control
-    assert "let point1_temp = sweep_temp[20]" in control
-    assert "let point22_temp = sweep_temp[22]" in control
-    assert "let point11_temp = sweep_temp[0]" in control
-
-
-@pytest.mark.parametrize(
-    "start, end, targets, step, count",
-    [
-        (37, 0, [0, 37, 70], -37 / 15, 15),
-        (37, 70, [0, 37, 70], 33 / 14, 14),
-        (35, 90, list(range(-20, 95, 5)), 2.5, 22),
-    ],
-)
-def test_temperature_steps(start, end, targets, step, count):
-    assert trim_search.temperature_steps(start, end, targets) == pytest.approx((step, count))
-
-
-def test_temperature_steps_find_a_common_step():
-    step, count = trim_search.temperature_steps(37.0, 0.0, [0.0, 12.0, 36.5])
-    assert count == 74 and step == pytest.approx(-0.5)
-
-
-def test_unknown_code_in_a_deck_fails():
+def test_two_readings_of_one_point_must_agree():
+    model_bench.check_same_point(5, 0.5, 0.5 + 0.5 * model_bench.SAME_POINT)
     with pytest.raises(ValueError):
-        trim_search.temperature_control(16, [0.0, 37.0, 70.0], 37.0, 1.2, "out.txt")
-
-
-CODE_POINTS = [(7, 37.0), (8, 37.0), (9, 37.0)]
-TEMPERATURE_POINTS = [(8, 0.0), (8, 37.0), (8, 70.0)]
-
-
-def test_results_known_mu():
-    mus = trim_search.read_results(CASES / "trim_results.txt", CODE_POINTS)
-    assert mus == pytest.approx([93 / 188, 0.5, 93 / 184])
-
-
-@pytest.mark.parametrize(
-    "name",
-    ["trim_results_missing.txt", "trim_results_garbled.txt", "trim_results_sign.txt", "trim_results_wrong_code.txt"],
-)
-def test_bad_results_fail(name):
+        model_bench.check_same_point(5, 0.5, 0.5 + 2 * model_bench.SAME_POINT)
     with pytest.raises(ValueError):
-        trim_search.read_results(CASES / name, CODE_POINTS)
+        model_bench.check_same_point(5, 0.5 + 2 * model_bench.SAME_POINT, 0.5)
 
 
-def test_results_with_an_extra_point_fail():
-    with pytest.raises(ValueError):
-        trim_search.read_results(CASES / "trim_results.txt", CODE_POINTS[:2])
-
-
-def test_results_in_another_code_order_fail():
-    with pytest.raises(ValueError):
-        trim_search.read_results(CASES / "trim_results.txt", CODE_POINTS[::-1])
-
-
-def test_swept_results_known_mu():
-    mus = trim_search.read_results(CASES / "trim_results_swept.txt", TEMPERATURE_POINTS, temperature_swept=True)
-    assert mus == pytest.approx([0.4625, 0.5, 0.56])
-
-
-def test_swept_results_at_the_wrong_temperature_fail():
-    with pytest.raises(ValueError):
-        trim_search.read_results(CASES / "trim_results_swept_shifted.txt", TEMPERATURE_POINTS, temperature_swept=True)
-
-
-def test_swept_results_without_temperatures_fail():
-    with pytest.raises(ValueError):
-        trim_search.read_results(CASES / "trim_results.txt", CODE_POINTS, temperature_swept=True)
-
-
-def test_missing_results_fail(tmp_path):
-    with pytest.raises(OSError):
-        trim_search.read_results(tmp_path / "absent.txt", CODE_POINTS)
-
-
+# LOGS AND RETRY
 @pytest.mark.parametrize("name", ["trim_log_failed_op.txt", "trim_log_transient_op.txt", "trim_log_clipped_index.txt"])
 def test_failed_operating_point_fails(name):
     with pytest.raises(ngspice.SimulationError):
@@ -312,47 +238,6 @@ def test_clean_log_passes():
     ngspice.check_log(CASES / "trim_log_clean.txt")
 
 
-def test_outside_signoff_fails():
-    with pytest.raises(ValueError):
-        trim_search.read_environment({"SIGNOFF_DIR": "/tmp"})
-
-
-# WHOLE SEARCH
-def fake_simulation(monkeypatch, mu_by_code, mu_by_temperature):
-    def simulate_codes(directory, name, temperature, environment):
-        assert temperature == 37.0
-        return [mu_by_code[code] for code in trim.CODES]
-
-    def simulate_temperatures(directory, name, code, temperatures, start, environment):
-        return [mu_by_temperature[temperature] for temperature in temperatures]
-
-    monkeypatch.setattr(trim_search, "simulate_codes", simulate_codes)
-    monkeypatch.setattr(trim_search, "simulate_temperatures", simulate_temperatures)
-
-
-def test_search_known_answer(monkeypatch, curve):
-    mu_by_code = codes_reading(40.5, 0.75)
-    mu_by_temperature = {0.0: mu_at(0.5), 37.0: mu_by_code[3], 70.0: mu_at(69.0)}
-    fake_simulation(monkeypatch, mu_by_code, mu_by_temperature)
-    result = trim_search.search(curve, {"directory": "."})
-    assert result["untrimmed_error_degc"] == pytest.approx(3.5)
-    assert result["code"] == 3
-    assert result["reach_used_pct"] == pytest.approx(62.5)
-    assert result["trimmed_error_degc"] == pytest.approx(1.0)
-    assert result["trimmed_error_0c_degc"] == pytest.approx(0.5)
-    assert result["trimmed_error_37c_degc"] == pytest.approx(-0.25)
-    assert result["trimmed_error_70c_degc"] == pytest.approx(-1.0)
-
-
-def test_search_with_another_draw_fails(monkeypatch, curve):
-    mu_by_code = codes_reading(40.5, 0.75)
-    mu_by_temperature = {0.0: mu_at(0.5), 37.0: mu_by_code[3] + 1e-4, 70.0: mu_at(69.0)}
-    fake_simulation(monkeypatch, mu_by_code, mu_by_temperature)
-    with pytest.raises(ValueError):
-        trim_search.search(curve, {"directory": "."})
-
-
-# RETRY
 FAKE_NGSPICE = """#!/bin/sh
 # a stand-in for ngspice that finds an operating point only with the retry's iteration limits
 # called as ngspice -b DECK
@@ -375,11 +260,14 @@ def fake_ngspice(tmp_path, monkeypatch):
     (tools / "ngspice").write_text(FAKE_NGSPICE)
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    return {"header": "h.spice", "netlist": "n.spice", "corner": "tt", "sample": "sample 9"}
+
+
+def deck(first):
+    return "\n".join(["title", ".control", *first, "dc temp 37 37 1", ".endc", ".end", ""])
 
 
 def test_failed_deck_is_retried_with_more_iterations(tmp_path, fake_ngspice):
-    results = trim_search.run(tmp_path, "temperatures", ["dc temp 37 37 1"], fake_ngspice)
+    (results,) = ngspice.run(tmp_path, "temperatures", deck, ["temperatures.txt"], retry=True)
     assert results == tmp_path / "temperatures.txt" and results.is_file()
     assert "itl1" not in (tmp_path / "temperatures.sp").read_text()
     assert "option itl1=500 itl2=500" in (tmp_path / "temperatures_retry.sp").read_text()
@@ -390,4 +278,10 @@ def test_failed_deck_is_retried_with_more_iterations(tmp_path, fake_ngspice):
 def test_deck_that_fails_twice_fails(tmp_path, fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_ALWAYS", "1")
     with pytest.raises(ngspice.SimulationError):
-        trim_search.run(tmp_path, "temperatures", ["dc temp 37 37 1"], fake_ngspice)
+        ngspice.run(tmp_path, "temperatures", deck, ["temperatures.txt"], retry=True)
+
+
+def test_deck_without_retry_fails_at_once(tmp_path, fake_ngspice):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(tmp_path, "temperatures", deck, ["temperatures.txt"])
+    assert not (tmp_path / "temperatures_retry.sp").exists()

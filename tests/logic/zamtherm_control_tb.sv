@@ -64,12 +64,15 @@ module zamtherm_control_case #(
 
   // REFERENCE MODEL
   // The model counts by position in the conversion period, not by state. age is the number of
-  // edges at which the sequencer has seen en high without a break.
+  // edges at which the sequencer has seen en high without a break. A window in which the pointer
+  // was upset closes without valid, and count holds.
   int       model_release = ResetRelease;
   bit [1:0] model_sync;
   int       age;
   bit       counted;  // the period that just ended lies in a window
   bit       opening;  // the period that just began is a window's first
+  bit       closing;  // the edge that just passed closes a window
+  bit       spoiled;  // the window in progress met an upset
   int       window_sum;
   bit       model_int_reset = 1'b1;
   bit       model_valid = 1'b0;
@@ -80,6 +83,8 @@ module zamtherm_control_case #(
     age             = 0;
     counted         = 1'b0;
     opening         = 1'b0;
+    closing         = 1'b0;
+    spoiled         = 1'b0;
     window_sum      = 0;
     model_int_reset = 1'b1;
     model_valid     = 1'b0;
@@ -92,6 +97,7 @@ module zamtherm_control_case #(
     if (counted && bs) window_sum++;
     model_valid = 1'b0;
     opening     = 1'b0;
+    closing     = 1'b0;
     if (!model_sync[1]) begin
       age             = 0;
       counted         = 1'b0;
@@ -105,10 +111,14 @@ module zamtherm_control_case #(
       end else begin
         position = phase % (CYCLES + 1);
         opening = position == 0;
-        if (opening) window_sum = 0;
+        closing = position == CYCLES;
+        if (opening) begin
+          window_sum = 0;
+          spoiled    = 1'b0;
+        end
         counted         = position < CYCLES;
         model_int_reset = !counted;
-        if (position == CYCLES) begin
+        if (closing && !spoiled) begin
           model_valid = 1'b1;
           model_count = window_sum > CountMax ? CountMax : window_sum;
         end
@@ -246,6 +256,37 @@ module zamtherm_control_case #(
     end_conversion();
   endtask
 
+  // POINTER UPSETS
+  // The pattern is forced onto the pointer's register 300 ns into a period and released at once,
+  // so the register keeps it until the control next assigns sel, as after an upset.
+  int upsets = 0;
+  int dropped = 0;
+  logic [States-1:0] forced;  // a force cannot read the task's automatic argument
+
+  task automatic upset(input logic [States-1:0] bad, input string state, input string where);
+    check(dut.state.name() == state, {"upset lands in ", state, " ", where});
+    forced = bad;
+    #300 force dut.sel = forced;
+    #1 release dut.sel;
+    if (counted) spoiled = 1'b1;
+    check(sel === bad, {"upset pattern held ", where});
+    check(chop === |(bad & OddStates), {"chop follows the upset pattern ", where});
+    upsets++;
+    step(1);
+    check(sel === 10'b1 && chop === 1'b0, {"pointer at 0 one edge after the upset ", where});
+  endtask
+
+  // Ends on the edge that closes a window with an upset, where valid must stay low.
+  task automatic dropped_conversion(input logic [12:0] held);
+    int waited = 0;
+    while (!closing && waited <= CYCLES) begin
+      step(1);
+      waited++;
+    end
+    check(closing && valid === 1'b0 && count === held, "no valid and count held after an upset");
+    dropped++;
+  endtask
+
   initial begin : run
     int first;
     int pulses;
@@ -329,12 +370,45 @@ module zamtherm_control_case #(
     set_en(1'b1, first);
     check_latency(first, "first valid after a short en drop while settling");
 
+    // POINTER UPSETS
+    // One in the clear period before a whole conversion, three windows that must close without
+    // valid, then one with en low and one in the settle wait before a whole conversion.
+    pattern = RANDOM;
+    density = 450;
+    end_conversion();
+    upset(10'b0, "CLEAR", "all low in the clear period");
+    end_conversion();
+
+    held = count;
+    step(CYCLES / 3);
+    upset(10'b0000100100, "CONVERT", "two high mid-conversion");
+    step(CYCLES / 3);
+    upset(10'b0, "CONVERT", "all low mid-conversion");
+    dropped_conversion(held);
+    step(1);
+    upset(10'b1000000001, "CONVERT", "two high in the first period");
+    dropped_conversion(held);
+    step(CYCLES);
+    upset('1, "CONVERT", "all high in the last period");
+    dropped_conversion(held);
+    end_conversion();
+
+    set_en(1'b0, first);
+    step(4);
+    upset(10'b0000000011, "IDLE", "two high with en low");
+    set_en(1'b1, first);
+    step_to(first + 2 + SETTLE / 2);
+    upset('1, "WAIT", "all high in the settle wait");
+    check_latency(first, "first valid after upsets with en low and in the settle wait");
+    end_conversion();
+
     // FINAL STREAMS
     random_conversion(250);
     random_conversion(800);
 
-    $display("%m settle %0d cycles %0d: failures %0d checks %0d conversions %0d valid pulses %0d",
-             SETTLE, CYCLES, failures, checks, conversions, valid_pulses);
+    $display({"%m settle %0d cycles %0d: failures %0d checks %0d conversions %0d valid pulses %0d",
+              " upsets %0d dropped %0d"}, SETTLE, CYCLES, failures, checks, conversions,
+             valid_pulses, upsets, dropped);
     done = 1'b1;
   end
 

@@ -14,15 +14,18 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 (section on the conversion principle).
 
 ```
-             vdda                        vcm (0.6 V, through 10 kOhm)
-              |                           |         \
-  +-----------+------------+         +----+-----+     \ dump
-  | current_core           |  P      | integ-   |      \
-  | Q1:Q2 = 8:64 units     |-------->| rator    |--vint-->[comparator]--bs--+--> zamtherm_control
-  | P = dVBE/R1, Ra each   |  P + C  | OTA +    |    StrongARM + SR latch   |    (SystemVerilog)
-  | C = VB/R2, trim[3:0]   |-->[sink]| Cint 2pF |<--------------------------+    count[12:0], valid
-  | start-up, enable       | packet  +----------+  packet_switches (bs)           int_reset
-  +------------------------+ switches     ^ int_reset <---------------------------------+
+                vdda                           vcm (0.6 V, through 10 kOhm)
+                 |                              |          \
+  +--------------+---------------+         +----+-----+      \ dump
+  | current_core                 |  P      | integ-   |       \
+  | ten groups G0..G9 of 8 npn   |-------->| rator    |--vint-->[comparator]--bs--+--> zamtherm_control
+  | sel k high: Gk is Q1, G(k+1) |  P + C  | OTA +    |    StrongARM + SR latch   |    (SystemVerilog)
+  |   the replica, the rest Q2   |-->[sink]| Cint 2pF |<--------------------------+    count[12:0], valid
+  | P = dVBE/R1, C = VB/R2       | packet  +----------+  packet_switches (bs)           int_reset
+  | chop swaps MP5 with the C    | switches     ^ int_reset <-------------------------------+
+  |   copy, and the two P copies |                                                         |
+  | trim[3:0], start-up, enable  |<---------------- sel[9:0] (one-hot), chop --------------+
+  +------------------------------+
 ```
 
 ## Results
@@ -159,16 +162,15 @@ The sensitivity is 0.00143 of mu per C, about 11.7 counts per C in an 8192-cycle
 
 | File | Block |
 |---|---|
-| `spice/current_core.spice` | PTAT pair with degeneration, PMOS mirror, VB driver with Miller compensation, R2 with the 4-bit trim, replica branch and cascoded P copies, C copies, start-up released by a copy of the pair current, power-down |
+| `spice/current_core.spice` | ten groups of eight npn13G2 units whose roles (Q1, replica, Q2) rotate with the control's sel lines, each with collector cascodes, emitter switches and a role hold that makes before it breaks; a decode that gives state 0's roles when no sel line is high; R1 and Ra of four-unit blocks returned through a common unit; the loop mirror, MP5 against the packet's C copy and the two cascoded P copies, chopped by chop; VB driver with Miller compensation, R2 with the 4-bit trim, decoupled cascode bias, start-up released by a copy of the pair current, power-down. The halves `current_core_pair` and `current_core_bias` meet at n2, where the loop bench breaks the loop |
 | `spice/integrator_ota.spice` | two-stage Miller OTA with self-cascode NMOS, 2 pF Cint, CMOS reset switch and its buffer |
 | `spice/comparator.spice` | gated clock buffer, StrongARM latch, NOR set-reset latch, 2 pF on vcm |
 | `spice/packet_switches.spice` | cascoded long-channel sink mirroring P + C, steering pair, make-before-break drivers |
 | `spice/zamtherm.spice` | the macro: the four blocks, the control's clock buffer, and the control, which the testbench runs from compiled RTL through d_cosim |
-| `rtl/zamtherm_control.sv` | reset and en synchronisers, sequencer (idle, settle, clear, convert), saturating packet counter, and the ten-state rotation pointer (sel, chop) for the npn groups, which only the rotating core takes |
-| `spice/current_core_rotating.spice` | the current core that is to replace it: ten groups of eight npn13G2 units whose roles (Q1, replica, Q2) rotate with the control's sel lines, with collector cascodes and emitter switches per group and a role hold that makes before it breaks; the loop mirror, MP5 against the packet's C copy and the two P copies chopped by chop; R1 and Ra of four-unit blocks returned through a common unit. It is not in the macro yet |
-| `model/rotation.py` | the rotation states' sel and chop sources, and each state's operating-point start taken from state 0's solution, for the trim search of the rotating core |
+| `rtl/zamtherm_control.sv` | reset and en synchronisers, sequencer (idle, settle, clear, convert), saturating packet counter, and the ten-state rotation pointer of the npn groups: one-hot sel, reloaded with state 0 whenever it is not one-hot, and chop decoded from it |
+| `model/rotation.py` | the rotation states' sel and chop sources, and each state's operating-point start taken from state 0's solution with the groups moved on |
 | `spice/current_core_loads.spice` | the drawn core's extracted wire loads per net, for block benches that run the core's schematic |
-| `layout/current_core.py` | the current core drawn with gdstk: common-centroid npn13G2 array with a ring of dummies, one interdigitated rhigh array with dummies, common-centroid mirrors, Miller capacitor, labelled ports; with `--cell current_core_rotating` the rotating core, each group's eight units on two orbits about the array's centre, the four-unit blocks of R1 and Ra interdigitated about one centre, and each group's logic and switches in rows above the array |
+| `layout/current_core.py` | the current core drawn with gdstk: each group's eight npn13G2 units on two orbits of four mirrored positions about the array's centre, inside a ring of dummy units held at a small forward bias; the four-unit blocks of R1 and Ra interdigitated about one centre in an rhigh array with dummies; common-centroid mirrors; each group's logic and switches in rows above the array; Miller and cascode decoupling capacitors; labelled ports |
 | `model/trim.py`, `model/nominal_curve.py` | the trim procedure (code nearest to the nominal curve at 37 C) and the generator of the nominal transfer curve it reads |
 | `model/zamtherm_model.py` | the conversion model: the integrator's charge cycle by cycle over 8192 cycles, with P, the packet, leakage, pair charge, offset and noise, the trim and the error figures |
 | `model/blocks.py` | the block simulations that give the model its parameters at the run's corner and sample: DC sweeps of the core and sink, leakage, one short switching transient, the comparator's offset and the OTA's noise |
@@ -192,22 +194,15 @@ that judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ```
-make          # one typical whole-circuit conversion; prints the count and mu
-make test     # what CI runs before sign-off: the RTL build and the Python tests
-make layout   # the current core's GDS under build/layout (needs gdstk from PyPI)
-make nominal  # the nominal transfer curve that the trim search reads (model/nominal_curve.csv)
+make          # one typical whole-circuit conversion, after the RTL build and the core's layout
+make test     # what CI runs before sign-off: the RTL build, the Python packages and the tests
+make layout   # the current core's GDS under build/layout
+make nominal  # the nominal transfer curve that the trim reads (model/nominal_curve.csv)
 make crossings  # every block's bench once at the four crossings of the ranges, outside CI
 make flow     # the stock OpenROAD flow of the control under build/flow
-make budget   # the trim search's untrimmed spread at tt with mismatch in one class of devices at a time
-make rotation  # the rotating core's trim search at tt, slow_cold and fast_hot, 20 samples each, on the schematic
-make nominal_rotating  # its nominal transfer curve (model/nominal_curve_rotating.csv)
-make rotation_checks  # its class split at tt, the gmin check at tt and fast_hot, and its ten states in one transient
+make budget   # the untrimmed spread at tt with mismatch in one class of devices at a time
+make review   # the ten states in one transient, the gmin check and the core with no sel line high
 ```
-
-The model of the rotating core runs as `signoff sim build/rotation.toml model_rotating --corner tt
---schematic --samples 20` once `make rotation` has written the configuration; it takes each state's
-block simulations and steps through the states as the control does, at about 6 CPU minutes a
-sample, seven times the model of the macro's core, which is why it is not yet in CI.
 
 `doc/datasheet_plots.py` draws the datasheet's plots from a `signoff run` folder; it needs
 matplotlib, which CI does not install.

@@ -58,9 +58,19 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Timestep too small at clock edges.** Block runs of 300 us stopped at random edges. `rshunt=1e12` cleared it, and the whole-circuit runs carry it too.
 - **Numerical noise in small decisions.** At reltol 1e-4, decisions at 0.4 V common mode scattered by up to 0.7 mV at the ss corners. The block benches use reltol 1e-5. The conversion is charge balanced, so a wrong decision at such small inputs only moves the residue and not the count.
 
+## Control
+
+- **Rotation fault no longer applied.** Once chop became a decode of sel (high in the odd states) instead of a register of its own, the planted fault that skips a rotation state patched a line that was gone. The patch was written again against the decode, and the logic bench catches it.
+- **Icarus refused a force from a task argument.** The testbench forces a bad sel pattern from a task, and Icarus rejects `force` of a value held in an automatic task argument. The pattern now goes through a static variable of the testbench.
+- **A pattern that is not one-hot kept its conversion valid.** The pointer only rotated what it held, so a bad pattern at power-up lasted until the next clear, up to 8.2 ms, and that conversion was marked valid. The control now reloads state 0 in the next cycle whenever sel is not one-hot, and a conversion that met such a pattern ends without valid and keeps the previous count. Two bits flipped at once into another one-hot pattern are not detected.
+
 ## Whole circuit
 
 - **Conversion run too slow.** The first whole-circuit deck ran `tran 5n`, which also capped the step at 5 ns, and took about 13 minutes for 266 us at tt. Most of the time now goes to the clock edges, where the comparator, the clock buffers and the logic bridges switch; a run takes 12 to 15 minutes a corner.
 - **Timestep too small at clock edges.** Whole-circuit runs stopped at a clock edge, at a time that moved with every change of step cap or option (tt at 143, 199 or 181 us, slow_cold at 68 or 35 us, fast_hot at 184.5 us), with ngspice naming Q1 or n1 of the core, which were quiet at that moment. The runs that got through gave the same counts to the last digit, so the failure is numerical. More transient iterations a timepoint (itl4 = 200) with the step capped at 50 ns got through all three corners; neither itl4 = 100, nor a 200 ns cap, nor trapezoidal integration, nor dropping rshunt, nor a two-inverter clock buffer in front of the logic bridge did. Those options only moved the failing timepoints. The cause: ngspice stepped from the corner of a clock edge 1.5 to 5 ns at once, so the clock buffer, the comparator and its latch switched inside one step and Newton could run away to NaN, from which no shorter retry recovers; the node it named was only where the NaN first showed. Zero-volt pulse sources tied to nothing now put a breakpoint every 0.25 ns through both edges of every clock period. Over twelve clock phases of the first 30 us (`benches/clock_phases.sh`, drawn core, 403a51a) the deck failed 3 of 48 runs before (tt, slow_cold and ss at 1.32 V, 0 C, one each) and none after; the table is in the design review, case F3.
 - **Reference core in the transient.** The reference core and sink that give mu ran beside the macro through the whole 266 us transient although their currents are static. The deck is now read twice: the reference alone for an operating point, then the macro alone for the transient. Three conversions side by side on 8 cores took about 20 minutes each in CI at 883ccba; now they took 891 s (tt), 634 s (slow_cold) and 663 s (fast_hot) side by side with other runs on the same 8 cores (drawn core, 403a51a).
 - **Reading shift over supply above 0.3 C.** The `core_supply` sweep at 37 C (schematic, 92b98e9) gives a mu shift of 626 ppm at tt (about 0.41 C), 610 ppm at slow_cold and 833 ppm at fast_hot for 1.14 to 1.32 V. A C copy moves by 0.05 to 0.07% only (about 0.1 C), so uncascoding MP5 and its copies together did what it should. The P path moves by 0.2%: the ratio IC1/IC2 of the PTAT pair shifts with supply, which points to leakage into n2 (64 collector-substrate junctions of Q2 and the start-up switch) and to the Early effect of the pair at 1.6 to 12.5 nA a unit. Cascoding MP1 and MP2 on vcasp did not change it. A later split at tt and 37 C (a copy of the core_supply deck run outside signoff, on 92b98e9) shows the R1 current rising 0.094% and the Q1 emitter current 0.158%, while the two mirror devices hold their currents to 0.001%. Ra is as large as R1, so the Q1 to Q2 emitter current ratio goes into P one to one. The start-up switch's drain leakage (108 to 117 pA) gives 0.02% of the 0.2%, and the P copy path adds 0.05%. Mended in the core (see Current core: cascoded pair collectors): mu now moves 87 ppm (tt), 74 ppm (slow_cold) and 104 ppm (fast_hot), `core_supply` at 37 C, drawn core, 403a51a. The supply_shift row itself stays open until the model is built.
+- **Conversion over the 30-minute limit with the rotating core.** With the rotating core drawn and extracted, the tt conversion ran 53 CPU minutes (491,000 Newton iterations, about 400 time points a clock period at 4 to 7 ms an iteration, half of it in the PSP model). The ten zero-volt breakpoint pulses through each edge cost about 100 points an edge, because each breakpoint restarts the integration at first order with a tenth of the step. ngspice also lowers trtol from 7 to 1 for the whole circuit once it holds XSPICE devices, so `trtol=50` in the options changed nothing. And 96 clock periods ran while rst held the control. The clock now stays low until shortly before rst falls, two sine and cosine bursts into 10 fF hold each step through an edge under 0.25 ns by the truncation error check alone, and `set xtrtol=7` gives the transistors the default back. The same tt conversion then took 28 CPU minutes and 218,000 iterations with the count unchanged (143). A cut of chgtol to 1e-13 stopped at 104 us with "Timestep too small" and was not kept.
+- **Node set stopped the deck on the extracted core.** The reference core's node set named nets that only the schematic has (the copies' drains, vcasp) with expressions of vdd, and ngspice stops with a syntax error on an expression set on a missing node, so every conversion on the extracted core failed before its first analysis. The node set now names only labelled nets.
+- **Reference operating point lost at slow_cold.** With the node set mended, the reference core's operating point at ss, 0 C still fell through gmin and source stepping to a transient start that left P at 0.3 nA (mu 0.005). The reference now starts up from a supply ramp as the macro does and is read as the mean of 250 to 300 us (P 72.25 nA, mu 0.5055 at slow_cold in 68 s).
+- **Core not settled when rst fell at slow_cold.** On the drawn rotating core the startup bench at slow_cold reaches 1% of final at 101 us and 0.1% at 136 us, past the 100 us rst hold. rst now holds until 150 us, with the clock idle until 146 us, so the longer hold costs almost nothing.
