@@ -19,13 +19,13 @@ SPAN = (0.0, 70.0)
 BODY = (32.0, 42.0)
 STEP = 1.0
 
-# The core's currents are swept at these temperatures, down from the highest, and at 37 C by the
-# supply sweep; the model takes them in between from the polynomial through the six
-# (blocks.interpolate_points).
-SWEPT = (0.0, 17.5, 35.0, 52.5, 70.0)
+# The core's currents are swept at these temperatures, down and up from 37 C, and the model takes
+# them in between from the polynomial through the five (blocks.interpolate_points). Steps of 35 C
+# stalled one state at slow_cold for minutes.
+SWEPT = (0.0, 18.5, 37.0, 53.5, 70.0)
 
-# The two readings of the chosen code at 37 C, from the code walk and from the supply sweep, must
-# agree, or the sessions did not settle to one solution.
+# The readings of a swept code at 37 C, from the code walk and from its sweeps, must agree, or the
+# sessions did not settle to one solution.
 SAME_POINT = 1e-5
 
 # Each conversion takes every state's DC currents from its first cycle. The core settles within
@@ -66,14 +66,14 @@ def trim_figures(curve, mu_by_code, mu_by_temperature, code):
 def check_same_point(code, from_codes, from_sweep):
     if abs(from_codes - from_sweep) > SAME_POINT:
         raise ValueError(f"code {code} at {trim.TRIM_TEMPERATURE:g} C gives mu {from_codes:.6f} in the code walk "
-                         f"but {from_sweep:.6f} in the supply sweep")
+                         f"but {from_sweep:.6f} in a sweep")
 
 
 def dc_trim(curve, mu_by_code, code, sweep):
-    """Trim figures of the DC trim code from its sweep, with 37 C from the code walk."""
+    """Trim figures of the DC trim code from its sweep, which must read the code walk's 37 C point."""
     mu_by_temperature = {temperature: dc.state_mean_mu(sweep.by_temperature[temperature])
-                         for temperature in trim.CHECK_TEMPERATURES if temperature != trim.TRIM_TEMPERATURE}
-    mu_by_temperature[trim.TRIM_TEMPERATURE] = mu_by_code[code]
+                         for temperature in trim.CHECK_TEMPERATURES}
+    check_same_point(code, mu_by_code[code], mu_by_temperature[trim.TRIM_TEMPERATURE])
     return trim_figures(curve, mu_by_code, mu_by_temperature, code)
 
 
@@ -90,11 +90,9 @@ def trim_only(curve, environment):
     return result
 
 
-def over_temperature(sweep, leakage, vdd, temperatures):
-    """StateCurrents of one code at each temperature, between the swept ones and 37 C from their
-    polynomial."""
-    points = blocks.interpolate_points({**sweep.by_temperature, trim.TRIM_TEMPERATURE: sweep.by_supply[vdd]},
-                                       temperatures)
+def over_temperature(sweep, leakage, temperatures):
+    """StateCurrents of one code at each temperature, between the swept ones from their polynomial."""
+    points = blocks.interpolate_points(sweep.by_temperature, temperatures)
     return {temperature: blocks.StateCurrents.from_points(points[temperature], leakage[temperature])
             for temperature in temperatures}
 
@@ -131,7 +129,7 @@ def figures(curve, environment):
 
     sweep = sweeps[code]
     check_same_point(code, mu_by_code[code], dc.state_mean_mu(sweep.by_supply[vdd]))
-    currents = over_temperature(sweep, leak_temperature, vdd, temperatures)
+    currents = over_temperature(sweep, leak_temperature, temperatures)
     counts = {point: converter.count(currents[point], vdd, point, index) for index, point in enumerate(temperatures)}
     errors = {point: model.reading(curve, count) - point for point, count in counts.items()}
     write_errors(Path(environment["directory"]) / ERRORS, code, counts, errors)

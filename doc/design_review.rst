@@ -263,6 +263,85 @@ extracted one; R1 to S2 come from the schematic.
        and ``flow`` (0.353 / 0.118 ns), tree after c6a5dc3. Rows ``untrimmed_spread``,
        ``trimmed_error_37``, ``trim_reach_used`` and ``temperature_error`` open.
 
+   * - H1
+     - Every operating point of the extracted rotating core fell to gmin stepping: its 46 dummy
+       npn13G2 units sat at zero bias, where the kit's npn13G2 returns NaN.
+     - serious
+     - The dummies sit as diodes on kd, the start-up detector's node (242, 181 and 116 mV at
+       slow_cold, tt and fast_hot), drawing 64 to 89 pA together; P moved by 0.2 pA at tt. With
+       node sets from each corner's own solution the extracted core solves by Newton at tt and
+       slow_cold in 1.6 to 1.9 s. Still open: from 50 C up every npn13G2 with self-heating on,
+       which every extracted line is, returns NaN at some Newton iterate, so points at 70 C and
+       decks without node sets (``core_op``) take dynamic gmin stepping, which completes
+       (doc/failures.md).
+     - ``core_op`` at the three corners on the drawn core of e0bffaa: gmin stepping completed,
+       8 to 9 s a corner; node-set runs on scratch copies of the extracted netlist.
+   * - H2
+     - Supply term of the emitter switches: R1 sees 7/8 P Ron more than its share, and Ron
+       follows vdda.
+     - serious
+     - To the next round, with H5 and H9.
+     - Row ``supply_shift``: not measured on the drawn core, because the model draws did not
+       finish in the CI run of e0bffaa.
+   * - H3
+     - Select lines not one-hot: with every line low no group was Q1, and the pointer kept any
+       bad pattern until the next clear.
+     - serious
+     - The control reloads state 0 at the next edge whenever sel is not one-hot, and a
+       conversion that met such a pattern ends without valid. The core decodes "no line high" as
+       state 0's roles. rst holds the macro until 150 us, past the 136 us at which the drawn
+       core's currents settle to 0.1% at slow_cold.
+     - ``logic``: 0 failures in 1,376,138 checks with seven forced upsets a case, 0 unknown
+       outputs in 169,480 samples; the planted fault that keeps an upset pattern is caught.
+       ``core_select_low`` (drawn core, tt and slow_cold): with every line low P, C and the
+       supply current lie within 0.001% of state 0's. ``startup`` at slow_cold: 0.1% at 136 us.
+   * - H4
+     - Charge at each state step: vcasn dipped 156 mV at slow_cold.
+     - moderate
+     - A 30 by 30 um cap_cmim on vcasn holds the dip to 5.4 mV (slow_cold) and 4.9 mV
+       (fast_hot); VB still dips 20 to 24 mV and recovers within 1 mV in 3.7 to 7.5 us
+       (schematic, steps every 150 us). The model carries the step's charge. Still open: in the
+       256-cycle conversion, which steps 32 times as often as the product, P stays high for tens
+       of microseconds after each step, so the count reads about 3 counts high.
+     - ``conversion`` at tt (143 against 140.0) and slow_cold (133 against 129.4), rows
+       ``conversion_typical`` and ``conversion_corners`` open; ``agreement`` at tt, model 142
+       against transistors 143.
+   * - H5
+     - No margin on another draw: the held-out draw missed ``untrimmed_spread`` and
+       ``trimmed_error_37`` at slow_cold.
+     - serious
+     - To the next round.
+     - The model bench's trim rows at the three corners, 20 samples: not measured on the drawn
+       core (CI run of e0bffaa).
+   * - H6
+     - The gmin check compared readings at one code, so it read an offset that the trim takes
+       out.
+     - minor
+     - The model bench takes ``--gmin`` and ``--trim-only``, so ``make review`` compares the
+       nominal draw's error after each gmin's own trim at tt and fast_hot.
+     - ``make review`` (not yet run on e0bffaa).
+   * - H7
+     - CI cost: the rotating trim search and model would add 500 to 600 CPU minutes.
+     - serious
+     - One set of DC runs a draw for the trim and the model, temperature in coarser steps with
+       interpolation, each state started once; the conversion with a late clock, a step limit
+       through the edges in place of breakpoints, and trtol back at 7 (53 to 28 CPU minutes at
+       tt, count unchanged). Still open: on the extracted core the state decks at 50 C and above
+       fall to gmin stepping (H1), so a model draw takes far more than its budget.
+     - CI of e0bffaa (README, CI time): stopped after 2,325 s and 86 CPU minutes, its
+       model draws 30 minutes old without a result; a tt conversion takes 28 CPU minutes.
+   * - H8
+     - The noise deck took the trim search's circuit template unfilled.
+     - moderate
+     - The template is filled, and a test renders every deck that the benches write and finds
+       no unfilled field.
+     - ``tests/test_noise.py``; ``noise`` at the three corners in CI.
+   * - H9
+     - A slope after trim at slow_cold that the R2 trim does not take out.
+     - serious
+     - To the next round.
+     - Rows ``trimmed_error_37`` and ``temperature_error`` at slow_cold.
+
 Mismatch budget
 ---------------
 

@@ -176,17 +176,9 @@ def comparator_control(results):
 
 # RUNS
 def read_environment(environ=os.environ):
-    keys = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "directory": "SIGNOFF_DIR",
-            "vdd": "SIGNOFF_VDD", "temperature": "SIGNOFF_TEMP", "corner": "SIGNOFF_CORNER"}
-    missing = [key for key in keys.values() if not environ.get(key)]
-    if missing:
-        raise ValueError(f"not run by signoff: {', '.join(missing)} unset")
-    environment = {name: environ[key] for name, key in keys.items()}
-    environment["vdd"] = float(environment["vdd"])
-    environment["temperature"] = float(environment["temperature"])
+    environment = noise_spectra.read_environment(environ)
     seed = environ.get("SIGNOFF_SEED", "")
     environment["seed"] = int(seed) if seed else 0
-    environment["sample"] = f"sample {seed}" if seed else "no mismatch"
     return environment
 
 
@@ -220,21 +212,10 @@ def run(environment, name, circuit, control, outputs, reltol=1e-4):
 # READERS
 def read_table(path, names):
     """Columns of a wrdata file with its sweep's scale first and the vector names on the first line."""
-    with open(path) as text:
-        lines = [line.split() for line in text if line.strip()]
-    if not lines or len(lines[0]) < 1 or lines[0][1:] != list(names):
-        raise ValueError(f"{path}: expected the columns scale {' '.join(names)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names) + 1:
-            raise ValueError(f"{path}:{number}: expected {len(names) + 1} values")
-        values = [float(field) for field in fields]
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: not finite")
-        rows.append(values)
+    rows = dc.read_table(path, names)
     if not rows:
         raise ValueError(f"{path}: no points")
-    return {name: [row[index] for row in rows] for index, name in enumerate(("scale", *names))}
+    return {name: [row[name] for row in rows] for name in ("scale", *names)}
 
 
 def read_values(path, names):
@@ -351,9 +332,9 @@ class Switching:
 
 # DC POINTS OVER TEMPERATURE
 # The core's currents are swept at a few temperatures and taken between them from the polynomial
-# through all of them. Against a sweep in 1 C steps on the nominal draw at tt (drawn core, its
-# zero-bias dummy units left out), the reading of the states' mean mu at code 8 differed by at most
-# 0.0016 C from 0 to 70 C, and no state's current by more than 2.9e-5 of itself.
+# through all of them. Against a sweep in 1 C steps on the nominal draw at tt (drawn core), the
+# reading of the states' mean mu at code 8 differed by at most 0.0017 C from 0 to 70 C, and no
+# state's current by more than 1.5e-5 of itself.
 def polynomial(points, values, at):
     """The value at each of at of the polynomial through (points, values), centred for conditioning."""
     points = np.asarray(points, dtype=float)

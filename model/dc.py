@@ -226,16 +226,16 @@ class States:
                              for code in codes})
         return {code: tuple(found[code] for found in by_state) for code in codes}
 
-    def sweeps(self, code, temperatures, supplies=True, start=None):
+    def sweeps(self, code, temperatures, supplies=True, start=TRIM_TEMPERATURE):
         """Points of one code at temperatures, at the corner's supply, and, with supplies, at 37 C
         and the supply range's ends, state by state.
 
-        The temperatures are swept from start, by default the highest, down and up in equal steps
-        on either side, each sweep from a full operating point at start. The states' node sets hold
-        at 37 C: a full operating point from them at 70 C took 14 iterations of Newton, and one at
-        0 C fell to gmin stepping (tt, drawn core with its zero-bias dummy units left out).
+        The temperatures are swept from start down and up in equal steps on either side, each sweep
+        from a full operating point at start, near 37 C where the states' node sets hold: started
+        from them at 70 C, the drawn core fell to gmin stepping in every state (tt, sample 1), and
+        at 0 C even with its dummy npn units left out.
         """
-        parts = temperature_parts(temperatures, max(temperatures) if start is None else start)
+        parts = temperature_parts(temperatures, start)
         vdd = self.environment["vdd"]
         levels = (vdd, *SUPPLIES) if supplies else ()
         by_temperature = {temperature: [] for temperature in temperatures}

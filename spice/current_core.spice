@@ -266,8 +266,9 @@ XMPcb1 vcasn_p n2 vdda vdda sg13_lv_pmos w=0.5u l=10u          $ C/4
 XMPcb2 vcasn n2 vcasn_p vdda sg13_lv_pmos w=0.5u l=10u
 XMNcd vcasn vcasn vcasn_q vssa sg13_lv_nmos w=5u l=1u
 XQcd vcasn_q vcasn_q vssa vssa npn13G2 Nx=1 selft=0
-* At every state step three cascode gates take about 7.5 fC from vcasn, which dipped 156 mV at
-* slow_cold undecoupled. 1.35 pF holds the dip to 5.3 mV at slow_cold and 4.9 mV at fast_hot.
+* At every state step three cascode gates share charge with vcasn. Undecoupled, vcasn dipped 156 mV
+* and VB 34 mV at slow_cold; the capacitor holds vcasn's dip to 5.4 mV at slow_cold and 4.9 mV at
+* fast_hot, and VB's to 20 and 24 mV.
 XCcas vcasn vssa cap_cmim w=30u l=30u
 
 * VB DRIVER AND C COPY

@@ -305,15 +305,14 @@ def test_interpolated_points_follow_each_state():
         blocks.interpolate_points(by_temperature, [-1.0])
 
 
-def test_model_takes_37_c_from_the_supply_sweep():
+def test_model_interpolates_each_state():
     def point(temperature, state):
         ptat = 100e-9 * (1 + 3e-3 * (temperature - 37) + 1e-6 * (temperature - 37) ** 2) * (1 + 0.01 * state)
         return dc.Point(ptat=ptat, net_on=ptat - 200e-9, sink_input=200e-9, bias=80e-9, dump_leakage=1e-12)
 
-    sweep = dc.Sweep({t: tuple(point(t, s) for s in range(rotation.STATES)) for t in model_bench.SWEPT},
-                     {1.2: tuple(point(37.0, s) for s in range(rotation.STATES))})
+    sweep = dc.Sweep({t: tuple(point(t, s) for s in range(rotation.STATES)) for t in model_bench.SWEPT}, {})
     leakage = {float(t): 2e-12 for t in range(71)}
-    currents = model_bench.over_temperature(sweep, leakage, 1.2, [20.0, 37.0, 44.0])
+    currents = model_bench.over_temperature(sweep, leakage, [20.0, 37.0, 44.0])
     assert currents[37.0][3].ptat == pytest.approx(point(37.0, 3).ptat, rel=1e-12)
     assert currents[20.0][9].ptat == pytest.approx(point(20.0, 9).ptat, rel=1e-12)
     assert currents[44.0][0].leakage == pytest.approx(3e-12, rel=1e-9)
@@ -493,7 +492,7 @@ def test_sweep_over_temperature_and_supply(fake_session, curve):
 
 def test_sweep_at_a_corner_on_the_supply_range_end(fake_session, curve):
     with dc.States(dict(fake_session, vdd=1.14)) as states:
-        sweep = states.sweeps(8, [35.0, 70.0])
+        sweep = states.sweeps(8, [35.0, 37.0, 70.0])
     assert sorted(sweep.by_supply) == [1.14, 1.32]
     assert all(len(points) == rotation.STATES for points in sweep.by_supply.values())
     assert trim.reading(curve, dc.state_mean_mu(sweep.by_temperature[35.0])) == pytest.approx(stand_in_reading(35, 8))
@@ -514,7 +513,7 @@ def test_trim_only_known_answer(fake_session, curve, monkeypatch):
 def test_failed_sweep_is_retried_and_gmin_stepping_counted(fake_session, monkeypatch):
     monkeypatch.setenv("FAKE_FAIL", "temp gmin")
     with dc.States(fake_session) as states:
-        sweep = states.sweeps(8, [0.0, 35.0, 70.0], supplies=False)
+        sweep = states.sweeps(8, [0.0, 37.0, 74.0], supplies=False)
         assert states.gmin_stepping == 1
     assert len(sweep.by_temperature[0.0]) == rotation.STATES
     log = (Path(fake_session["directory"]) / "state0.log").read_text()

@@ -5,19 +5,23 @@ a 13-bit count by charge balancing. A PTAT current P flows into an integrator al
 whenever a clocked comparator finds the integrator past its threshold, one packet of the sum
 current P + C, one clock period long, is taken out. After 8192 cycles of a 1 MHz clock the count
 is 8192 mu with mu = P / (P + C), because the residue stays on the integrating capacitor. One trim
-at 37 C sets a 4-bit CTAT code. The macro draws 1.25 uA at tt (1.9 uA at most over the corners)
-from a 1.14 to 1.32 V supply.
+at 37 C sets a 4-bit CTAT code. The macro draws 1.40 uA at tt (2.27 uA at fast_hot)
+from a 1.14 to 1.32 V supply. Ten groups of eight npn units take turns in the
+roles of the PTAT pair, stepped by the control nine times a conversion, so their mismatch averages out.
 
 ```
-             vdda                        vcm (0.6 V, through 10 kOhm)
-              |                           |         \
-  +-----------+------------+         +----+-----+     \ dump
-  | current_core           |  P      | integ-   |      \
-  | Q1:Q2 = 8:64 npn13G2   |-------->| rator    |--vint-->[comparator]--bs--+--> control
-  | P = dVBE/R1            |  P + C  | OTA +    |    StrongARM + SR latch   |    count[12:0], valid
-  | C = VB/R2, trim[3:0]   |-->[sink]| Cint 2pF |<--------------------------+
-  | start-up, enable       | packet  +----------+  packet_switches (bs)       int_reset
-  +------------------------+ switches     ^ int_reset <-----------------------------+
+                vdda                           vcm (0.6 V, through 10 kOhm)
+                 |                              |          \
+  +--------------+---------------+         +----+-----+      \ dump
+  | current_core                 |  P      | integ-   |       \
+  | ten groups G0..G9 of 8 npn   |-------->| rator    |--vint-->[comparator]--bs--+--> zamtherm_control
+  | sel k high: Gk is Q1, G(k+1) |  P + C  | OTA +    |    StrongARM + SR latch   |    (SystemVerilog)
+  |   the replica, the rest Q2   |-->[sink]| Cint 2pF |<--------------------------+    count[12:0], valid
+  | P = dVBE/R1, C = VB/R2       | packet  +----------+  packet_switches (bs)           int_reset
+  | chop swaps MP5 with the C    | switches     ^ int_reset <-------------------------------+
+  |   copy, and the two P copies |                                                         |
+  | trim[3:0], start-up, enable  |<---------------- sel[9:0] (one-hot), chop --------------+
+  +------------------------------+
 ```
 
 ## Pins
@@ -53,13 +57,15 @@ The nominal transfer curve is the table `model/nominal_curve.csv`, mu against te
 -20 to 90 C in 5 C steps at trim code 8, 1.2 V and tt, with the drawn core. `make nominal`
 generates it with `model/nominal_curve.py`, which simulates the core and sink from their DC
 currents. The count is 8192 mu. A reading is the temperature at which the table reaches
-count / 8192, interpolated linearly between its points. mu rises from 0.4732 at 0 C to 0.5735 at
-70 C, about 0.00143 per C or 11.7 counts per C.
+count / 8192, interpolated linearly between its points. mu rises from 0.5072 at 0 C to 0.6063 at
+70 C, about 0.00142 per C or 11.6 counts per C (rotating core drawn, `make nominal` on e0bffaa).
 
 | Temperature (C) | 0 | 10 | 20 | 30 | 37 | 40 | 50 | 60 | 70 |
 |---|---|---|---|---|---|---|---|---|---|
-| mu | 0.4732 | 0.4881 | 0.5028 | 0.5173 | 0.5274 | 0.5317 | 0.5459 | 0.5598 | 0.5735 |
-| count | 3877 | 3998 | 4119 | 4238 | 4320 | 4356 | 4472 | 4586 | 4698 |
+| mu | 0.5072 | 0.5221 | 0.5368 | 0.5512 | 0.5612 | 0.5654 | 0.5793 | 0.5930 | 0.6063 |
+| count | 4155 | 4277 | 4397 | 4515 | 4597 | 4632 | 4746 | 4858 | 4967 |
+
+The plot below is of the former core's curve and has not been redrawn.
 
 ![Count against temperature](transfer_curve.png)
 
@@ -72,6 +78,12 @@ reading, trimmed or not, is converted with the one nominal curve. `model/trim.py
 procedure, and the model and the trim search both call it.
 
 ## Results
+
+The macro's core is now the rotating core. Its figures so far are in the README (Results): the
+CI run of e0bffaa measured the whole-circuit conversion at tt and fast_hot (1.397 and 2.270 uA,
+2.99 and 1.66 counts against 256 mu), the loops and the start-up, and stopped before the model's
+rows. The table below is of the former core, from the CI run of 2568963, and is kept until the
+rotating core's model rows are measured.
 
 Every figure here is from the `signoff run` of CI on a clean clone of commit 2568963; the bench
 and corner that made it stand beside it. The corners are tt (1.2 V, 27 C), slow_cold (ss MOS,

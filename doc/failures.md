@@ -23,6 +23,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Core not started after en rises.** With the supply held and en rising at 20 us, the current core had not started 420 us later at tt and slow_cold (`enable`, drawn core, CI at 27ff10f: final current 44 pA and 17 pA, and 65 pA at fast_hot). The start-up kick is released by VB through a 1/1 NMOS, which already sinks the starved pull-up's few nA at VB of about 0.1 V, before Q1 conducts, so the core is left almost without current and climbs out by its own loop gain; the review measured 2 to 9 ms. A supply ramp starts it (the `startup` row), because the ramp couples the kick up. A release by a copy of the pair's own current (one pull-up diode, a P/7 copy on n1 into an NMOS mirror that pulls the kick low) started the core within 200 us at tt, slow_cold and fast_hot (0.63% off final at slow_cold, where VB waited near 0.46 V for 60 us; `enable` on the schematic core, a working tree after 7396880 that was not committed), but with it the operating points of `ota_loop` and of `conversion` at slow_cold could not be found by any continuation of ngspice, even with node sets, so it was not kept at first. The operating-point failures were then traced to the OTA's bias (the entry below): both benches hung on ngspice finding the whole loop's operating point with the OTA biased from the core. The OTA-loop bench now biases the OTA through a bounded copy of the C copy's current, and the conversion bench powers the macro up from zero supply in 10 us without an operating point (uic), holding rst until 100 us, as a power-on reset would; with the supply up and this start-up, ngspice found no operating point of the whole macro at ss, 0 C, with or without node sets and a pivot threshold (it had found the one with the earlier start-up). With those benches the pair-current release is kept: on the drawn core, a tree of 5636ee2, the core is within 1% of final 23, 55 and 99 us after en at fast_hot, tt and slow_cold (`enable`) and the row is met at every corner and crossing; the conversion's count errors are 0.68, 1.28 and 1.13 counts at tt, slow_cold and fast_hot, and the OTA loop keeps 86.1 and 89.4 deg at tt and slow_cold. The release branch carries P/7, 9 to 22 nA over the corners.
 - **Trim search without an operating point for two draws.** In the CI run of 28eb989, fast_hot samples 13 and 15 found no operating point at code 8 (ngspice called the matrix singular at the base nodes of the drawn core's zero-bias dummy HBTs), so 58 of 60 draws were read. The trim search's deck now carries the node sets and pivot threshold of the OTA-loop bench: both draws converge, and every other draw reads the same (`trim_search` at tt, slow_cold and fast_hot, the tree after c7ea3e8).
 - **No operating point for the OTA loop with the drawn core at ss, 0 C.** `ota_loop` at slow_cold ran into the 30-minute time-out in the CI run of 7396880: every continuation of ngspice (gmin stepping, source stepping, the transient start) failed, naming the internal nodes of the drawn core's dummy HBTs. The self-biased core has a state with no current beside the running one, and the 47 dummies, all terminals at vssa, have internal nodes whose conductances lie far below the rest of the matrix. Removing the dummies from the extracted netlist let the first point converge, but not all twelve. Node sets near the running core's voltages together with a pivot threshold of 1e-6 converge eleven of the twelve points by gmin stepping in 40 s (copies of the CI deck of 7396880 run outside signoff), and the time-out is gone; either one alone converged fewer. The deck now carries both. The twelfth point is the open one below. At two crossings they are not enough either (3 of 12 points fail at ss, 1.32 V, 0 C and 8 of 12 at ss with bcs, 1.32 V, 70 C), nor are node sets at the hot VB or the netlist without dummies; this stays open. At slow_cold one of the twelve points (packet off, vint 0.15 V under sum) is in fact found only by ngspice's transient fallback, which ends with the 1e6 H feedback inductor unsettled (sum 1.05 V and vint 0.75 V against vcm 0.6 V): its loop gain is 2 dB at 10 Hz, crossing at 4.7 MHz, and it gave the 78.6 degrees that CI at 27ff10f took as the row's figure. The post-processor now refuses a state whose loop gain at its lowest frequency is under 60 dB (the working states read 84 to 90 dB), so the row has no value at slow_cold and stays open; node sets on sum, vint and out did not help. The cause was found later: the OTA takes its bias from the core's C copy, and while gmin stepping moved the core through currents far from its own the OTA followed them and ran to NaN. The same loop with the OTA biased by a fixed 70 nA converged at once, and a copy through a current-controlled source with no bound, or with only a lower one, did not. The bench now biases the OTA with the C copy's current through a current-controlled source bounded to 30 to 300 nA (the copy carries 70 to 116 nA at the corners and crossings) and stops if the bound acts; with the node sets and pivot threshold kept, all twelve points converge without the transient fallback at the three corners and the four crossings (`ota_loop`, drawn core, tree of f973567: 86.2 deg tt, 89.5 slow_cold, 81.1 fast_hot; 89.6, 81.0, 90.4 and 81.2 at the crossings). A damped inductor with a 40 ms transient fallback was tried first and converged fewer points.
+- **Operating points of the extracted rotating core in gmin stepping (case H1).** The 46 dummy npn13G2 units of the drawn core had every terminal on vssa, and the kit's npn13G2 returns NaN at zero bias, so every operating point of the extracted core fell to gmin stepping. The dummies now sit as diodes on kd, the start-up detector's node (242 mV at slow_cold, 181 mV at tt, 116 mV at fast_hot), and draw 64 to 89 pA together; at tt P moved from 105.8422 to 105.8424 nA. With node sets taken from each corner's own solution, the extracted core now solves by Newton at tt and slow_cold (1.6 to 1.9 s), where the zero-bias dummies took gmin stepping (9.4 to 10.2 s). Two causes remain. A deck without node sets (`core_op`) still starts cold and falls to dynamic gmin stepping, which completes, at every corner, as does the schematic at tt without any dummies. And from 50 C up every npn13G2 with self-heating on returns the same NaN at some Newton iterate, a lone unit too at any bias from 0 to 0.5 V; the extracted netlist carries no `selft=0`, so at 70 C the operating point takes gmin stepping whatever the dummies. Cold starts also changed from one layout to the next: the schematic with the dummies as one `m=46` instance failed at slow_cold where two of `m=23` converged, and `core_supply` lost its operating point at some corners on earlier layouts.
+- **Core loop at 49.8 degrees at fast_hot with the drawn wiring.** The rotating core's loop with the drawn core's wiring read 48.99 degrees (state 3) to 49.78 degrees (state 0) at fast_hot, against 76 degrees without wiring. The group emitter nets alone cost 14 degrees, because the pair's net transconductance gm1 - gm2 amplifies a lag in gm2. More nulling resistance lifted the loop gain above 0 dB at high frequency at slow_cold from 18 units on, so the Miller capacitor went from 50 by 50 to 60 by 60 um: 62.10 degrees worst at fast_hot, 71.92 at tt and 77.54 at slow_cold. The unity gain falls by about 1.5 times, which slows the settling after each state step.
+- **The 256-cycle conversion reads high with the rotation (case H4, open).** The conversion rotates the states every 25.6 cycles, 32 times as often as the product's 8192-cycle conversion. Each step leaves P above its DC value for tens of microseconds (read from the integrator's residue: the first state, which follows no step, reads the DC mu, and every later state reads high), so the count reads 143 against 256 mu = 140.0 at tt and 133 against 129.4 at slow_cold. The sink spikes at each step (schematic, slow_cold: -12% and +8% for 2.4 us) are not the cause. The fix is a core whose loop settles a step faster, or less charge moved at a step; the model carries the step's charge and agrees with the transistors within one count.
 
 ## Packet switches
 
@@ -74,3 +77,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Node set stopped the deck on the extracted core.** The reference core's node set named nets that only the schematic has (the copies' drains, vcasp) with expressions of vdd, and ngspice stops with a syntax error on an expression set on a missing node, so every conversion on the extracted core failed before its first analysis. The node set now names only labelled nets.
 - **Reference operating point lost at slow_cold.** With the node set mended, the reference core's operating point at ss, 0 C still fell through gmin and source stepping to a transient start that left P at 0.3 nA (mu 0.005). The reference now starts up from a supply ramp as the macro does and is read as the mean of 250 to 300 us (P 72.25 nA, mu 0.5055 at slow_cold in 68 s).
 - **Core not settled when rst fell at slow_cold.** On the drawn rotating core the startup bench at slow_cold reaches 1% of final at 101 us and 0.1% at 136 us, past the 100 us rst hold. rst now holds until 150 us, with the clock idle until 146 us, so the longer hold costs almost nothing.
+- **Slow_cold conversion lost its time step on the final layout.** In the CI run of e0bffaa the slow_cold conversion stopped at 5.26 us of the supply ramp with "Timestep too small" at the cascode bias diode XQcd, while the same deck on the drawn core before its Miller capacitor grew and its dummies moved to kd had run through (count 133). Open.
+- **OTA loop without an operating point at slow_cold.** In the same CI run the OTA loop deck with the drawn rotating core failed gmin and source stepping at slow_cold and its transient start ran into the 30-minute time-out. Open.
+- **Model draws past their time-out on the extracted core.** In the same CI run each model draw on the extracted core ran 30 minutes without finishing, beside seven others; the state decks' temperature sweeps at 50 C and above fall to gmin stepping (case H1). A trial with `selft=0` added to every extracted npn13G2 line of the model's netlist copy made state 0's start slower (230 s and unfinished against about 4 s at tt), so it was not kept. Open.
