@@ -293,8 +293,8 @@ extracted one; R1 to S2 come from the schematic.
        core's currents settle to 0.1% at slow_cold.
      - ``logic``: 0 failures in 1,376,138 checks with seven forced upsets a case, 0 unknown
        outputs in 169,480 samples; the planted fault that keeps an upset pattern is caught.
-       ``core_select_low`` (drawn core, tt and slow_cold): with every line low P, C and the
-       supply current lie within 0.001% of state 0's. ``startup`` at slow_cold: 0.1% at 136 us.
+       ``core_select_low`` (``make review`` on 1a04661, drawn core, tt and slow_cold): with every
+       line low P, C and the supply current lie within 0.001% of state 0's. ``startup`` at slow_cold: 0.1% at 136 us.
    * - H4
      - Charge at each state step: vcasn dipped 156 mV at slow_cold.
      - moderate
@@ -303,7 +303,9 @@ extracted one; R1 to S2 come from the schematic.
        (schematic, steps every 150 us). The model carries the step's charge. Still open: in the
        256-cycle conversion, which steps 32 times as often as the product, P stays high for tens
        of microseconds after each step, so the count reads about 3 counts high.
-     - ``conversion`` at tt (143 against 140.0) and slow_cold (133 against 129.4), rows
+     - ``rotation_states`` (``make review`` on 1a04661, drawn core): about 38 fC a step,
+       up to 88 fC, and the mean over the states 1.4% (slow_cold) and 0.87% (fast_hot) above
+       the DC mu. ``conversion`` at tt (143 against 140.0) and slow_cold (133 against 129.4), rows
        ``conversion_typical`` and ``conversion_corners`` open; ``agreement`` at tt, model 142
        against transistors 143.
    * - H5
@@ -319,7 +321,9 @@ extracted one; R1 to S2 come from the schematic.
      - minor
      - The model bench takes ``--gmin`` and ``--trim-only``, so ``make review`` compares the
        nominal draw's error after each gmin's own trim at tt and fast_hot.
-     - ``make review`` (not yet run on e0bffaa).
+     - ``make review`` on 1a04661, nominal draw, drawn core: the residual after each gmin's own
+       trim moves by 0.034 C (0 C) and 0.021 C (70 C) at tt, and by 0.021 C and 0.013 C at
+       fast_hot, from 1e-12 to 1e-15 S; within 0.1 C.
    * - H7
      - CI cost: the rotating trim search and model would add 500 to 600 CPU minutes.
      - serious

@@ -55,13 +55,20 @@ The conversion rows read high because of the rotation. The 256-cycle conversion 
 groups every 25.6 cycles, 32 times as often as the product's 8192-cycle conversion, and each step
 leaves P above its DC value for tens of microseconds. The first state, which follows no step,
 reads the DC mu, and every later state reads high (case H4 of `doc/design_review.rst`). Without
-mismatch every state has the same DC mu to within 1 ppm (extracted core, tt). The model carries
+mismatch every state has the same DC mu to within 1 ppm (extracted core, tt). Stepped every
+25.6 us, the drawn core's states move about 38 fC each step and their mean lies 1.4% (slow_cold)
+and 0.87% (fast_hot) above the DC mu (`make review`, 1a04661). The model carries
 the step's charge and agreed with the transistors within one count at tt (142 against 143).
 
 The model and trim rows were not measured on the drawn core. Their best figures are the rotating
 core's own trim search and model on the schematic, 20 samples a corner (tree after 0651a7a):
 1.63, 1.66 and 1.58 C one sigma untrimmed at tt, slow_cold and fast_hot, at most 1.46 C after the
 trim, and a model error after trim of at most 0.73 C (tt) and 1.48 C (slow_cold).
+
+`make review` on 1a04661 also closes two cases on the drawn core. With every sel line low, P, C and
+the supply current lie within 0.001% of state 0's at tt and slow_cold (H3). From gmin 1e-12 to
+1e-15 S, the nominal draw's error after its own trim moves by at most 0.034 C at 0 and 70 C, at tt
+and fast_hot (H6).
 
 ### CI time
 
