@@ -80,3 +80,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Slow_cold conversion lost its time step on the final layout.** In the CI run of e0bffaa the slow_cold conversion stopped at 5.26 us of the supply ramp with "Timestep too small" at the cascode bias diode XQcd, while the same deck on the drawn core before its Miller capacitor grew and its dummies moved to kd had run through (count 133). Open.
 - **OTA loop without an operating point at slow_cold.** In the same CI run the OTA loop deck with the drawn rotating core failed gmin and source stepping at slow_cold and its transient start ran into the 30-minute time-out. Open.
 - **Model draws past their time-out on the extracted core.** In the same CI run each model draw on the extracted core ran 30 minutes without finishing, beside seven others; the state decks' temperature sweeps at 50 C and above fall to gmin stepping (case H1). A trial with `selft=0` added to every extracted npn13G2 line of the model's netlist copy made state 0's start slower (230 s and unfinished against about 4 s at tt), so it was not kept. Open.
+- **Dummies on kd still send fast_hot into gmin stepping.** At fast_hot kd sits at only 0.143 V, and every state of the model's DC decks on the drawn core fell to gmin stepping there (sample 1), one state failing both gmin methods; with the dummies left out of a copy of the netlist every state solved by Newton. At tt and slow_cold (20 samples) no draw took gmin stepping. A higher bias node for the dummies is the next step. Open.
