@@ -152,14 +152,19 @@ for line in sys.stdin:
 '''
 
 
+def install_ngspice(tmp_path, monkeypatch, script):
+    """Puts a stand-in ngspice running script first on PATH."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
 @pytest.fixture
 def fake_session(tmp_path, monkeypatch):
     """A folder whose ngspice is the stand-in, and an environment of a run in it."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text(FAKE_SESSION)
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    install_ngspice(tmp_path, monkeypatch, FAKE_SESSION)
     run = tmp_path / "run"
     run.mkdir()
     return {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice"), "directory": str(run),

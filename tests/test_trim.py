@@ -7,6 +7,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np
 import pytest
+from conftest import install_ngspice
 
 import model as model_bench
 import ngspice
@@ -255,11 +256,7 @@ exit 1
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text(FAKE_NGSPICE)
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
 
 
 def deck(first):
