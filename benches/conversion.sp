@@ -32,13 +32,17 @@ Xdut vdda 0 vdd 0 clk vcm vdd rst vdd 0 0 0
 + zamtherm
 
 * SUPPLIES
-* The macro powers up from zero in 10 us, and rst holds the control until 150 us, by which the
-* core's currents are within 0.1% of final at every corner (startup bench on the drawn core:
-* 136 us at slow_cold).
+* The macro powers up from zero in 5 us, and rst holds the control until 150 us, by which the
+* core's currents are within 0.1% of final at every corner (startup bench on the drawn core, 10 us
+* ramp: 136 us at slow_cold). With a 10 us ramp the run stopped at 5.26 us at slow_cold with
+* "Timestep too small" at XQcd: the kit's npn13G2, self-heating on in the extracted netlist, gave
+* NaN with vcasn_q 60 mV above ground. 5, 12 and 20 us ran through at slow_cold, and 5 and 12 us
+* at tt and fast_hot (first 20 us, drawn core); the start-up from a 10 us ramp is the startup
+* bench's row.
 * The transient starts from zero (uic) because ngspice found no operating point of the whole
 * macro with the supply up at ss, 0 C: gmin and source stepping and its transient start failed.
-Vdda vdda 0 pwl(0 0 10u {vdd})
-Vdd vdd 0 pwl(0 0 10u {vdd})
+Vdda vdda 0 pwl(0 0 5u {vdd})
+Vdd vdd 0 pwl(0 0 5u {vdd})
 
 * CLOCK, COMMON MODE AND RESET
 * The clock keeps the phase of one started at clock_start, but stays low for its first 146 periods.

@@ -27,6 +27,11 @@ ALL_LOW_INSIDE = re.compile(r"^xpair[._]x(a0|an|na|nb|nc)[._](mid\d?)$")
 # its gates: kind and inputs, the first input's device nearest the output (NAND) or the supply (NOR)
 # an extracted device's own nodes (x123.t): the netlist does not say which group the device sits in
 DEVICE = re.compile(r"^x\d+[._]")
+# kd biases the dummy npn units about 0.15 V above ground. Held there by a node set, the kit's card
+# failed Newton at so low a bias and sent every state into gmin stepping (fast_hot, drawn core: 40 s
+# a state, state 4 stopped with "Timestep too small" after 412 s); left to Newton, the state solved
+# in 4.4 s. One npn13G2 held at 0.15 V by a source alone also needed gmin stepping.
+FREE = re.compile(r"^xpair[._]kd$")
 ALL_LOW_GATES = {"na": ("nor", ("sel1", "sel2", "sel3")), "nb": ("nor", ("sel4", "sel5", "sel6")),
                  "nc": ("nor", ("sel7", "sel8", "sel9")), "an": ("nand", ("none_a", "none_b", "none_c")),
                  "a0": ("nand", ("sel0_n", "some"))}
@@ -160,8 +165,8 @@ def nodesets(values, state, instance="xcore", vdd=None, skip=()):
     Nodes inside instance move with the state, the deck's other nodes keep state 0's voltage, and
     the sel lines and chop, which the state's sources drive, get none, nor do nodes that start with
     one of skip. Internal nodes of the kit's device models and an extracted device's own nodes
-    (x123.t) are left to Newton: set from state 0 on the drawn core, whose dummy npn units sit
-    biased just above zero, they sent every state into gmin stepping.
+    (x123.t) are left to Newton, and so is kd (FREE): set from state 0 on the drawn core, whose
+    dummy npn units sit biased just above zero, they sent every state into gmin stepping.
     """
     check_state(state)
     prefix = f"{instance}."
@@ -171,7 +176,7 @@ def nodesets(values, state, instance="xcore", vdd=None, skip=()):
             continue
         if name.startswith(prefix):
             node = name[len(prefix):]
-            if DEVICE.match(node):
+            if DEVICE.match(node) or FREE.match(node):
                 continue
             if ALL_LOW_INSIDE.match(node):
                 if vdd is None:
@@ -205,7 +210,9 @@ def nodesets(values, state, instance="xcore", vdd=None, skip=()):
 # left out) and gmin stepping took over.
 CORE_START = {"vb": 0.65, "cz": 0.65, "n1": -0.49, "n2": -0.47, "n1b": -0.49, "e1": 0.117, "e2": 0.175,
               "e4": 0.117, "ecom": 0.06, "vcasn": 0.71, "en_b": 0.0}
-PAIR_START = {"ka": -0.25, "kc1": -0.05, "kd": 0.17, "kick": 0.0}
+# The start-up nodes ka, kc1, kd and kick get none: at fast_hot with kd alone left free, the start
+# still fell to gmin stepping (24 s), and with all four free it solved by Newton in 3.7 s, as it
+# did at tt and slow_cold (3.7 and 4.5 s, sample 1).
 BIAS_START = {"e5": 0.084, "vcasn_p": -0.043, "vcasn_q": 0.55, "vcasp": -0.68, "xd": -0.33, "xi": -0.33, "xs": -0.33}
 CHOPPED_START = {("xpair", "m1a", "m1b"): (-0.49, -0.47), ("xbias", "m5a", "m5b"): (0.65, 0.50),
                  ("xbias", "pa", "pb"): (0.60, 0.50)}
@@ -238,8 +245,6 @@ def start_nodesets(vdd, state=0, packet=True, instance="xcore"):
     for name, value in CORE_START.items():
         nodes[f"{instance}.{name}"] = level(value)
     nodes[f"{instance}.chop_b"] = high(state % 2 == 0)
-    for name, value in PAIR_START.items():
-        both(("xpair", name), level(value))
     for name, value in BIAS_START.items():
         both(("xbias", name), level(value))
     for (block, a, b), values in CHOPPED_START.items():

@@ -191,7 +191,28 @@ def test_nodesets_skip_what_is_asked():
     assert sets["xcore.gc2"] == pytest.approx(0.40)
 
 
+@pytest.mark.parametrize("separator", "._")
+def test_nodesets_leave_the_dummies_bias_free(separator):
+    values = state_zero(separator)
+    values.update({f"xcore.xpair{separator}kd": 0.15, f"xcore.xpair{separator}ka": 1.0,
+                   f"xcore.xpair{separator}kdx": 0.3})
+    for state in (0, 3):
+        sets = nodeset_values(rotation.nodesets(values, state, vdd=1.2))
+        assert f"xcore.xpair{separator}kd" not in sets
+        # only kd itself: the other start-up nodes and a longer name keep theirs
+        assert sets[f"xcore.xpair{separator}ka"] == pytest.approx(1.0)
+        assert sets[f"xcore.xpair{separator}kdx"] == pytest.approx(0.3)
+
+
 # START BY ROLE
+def test_start_leaves_the_start_up_nodes_free():
+    sets = nodeset_values(rotation.start_nodesets(1.32))
+    for name in ("ka", "kc1", "kd", "kick"):
+        for separator in "._":
+            assert f"xcore.xpair{separator}{name}" not in sets
+    assert sets["xcore.vb"] == pytest.approx(0.65)
+
+
 @pytest.mark.parametrize("separator", "._")
 def test_start_gives_each_group_its_role(separator):
     sets = nodeset_values(rotation.start_nodesets(1.2, state=3))

@@ -188,15 +188,18 @@ CI time: it did not finish.
 
 ## Open items
 
-The macro is not signed off. The rotating core is the macro's core, drawn and extracted, but the
-model bench, which now also runs the trim, cannot run a draw on the extracted core within its
-time (case H1: every extracted npn13G2 has self-heating on, and the kit's card returns NaN from
-50 C up, so the state decks fall to gmin stepping). A trial with `selft=0` added to the
-extracted lines of the model's netlist copy made state 0's start slower, not faster (230 s and
-unfinished against about 4 s), so it was not kept. The conversion rows miss from the rotation's
-step charge in the 256-cycle conversion (case H4), the slow_cold conversion and OTA loop lost
-their operating or time step on the final layout, and CI does not fit its 35 minutes or its 240
-CPU minutes. Each of these stands in `signoff/pending` with its best figure. Cases H2, H5 and H9
+The macro is not signed off. The rotating core is the macro's core, drawn and extracted. The
+model's draws on the extracted core had fallen to gmin stepping at fast_hot; the cause was the node
+set on kd, the dummy units' bias node, which the model's state decks now leave to Newton (three
+fast_hot draws ran with no gmin stepping, 183 CPU seconds each, signoff sim on the tree after
+8585095). The slow_cold conversion, stopped at 5.26 us of a 10 us supply ramp by a NaN in the kit's
+npn13G2 at XQcd, runs through with a 5 us ramp (3.59 counts, 1.042 uA, same tree). Still open: the
+conversion rows miss from the rotation's step charge in the 256-cycle conversion (case H4), the OTA
+loop at slow_cold reaches two of its six operating points and then its time-out, trimmed_error_37
+misses at slow_cold (1.557 C), and no whole CI has run on this tree, so its time against 35 minutes
+and 240 CPU minutes is not known (by the runs above the model's 60 draws alone take about 180 CPU
+minutes, and the six transistor conversions of the conversion and agreement benches about 150).
+Each open row stands in `signoff/pending` with its best figure. Cases H2, H5 and H9
 (the supply term of the emitter switches, the resistors' area and the trim's shape) are the next
 round. What was not simulated: the control's routed netlist with the analog blocks, and an
 8192-cycle conversion on transistors. The datasheet is `doc/datasheet.md`; the design review and
