@@ -196,7 +196,9 @@ fast_hot draws ran with no gmin stepping, 183 CPU seconds each, signoff sim on t
 npn13G2 at XQcd, runs through with a 5 us ramp (3.59 counts, 1.042 uA, same tree). Still open: the
 conversion rows miss from the rotation's step charge in the 256-cycle conversion (case H4), the OTA
 loop at slow_cold reaches two of its six operating points and then its time-out, trimmed_error_37
-misses at slow_cold (1.557 C), and no whole CI has run on this tree, so its time against 35 minutes
+misses at slow_cold (1.557 C), untrimmed_spread read 2.17 C one sigma over 4 samples at tt
+(model bench, signoff sim), the core_supply deck finds no operating point on the drawn core at
+any corner, and no whole CI has run on this tree, so its time against 35 minutes
 and 240 CPU minutes is not known (by the runs above the model's 60 draws alone take about 180 CPU
 minutes, and the six transistor conversions of the conversion and agreement benches about 150).
 Each open row stands in `signoff/pending` with its best figure. Cases H2, H5 and H9
