@@ -7,7 +7,7 @@ PYTHON_IMPORTS := numpy, pytest, gdstk
 RTL_CONVERSION := build/rtl/zamtherm_control_256
 LAYOUT := build/layout/current_core.gds
 
-.PHONY: all conversion python rtl layout test plots clean roles
+.PHONY: all conversion python rtl layout test plots clean
 
 all: conversion
 
@@ -22,10 +22,6 @@ python:
 	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
 
 rtl: $(RTL_CONVERSION)
-
-# benches/core_roles.inc is generated from the model's start and committed
-roles:
-	$(PYTHON) benches/core_roles.py
 
 $(RTL_CONVERSION): rtl/zamtherm_control.sv
 	@mkdir -p $(dir $@)

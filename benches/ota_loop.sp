@@ -23,14 +23,8 @@ Iprobe 0 vint dc 0 ac 0
 
 * OPERATING POINT
 * Node sets on the core and the pivot threshold. Without them ngspice fell back to its transient
-* start for 3 of the 12 points at ss, 0 C even with the bounded OTA bias above. With the drawn
-* rotating core the labelled nets alone were not enough at ss, 0 C (gmin and source stepping
-* failed and the transient start ran 30 minutes). With the groups' roles and logic levels of the
-* model's start added, dynamic gmin stepping reached the first two points (packet off, vint low
-* and middle), but the third and later still failed, and the run met its time-out (signoff sim,
-* slow_cold): that corner stays open.
+* start for 3 of the 12 points at ss, 0 C even with the bounded OTA bias above.
 .include $ROOT/benches/core_start.inc
-.include $ROOT/benches/core_roles.inc
 
 * DC feedback for the operating point only, open long before crossover (2 MOhm at 0.3 Hz).
 * The shift sets vint at the middle or at either end of its dither window.

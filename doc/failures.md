@@ -83,6 +83,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Dummies on kd still send fast_hot into gmin stepping.** At fast_hot kd sits at only 0.143 V, and every state of the model's DC decks on the drawn core fell to gmin stepping there (sample 1), one state failing both gmin methods; with the dummies left out of a copy of the netlist every state solved by Newton. At tt and slow_cold (20 samples) no draw took gmin stepping. A higher bias node for the dummies is the next step. Open.
 - **Slow_cold conversion: the fix.** The NaN at XQcd came with the 10 us ramp alone: on the first 20 us of the slow_cold deck, ramps of 5, 12 and 20 us ran through, and 5 and 12 us at tt and fast_hot. The macro's supply now ramps in 5 us (the reference core keeps 10 us, and the startup bench keeps its 10 us row). The whole slow_cold conversion then ran through: count 133, 3.59 counts, 1.042 uA, 21.5 CPU minutes (signoff sim on the tree after 8585095). The step charge of case H4 still holds the count high.
 - **Model draws at fast_hot: the fix.** The gmin stepping at fast_hot came from the node set on kd, not from the dummies' bias itself: one npn13G2 held at 0.15 V by a voltage source also needed gmin stepping, while fed 2 pA or 20 nA it solved by Newton. With kd left free in every state, state 4 of fast_hot sample 1 solved by Newton in 4.4 s (it had stopped with "Timestep too small" after 412 s), with or without selft=0. The start also leaves ka, kc1 and kick free, since with kd alone free it still fell to gmin stepping at fast_hot. Three fast_hot draws then ran with no gmin stepping, 183 CPU seconds each (signoff sim of the model bench, nominal and two samples, tree after 8585095).
-- **OTA loop at slow_cold still open.** The node sets of the groups' roles from the model's start (benches/core_roles.inc) brought the first two of the six points to an operating point by dynamic gmin stepping, but the third (packet off, vint high) and the later ones failed gmin stepping, source stepping and the transient start, also when the points were stepped by alter without a reset. The deck ran into its 30-minute time-out (signoff sim, slow_cold).
+- **OTA loop at slow_cold still open.** The node sets of the groups' roles from the model's start (benches/core_roles.inc) brought the first two of the six points to an operating point by dynamic gmin stepping, but the third (packet off, vint high) and the later ones failed gmin stepping, source stepping and the transient start, also when the points were stepped by alter without a reset. The deck ran into its 30-minute time-out (signoff sim, slow_cold). That include was not kept: it did not bring the row, it was not run at tt and fast_hot, where the labelled nets alone had reached every point, and it wrote the model's start out again as 1,300 generated lines.
 - **CI stopped at the first configuration.** `.ci/run` ran `signoff run` under `set -e`, so a failing current_core (a pending row under which nothing failed) ended the run after 94 s before zamtherm was judged. Every configuration is now run, and the script fails at the end if any failed. The stale row is removed.
 - **core_supply without an operating point on the drawn core.** The core_supply deck (the core and sink at 37 C, supply swept) found no operating point at tt, slow_cold or fast_hot with the drawn rotating core: gmin and source stepping and the transient start failed (signoff sim on the tree 77a5666). Its node sets are still the labelled nets of benches/core_start.inc; the model's start by role, which solves the same core by Newton, is the next step. The enable bench on the same tree settled within 0.0004%, 0.040% and 7e-6% at tt, slow_cold and fast_hot.
