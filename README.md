@@ -195,7 +195,7 @@ fast_hot draws ran with no gmin stepping, 183 CPU seconds each, signoff sim on t
 8585095). The slow_cold conversion, stopped at 5.26 us of a 10 us supply ramp by a NaN in the kit's
 npn13G2 at XQcd, runs through with a 5 us ramp (3.59 counts, 1.042 uA, same tree). Still open: the
 conversion rows miss from the rotation's step charge in the 256-cycle conversion (case H4), the OTA
-loop at slow_cold reaches two of its six operating points and then its time-out, trimmed_error_37
+loop at slow_cold finds no operating point within its time-out, trimmed_error_37
 misses at slow_cold (1.557 C), untrimmed_spread read 2.17 C one sigma over 4 samples at tt
 (model bench, signoff sim), the core_supply deck finds no operating point on the drawn core at
 any corner, and no whole CI has run on this tree, so its time against 35 minutes
