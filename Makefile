@@ -6,12 +6,13 @@ PYTHON_IMPORTS := numpy, pytest, gdstk
 # d_cosim loads the compiled RTL at these short settings; the product values stay the defaults
 RTL_CONVERSION := build/rtl/zamtherm_control_256
 LAYOUT := build/layout/current_core.gds
+EXTRACTED := build/pex/current_core.spice
 
-.PHONY: all conversion python rtl layout test plots clean
+.PHONY: all conversion python rtl layout extracted test plots clean
 
 all: conversion
 
-conversion: rtl layout
+conversion: rtl extracted
 	@mkdir -p build
 	signoff sim $(CONFIG) conversion --corner tt | tee build/conversion_tt.log
 	@grep -E '^conversion tt:' build/conversion_tt.log | tr ',' '\n' | grep -E 'count=|mu='
@@ -32,6 +33,12 @@ $(RTL_CONVERSION): rtl/zamtherm_control.sv
 layout: python
 	$(PYTHON) layout/current_core.py $(LAYOUT)
 
+# The netlist that signoff/zamtherm.toml simulates: Magic's extraction, by the configuration of the
+# core alone (that of the macro names this file), with the schematic's selft=0 on every npn13G2.
+extracted: layout
+	signoff extract signoff/current_core.toml current_core
+	$(PYTHON) layout/extracted.py build/extracted/current_core.spice $(EXTRACTED)
+
 test: rtl python
 	$(PYTHON) -m pytest -q tests
 
@@ -44,7 +51,7 @@ plots: conversion
 # Rerun after every change to the current core or the sink: the trim search reads this curve.
 # Its bench runs at tt alone, so its configuration lives under build/, out of CI's reach.
 .PHONY: nominal
-nominal: layout
+nominal: extracted
 	@mkdir -p build
 	@printf '%s\n' 'include = "signoff/zamtherm.toml"' 'name = "nominal"' '' '[[bench]]' 'name = "nominal_curve"' \
 	  'command = "python3 model/nominal_curve.py simulate"' 'cell = ["current_core", "packet_switches"]' > build/nominal.toml
@@ -57,7 +64,7 @@ CROSSING_BENCHES := core_op startup core_loop ota_loop reset_clear pair_charge c
 JOBS ?= 6
 
 .PHONY: crossings
-crossings: rtl layout
+crossings: rtl extracted
 	@mkdir -p build/crossings
 	@crossing() { printf '%s\n' 'include = "signoff/zamtherm.toml"' "name = \"crossing_$$1\"" '' '[[corner]]' \
 	    "name = \"$$1\"" "process = \"$$2\"" "vdd = $$3" "temp = $$4" "res = \"$$5\"" "cap = \"$$5\"" "hbt = \"$$5\"" \
@@ -99,7 +106,7 @@ budget:
 # nominal draw's trim at gmin 1e-12 and 1e-15 at tt and fast_hot, and the core with every sel
 # line low at tt and slow_cold. Their configuration lives under build/, out of CI's reach.
 .PHONY: review
-review: rtl layout
+review: rtl extracted
 	@mkdir -p build/review
 	@bench() { printf '%s\n' '' '[[bench]]' "name = \"$$1\"" "command = \"$$2\"" \
 	    'cell = ["current_core", "packet_switches", "integrator_ota", "comparator"]'; }; \

@@ -267,15 +267,18 @@ extracted one; R1 to S2 come from the schematic.
      - Every operating point of the extracted rotating core fell to gmin stepping: its 46 dummy
        npn13G2 units sat at zero bias, where the kit's npn13G2 returns NaN.
      - serious
-     - The dummies sit as diodes on kd, the start-up detector's node (242, 181 and 116 mV at
-       slow_cold, tt and fast_hot), drawing 64 to 89 pA together; P moved by 0.2 pA at tt. With
-       node sets from each corner's own solution the extracted core solves by Newton at tt and
-       slow_cold in 1.6 to 1.9 s. Still open: from 50 C up every npn13G2 with self-heating on,
-       which every extracted line is, returns NaN at some Newton iterate, so points at 70 C and
-       decks without node sets (``core_op``) take dynamic gmin stepping, which completes
-       (doc/failures.md).
-     - ``core_op`` at the three corners on the drawn core of e0bffaa: gmin stepping completed,
-       8 to 9 s a corner; node-set runs on scratch copies of the extracted netlist.
+     - Two causes, both mended in the netlist that the macro simulates. Magic writes every
+       npn13G2 without the schematic's selft=0, so each extracted unit had self-heating on; the
+       project's extraction (``make extracted``, ``layout/extracted.py``) adds selft=0 to
+       Magic's netlist. The dummies, once biased as diodes on kd, still stalled the solver
+       (ngspice named a dummy unit at slow_cold and in the tt draw that ran into CI's time-out),
+       so they are tied to vssa again and the extraction drops every device whose terminals all
+       share one net (46 npn13G2, 8 rhigh), as LVS does. Still open: the OTA loop at slow_cold
+       (below, ``ota_phase_margin``).
+     - ``core_supply`` at the three corners (signoff sim, tree of this change): an operating
+       point in 10 s where it had none; model draws at tt (20 samples), slow_cold and fast_hot
+       with no gmin stepping in any state deck; ``signoff run signoff/current_core.toml`` SIGNOFF
+       PASS with the dummies tied.
    * - H2
      - Supply term of the emitter switches: R1 sees 7/8 P Ron more than its share, and Ron
        follows vdda.

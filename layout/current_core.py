@@ -32,7 +32,11 @@ NPN_GROUPS = [(f"G{g}", 8, f"gc{g}", "vb", f"ge{g}") for g in range(GROUPS)] + [
     ("Qcd", 1, "vcasn_q", "vcasn_q", "vssa"),
 ]
 NPN_CORE = (14, 6)  # columns, rows inside the dummy ring
-NPN_DUMMY = ("dummy", 0, "kd", "kd", "vssa")  # biased from kd, because the kit's npn13G2 returns NaN at zero bias
+# Dummy units tied to vssa. LVS drops shorted dummies, and so does the project's extraction
+# (layout/extracted.py): such a unit carries nothing, and at zero bias the kit's npn13G2 stalled
+# the solver. Biased from kd instead, they sent the OTA loop at slow_cold and draws of the model to
+# gmin stepping and the transient start, naming a dummy unit.
+NPN_DUMMY = ("dummy", 0, "vssa", "vssa", "vssa")
 
 # RESISTOR ARRAYS
 RES_UNIT = (0.5, 40.0)  # rhigh w, l in um

@@ -27,10 +27,11 @@ ALL_LOW_INSIDE = re.compile(r"^xpair[._]x(a0|an|na|nb|nc)[._](mid\d?)$")
 # its gates: kind and inputs, the first input's device nearest the output (NAND) or the supply (NOR)
 # an extracted device's own nodes (x123.t): the netlist does not say which group the device sits in
 DEVICE = re.compile(r"^x\d+[._]")
-# kd biases the dummy npn units about 0.15 V above ground. Held there by a node set, the kit's card
-# failed Newton at so low a bias and sent every state into gmin stepping (fast_hot, drawn core: 40 s
-# a state, state 4 stopped with "Timestep too small" after 412 s); left to Newton, the state solved
-# in 4.4 s. One npn13G2 held at 0.15 V by a source alone also needed gmin stepping.
+# kd, the start-up detector's node, sits about 0.15 V above ground at fast_hot. When it also
+# biased the dummy npn units, a node set on it failed Newton at so low a bias and sent every state
+# into gmin stepping (fast_hot, drawn core: 40 s a state, state 4 stopped with "Timestep too small"
+# after 412 s); left to Newton, the state solved in 4.4 s. The dummies are now tied to vssa and left
+# out of the extraction; kd stays free, as it needs no node set.
 FREE = re.compile(r"^xpair[._]kd$")
 ALL_LOW_GATES = {"na": ("nor", ("sel1", "sel2", "sel3")), "nb": ("nor", ("sel4", "sel5", "sel6")),
                  "nc": ("nor", ("sel7", "sel8", "sel9")), "an": ("nand", ("none_a", "none_b", "none_c")),

@@ -192,6 +192,8 @@ XHa9 vdda vssa sel9 sel9_b current_core_slow
 XHb9 vdda vssa sel9_b late9 current_core_slow
 
 * NPN GROUPS
+* The drawn array rings them with 46 dummy units tied to vssa, which LVS and the project's
+* extraction drop (layout/extracted.py).
 XG0 vdda vssa vcasn vb n1 n2 n1b e1 e2 e4 state0 sel9 late0 late9 gc0 ge0 current_core_group
 XG1 vdda vssa vcasn vb n1 n2 n1b e1 e2 e4 sel1 state0 late1 late0 gc1 ge1 current_core_group
 XG2 vdda vssa vcasn vb n1 n2 n1b e1 e2 e4 sel2 sel1 late2 late1 gc2 ge2 current_core_group
@@ -241,8 +243,6 @@ XMPkc1 kc1 n1 vdda vdda sg13_lv_pmos w=0.3u l=10u              $ P/7, far above 
 XMPkc2 kd n1 kc1 vdda sg13_lv_pmos w=0.3u l=10u
 XMNkd kd kd vssa vssa sg13_lv_nmos w=0.5u l=2u
 XMNk kick kd vssa vssa sg13_lv_nmos w=0.5u l=2u
-* Dummy units of the npn array, biased from kd: the kit's npn13G2 returns NaN at zero bias.
-XQdummy kd kd vssa vssa npn13G2 Nx=1 selft=0 m=46
 XMNkoff kick en_b vssa vssa sg13_lv_nmos w=0.3u l=0.5u
 * Minimum length for the highest threshold, source on e2 so that the running core holds it
 * at -0.1 V gate drive: a 0.3/1 switch to ground leaked 2.8 nA into n2 at ff, 70 C.

@@ -86,3 +86,5 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **OTA loop at slow_cold still open.** The node sets of the groups' roles from the model's start (benches/core_roles.inc) brought the first two of the six points to an operating point by dynamic gmin stepping, but the third (packet off, vint high) and the later ones failed gmin stepping, source stepping and the transient start, also when the points were stepped by alter without a reset. The deck ran into its 30-minute time-out (signoff sim, slow_cold). That include was not kept: it did not bring the row, it was not run at tt and fast_hot, where the labelled nets alone had reached every point, and it wrote the model's start out again as 1,300 generated lines.
 - **CI stopped at the first configuration.** `.ci/run` ran `signoff run` under `set -e`, so a failing current_core (a pending row under which nothing failed) ended the run after 94 s before zamtherm was judged. Every configuration is now run, and the script fails at the end if any failed. The stale row is removed.
 - **core_supply without an operating point on the drawn core.** The core_supply deck (the core and sink at 37 C, supply swept) found no operating point at tt, slow_cold or fast_hot with the drawn rotating core: gmin and source stepping and the transient start failed (signoff sim on the tree 77a5666). Its node sets are still the labelled nets of benches/core_start.inc; the model's start by role, which solves the same core by Newton, is the next step. The enable bench on the same tree settled within 0.0004%, 0.040% and 7e-6% at tt, slow_cold and fast_hot.
+- **Extracted units with self-heating on.** Magic writes every npn13G2 of the drawn core with its size alone, so the extracted netlist ran all 128 units with the kit's default selft=1, where the schematic gives selft=0. With a thermal node in every unit the kit's model printed "The temperature limiting function received NaN" and the core_supply deck found no operating point at any corner. The same deck with selft=0 on the extracted lines solved at once at tt (9 s). The project's extraction (`make extracted`, layout/extracted.py) now adds the schematic's selft=0 to Magic's netlist, and signoff/zamtherm.toml simulates that file. Self-heating at these currents is under 1 mK.
+- **Dummy units on kd stalled the solver.** With selft=0 the OTA loop at slow_cold and one tt model draw (sample 9, state 6, the draw that had run into CI's time-out) still failed gmin and source stepping and the transient start, ngspice naming a dummy unit on kd (x674). The dummies are drawn tied to vssa again, and the project's extraction drops every device whose terminals all share one net (46 npn13G2 and 8 rhigh dummies), as LVS does. `signoff run signoff/current_core.toml` passes with them (80,455 um2).
