@@ -88,7 +88,7 @@ The drawn core passes KLayout's DRC with zero errors and LVS matches 748 devices
 (`signoff run signoff/current_core.toml --only drc,lvs` on e0bffaa); it is 188.4 by 430.8 um
 (81,181 um2), most of it routing channels. Each group's eight units sit on two orbits of four
 mirrored positions, so every group's centroid is the array's. The 46 dummy units around them are
-diodes on kd, the start-up detector's node, because the kit's npn13G2 returns NaN at zero bias.
+tied to vssa (80,455 um2 with them tied, `signoff run signoff/current_core.toml` after 9623785).
 A planted fault (every npn unit's emitter stub drawn at its base's offset) is caught by LVS. The
 picture is drawn by `doc/layout_plot.py` from the GDS of `make layout`.
 
@@ -140,7 +140,8 @@ The nominal curve (`model/nominal_curve.csv`, `make nominal` on the drawn core) 
 | `rtl/zamtherm_control.sv` | reset and en synchronisers, sequencer (idle, settle, clear, convert), saturating packet counter, and the ten-state rotation pointer of the npn groups: one-hot sel, reloaded with state 0 whenever it is not one-hot, and chop decoded from it |
 | `model/rotation.py` | the rotation states' sel and chop sources, and each state's operating-point start taken from state 0's solution with the groups moved on |
 | `spice/current_core_loads.spice` | the drawn core's extracted wire loads per net, for block benches that run the core's schematic |
-| `layout/current_core.py` | the current core drawn with gdstk: each group's eight npn13G2 units on two orbits of four mirrored positions about the array's centre, inside a ring of dummy units held at a small forward bias; the four-unit blocks of R1 and Ra interdigitated about one centre in an rhigh array with dummies; common-centroid mirrors; each group's logic and switches in rows above the array; Miller and cascode decoupling capacitors; labelled ports |
+| `layout/current_core.py` | the current core drawn with gdstk: each group's eight npn13G2 units on two orbits of four mirrored positions about the array's centre, inside a ring of dummy units tied to vssa; the four-unit blocks of R1 and Ra interdigitated about one centre in an rhigh array with dummies; common-centroid mirrors; each group's logic and switches in rows above the array; Miller and cascode decoupling capacitors; labelled ports |
+| `layout/extracted.py` | the project's extraction: Magic's netlist of the drawn core with the schematic's selft=0 on every npn13G2 (Magic leaves it out, and the kit's default puts a thermal node in each unit) and without the devices whose terminals all share one net, the tied dummies, as LVS drops them |
 | `model/trim.py`, `model/nominal_curve.py` | the trim procedure (code nearest to the nominal curve at 37 C) and the generator of the nominal transfer curve it reads |
 | `model/zamtherm_model.py` | the conversion model: the integrator's charge cycle by cycle over 8192 cycles, with P, the packet, leakage, pair charge, offset and noise, the trim and the error figures |
 | `model/blocks.py` | the block simulations that give the model its parameters at the run's corner and sample: DC sweeps of the core and sink, leakage, one short switching transient, the comparator's offset and the OTA's noise |
@@ -168,6 +169,7 @@ that judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 make          # one typical whole-circuit conversion, after the RTL build and the core's layout
 make test     # what CI runs before sign-off: the RTL build, the Python packages and the tests
 make layout   # the current core's GDS under build/layout
+make extracted  # the netlist the macro simulates: Magic's extraction of the core, with selft=0 and no dummies
 make nominal  # the nominal transfer curve that the trim reads (model/nominal_curve.csv)
 make crossings  # every block's bench once at the four crossings of the ranges, outside CI
 make flow     # the stock OpenROAD flow of the control under build/flow
@@ -182,8 +184,8 @@ matplotlib, which CI does not install.
 phases, by default up to 30 us into the conversion, from a conversion run that `signoff sim` has
 assembled.
 
-`.ci/run` installs the packages, runs `make test`, draws the core with `make layout` and then runs
-`signoff run` on every configuration in `signoff/`. Its time on commit e0bffaa is under Results,
+`.ci/run` installs the packages, runs `make test`, draws and extracts the core with `make
+extracted` and then runs `signoff run` on every configuration in `signoff/`. Its time on commit e0bffaa is under Results,
 CI time: it did not finish.
 
 ## Open items
