@@ -275,10 +275,11 @@ extracted one; R1 to S2 come from the schematic.
        so they are tied to vssa again and the extraction drops every device whose terminals all
        share one net (46 npn13G2, 8 rhigh), as LVS does. Still open: the OTA loop at slow_cold
        (below, ``ota_phase_margin``).
-     - ``core_supply`` at the three corners (signoff sim, tree of this change): an operating
-       point in 10 s where it had none; model draws at tt (20 samples), slow_cold and fast_hot
-       with no gmin stepping in any state deck; ``signoff run signoff/current_core.toml`` SIGNOFF
-       PASS with the dummies tied.
+     - CI run of b107a62: ``core_supply`` finds its operating point at the three corners, where
+       it had none; 59 of the 60 model draws ran with no gmin stepping in any DC deck, and one
+       (tt sample 16) found no point at one step of a state's sweep; ``current_core`` SIGNOFF
+       PASS with the dummies tied. Still open: the OTA loop, no working point at tt and
+       slow_cold.
    * - H2
      - Supply term of the emitter switches: R1 sees 7/8 P Ron more than its share, and Ron
        follows vdda.
@@ -308,9 +309,9 @@ extracted one; R1 to S2 come from the schematic.
        of microseconds after each step, so the count reads about 3 counts high.
      - ``rotation_states`` (``make review`` on 1a04661, drawn core): about 38 fC a step,
        up to 88 fC, and the mean over the states 1.4% (slow_cold) and 0.87% (fast_hot) above
-       the DC mu. ``conversion`` at tt (143 against 140.0) and slow_cold (133 against 129.4), rows
-       ``conversion_typical`` and ``conversion_corners`` open; ``agreement`` at tt, model 142
-       against transistors 143.
+       the DC mu. ``conversion`` in the CI run of b107a62 (project's extraction): tt 142 against 140.0,
+       1.995 counts, within ``conversion_typical`` at its edge; slow_cold 133 against 129.4,
+       3.594 counts, ``conversion_corners`` open.
    * - H5
      - No margin on another draw: the held-out draw missed ``untrimmed_spread`` and
        ``trimmed_error_37`` at slow_cold.
@@ -335,14 +336,18 @@ extracted one; R1 to S2 come from the schematic.
        through the edges in place of breakpoints, and trtol back at 7 (53 to 28 CPU minutes at
        tt, count unchanged). Still open: on the extracted core the state decks at 50 C and above
        fall to gmin stepping (H1), so a model draw takes far more than its budget.
-     - CI of e0bffaa (README, CI time): stopped after 2,325 s and 86 CPU minutes, its
-       model draws 30 minutes old without a result; a tt conversion takes 28 CPU minutes.
+     - CI run of b107a62 (README, CI time): 7,302 s on 8 cores and 566 CPU minutes against
+       35 minutes and 240; 59 of the 60 model draws finish without gmin stepping, and one draw,
+       the OTA loop at slow_cold and that loop under its planted fault each spend a 30-minute
+       time-out. Open.
    * - H8
      - The noise deck took the trim search's circuit template unfilled.
      - moderate
      - The template is filled, and a test renders every deck that the benches write and finds
        no unfilled field.
-     - ``tests/test_noise.py``; ``noise`` at the three corners in CI.
+     - ``tests/test_noise.py``; ``noise`` in the CI run of b107a62: 0.0605 C rms at tt and
+       0.0518 C rms at fast_hot; no value at slow_cold, where the deck's closing temperature
+       sweep finds no operating point, so ``thermal_noise`` still lacks that corner.
    * - H9
      - A slope after trim at slow_cold that the R2 trim does not take out.
      - serious

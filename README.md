@@ -30,57 +30,63 @@ Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam L
 
 ## Results
 
-The figures below come from the one whole CI run of commit e0bffaa (`.ci/run` on a clean clone
-with an empty HOME), which was stopped unfinished after 2,325 s and 86 CPU minutes, and from
-`signoff sim` runs named beside them. The current core is the rotating core, drawn and extracted
-(C only); the other blocks are schematics, and the control runs as RTL in the whole-circuit
-benches. `core_loop` runs the core's two schematic halves with the drawn core's wiring loads,
-because it breaks the core's loop. Every row that the run did not measure, or that missed, stands
-in `signoff/pending` with its reason and best figure.
+The figures below come from the whole CI run of commit b107a62 (`.ci/run` on a clean clone with
+an empty HOME), unless another run is named beside them. The current core is the rotating core,
+drawn, with the netlist of `make extracted`: Magic's extraction (C only) with the schematic's
+selft=0 on every npn13G2 and without the dummy units tied to vssa. The other blocks are
+schematics, and the control runs as RTL in the whole-circuit benches. `core_loop` runs the core's
+two schematic halves with the drawn core's wiring loads, because it breaks the core's loop.
+Every row that missed, or that the run could not measure, stands in `signoff/pending` with its
+reason and best figure.
 
-| Row | Limit | Result | Bench, corner, run |
+| Row | Limit | Result | Bench, corner |
 |---|---|---|---|
-| supply_current | at most 3 uA | 1.397 uA | conversion, tt, CI of e0bffaa |
-| supply_current_range | at most 3 uA | 2.270 uA at fast_hot; 1.042 uA at slow_cold (`signoff sim`, tree before e0bffaa) | conversion |
-| conversion_typical | within 2 counts | missed: 2.99 counts (143 against 256 mu = 140.0) | conversion, tt, CI of e0bffaa |
-| conversion_corners | within 3 counts | 1.66 counts at fast_hot (CI of e0bffaa); missed at slow_cold: 3.59 counts (`signoff sim`, tree before e0bffaa), and the CI run stopped at 5.26 us with "Timestep too small" | conversion |
-| core_phase_margin | at least 55 deg | 62.10 deg (71.92 tt, 77.54 slow_cold), worse of state 0 and state 3 | core_loop, fast_hot, CI of e0bffaa |
-| ota_phase_margin | at least 55 deg | 76.79 deg at fast_hot, 82.84 deg at tt; no operating point at slow_cold within the time-out | ota_loop, CI of e0bffaa |
-| core_startup | within 1% by 200 us | 0.0227 % (0.00082 tt, 8.0e-6 fast_hot) | startup, slow_cold, CI of e0bffaa |
-| temperature_error, supply_shift, trim rows, model_agreement, noise | | not measured: every model draw ran 30 minutes without finishing (H1, H7 below) | model |
-| logic_bench, logic_reset | 0 | 0 failures in 1,376,138 checks, 0 unknown in 169,480 samples | logic, `signoff sim` on the RTL of e0bffaa |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, no negative slack | 0; 0.3334 ns; 0.1085 ns | flow, `signoff sim` on the RTL of e0bffaa |
+| supply_current | at most 3 uA | 1.396 uA | conversion, tt |
+| supply_current_range | at most 3 uA | 2.270 uA at fast_hot (1.042 uA at slow_cold) | conversion |
+| conversion_typical | within 2 counts | 1.995 counts (142 against 256 mu = 140.0) | conversion, tt |
+| conversion_corners | within 3 counts | missed: 3.594 counts at slow_cold (133 against 129.4); 1.66 counts at fast_hot | conversion |
+| core_phase_margin | at least 55 deg | 62.10 deg (71.92 tt, 77.54 slow_cold), worse of state 0 and state 3 | core_loop, fast_hot |
+| ota_phase_margin | at least 55 deg | 76.75 deg at fast_hot; no working operating point at tt (the transient start's point reads -2.5 dB of loop gain at 10 Hz) or at slow_cold (none found) | ota_loop |
+| core_startup | within 1% by 200 us | 0.0288 % (0.00083 tt, 9.8e-6 fast_hot) | startup, slow_cold |
+| core_enable | within 1% from 200 us | 0.360 % (0.0008 tt, 1.4e-6 fast_hot) | enable, slow_cold |
+| ctat_copy_supply | at most 0.1 % | missed: 0.130 % (0.121 tt, 0.122 slow_cold) | core_supply, fast_hot, 37 C |
+| core_supply_shift | at most 300 ppm | missed: 310 ppm (196 tt, 164 slow_cold) | core_supply, fast_hot, 37 C |
+| temperature_error | within 2 C | 1.665 C worst at slow_cold (0.71 tt, 1.03 fast_hot); tt sample 16 gave no value | model, 20 samples a corner |
+| trimmed_error_37 | within 1.5 C | missed: 1.503 C at slow_cold, sample 9 (0.72 tt, 1.17 fast_hot); tt sample 16 gave no value | model |
+| untrimmed_spread | at most 2.0 C one sigma | 1.24 C (tt, 19 samples), 1.24 C (slow_cold), 1.16 C (fast_hot) | model |
+| trim_reach_used | at most 80 % | 57.1 % worst (slow_cold) | model |
+| supply_shift | at most 0.3 C | 0.259 C worst (tt and fast_hot) | model |
+| body_range_error (stretch) | within 0.5 C | missed: 0.728 C worst (slow_cold sample 5) | model |
+| thermal_noise (stretch) | at most 0.05 C rms | missed: 0.0605 C rms at tt, 0.0518 C rms at fast_hot; no value at slow_cold (the noise deck's temperature sweep finds no operating point) | noise |
+| model_agreement | within 2 counts | 1 count worst: model 142 against transistors 142 at tt, 132 against 133 at slow_cold, 156 against 157 at fast_hot | agreement |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, no negative slack | 0; 0.3334 ns; 0.1085 ns | flow |
 
 The conversion rows read high because of the rotation. The 256-cycle conversion steps the npn
 groups every 25.6 cycles, 32 times as often as the product's 8192-cycle conversion, and each step
 leaves P above its DC value for tens of microseconds. The first state, which follows no step,
-reads the DC mu, and every later state reads high (case H4 of `doc/design_review.rst`). Without
-mismatch every state has the same DC mu to within 1 ppm (extracted core, tt). Stepped every
-25.6 us, the drawn core's states move about 38 fC each step and their mean lies 1.4% (slow_cold)
-and 0.87% (fast_hot) above the DC mu (`make review`, 1a04661). The model carries
-the step's charge and agreed with the transistors within one count at tt (142 against 143).
-
-The model and trim rows were not measured on the drawn core. Their best figures are the rotating
-core's own trim search and model on the schematic, 20 samples a corner (tree after 0651a7a):
-1.63, 1.66 and 1.58 C one sigma untrimmed at tt, slow_cold and fast_hot, at most 1.46 C after the
-trim, and a model error after trim of at most 0.73 C (tt) and 1.48 C (slow_cold).
+reads the DC mu, and every later state reads high (case H4 of `doc/design_review.rst`). Stepped
+every 25.6 us, the drawn core's states move about 38 fC each step and their mean lies 1.4%
+(slow_cold) and 0.87% (fast_hot) above the DC mu (`make review`, 1a04661). The typical count now
+lies within its row, at its edge (142 against 140.0).
 
 `make review` on 1a04661 also closes two cases on the drawn core. With every sel line low, P, C and
 the supply current lie within 0.001% of state 0's at tt and slow_cold (H3). From gmin 1e-12 to
 1e-15 S, the nominal draw's error after its own trim moves by at most 0.034 C at 0 and 70 C, at tt
-and fast_hot (H6).
+and fast_hot (H6). Neither was run again on the project's extraction.
 
 ### CI time
 
-The whole CI run of e0bffaa did not fit. It was stopped after 2,325 s on 8 cores and 86 CPU
-minutes (user plus system time of `.ci/run`), with the spec group's conversions at tt and
-fast_hot done and the first model draws 30 minutes old without a result. Each model draw on the extracted
-core took more than 30 minutes beside seven other runs, against a budget of 1.2 CPU minutes,
-because its state decks at 50 C and above fall to gmin stepping (case H1). A tt conversion takes
-28 CPU minutes alone (53 before the late clock and the edge step limit), so the six transistor
-conversions of the conversion and agreement benches need about 150 to 170 CPU minutes, which
-leaves about 70 of the 240 CPU minutes for the 60 model draws and every other bench. Neither
-budget, 35 minutes on 8 cores or 240 CPU minutes, is met yet.
+The whole CI run of b107a62 on a clean clone with an empty HOME took 7,302 s on 8 cores and
+566 CPU minutes (33,807 s user and 155 s system time of `.ci/run` and its children,
+`/usr/bin/time`), against 35 minutes and 240 CPU minutes: 3.5 times over on wall time and 2.4
+times on CPU. It ended SIGNOFF FAIL for zamtherm, with the spec group at 5,055 s and the faults at
+2,134 s. The failure came from tt sample 16 alone, whose model draw ran into its 30-minute
+time-out (doc/failures.md); its rows now stand in `signoff/pending`. current_core was SIGNOFF PASS
+(lock N/A, because the clone had no shared lock beside it). The 60 model draws, the six
+transistor conversions of the conversion and agreement benches (about 25 CPU minutes each), and
+three 30-minute time-outs (that draw, the OTA loop at slow_cold, and the same loop again under its
+planted fault) take most of the time. On 2 cores this CI would take well over two hours.
 
 ### Layout
 
@@ -94,7 +100,7 @@ picture is drawn by `doc/layout_plot.py` from the GDS of `make layout`.
 
 ![Current core layout](doc/current_core_layout.png)
 
-The conversion powers the macro up from zero supply in 10 us and holds rst until 150 us, by which
+The conversion powers the macro up from zero supply in 5 us and holds rst until 150 us, by which
 the drawn core's currents are within 0.1% of final at slow_cold (136 us, startup bench), then
 converts 256 cycles. The clock stays low until 146 us. `doc/conversion_tt.png` is from an earlier
 core and has not been redrawn.
@@ -185,26 +191,24 @@ phases, by default up to 30 us into the conversion, from a conversion run that `
 assembled.
 
 `.ci/run` installs the packages, runs `make test`, draws and extracts the core with `make
-extracted` and then runs `signoff run` on every configuration in `signoff/`. Its time on commit e0bffaa is under Results,
-CI time: it did not finish.
+extracted` and then runs `signoff run` on every configuration in `signoff/`. Its time on commit b107a62 is under Results,
+CI time.
 
 ## Open items
 
-The macro is not signed off. The rotating core is the macro's core, drawn and extracted. The
-model's draws on the extracted core had fallen to gmin stepping at fast_hot; the cause was the node
-set on kd, the dummy units' bias node, which the model's state decks now leave to Newton (three
-fast_hot draws ran with no gmin stepping, 183 CPU seconds each, signoff sim on the tree after
-8585095). The slow_cold conversion, stopped at 5.26 us of a 10 us supply ramp by a NaN in the kit's
-npn13G2 at XQcd, runs through with a 5 us ramp (3.59 counts, 1.042 uA, same tree). Still open: the
-conversion rows miss from the rotation's step charge in the 256-cycle conversion (case H4), the OTA
-loop at slow_cold finds no operating point within its time-out, trimmed_error_37
-misses at slow_cold (1.557 C), untrimmed_spread read 2.17 C one sigma over 4 samples at tt
-(model bench, signoff sim), the core_supply deck finds no operating point on the drawn core at
-any corner, and no whole CI has run on this tree, so its time against 35 minutes
-and 240 CPU minutes is not known (by the runs above the model's 60 draws alone take about 180 CPU
-minutes, and the six transistor conversions of the conversion and agreement benches about 150).
-Each open row stands in `signoff/pending` with its best figure. Cases H2, H5 and H9
-(the supply term of the emitter switches, the resistors' area and the trim's shape) are the next
-round. What was not simulated: the control's routed netlist with the analog blocks, and an
-8192-cycle conversion on transistors. The datasheet is `doc/datasheet.md`; the design review and
-its runs are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+The macro is not signed off. The rotating core is the macro's core, drawn, and the macro simulates
+the project's extraction of it (`make extracted`): Magic's netlist carried every npn13G2 with the
+kit's self-heating on, which sent the core's decks to NaN, and the dummy units biased on kd
+stalled the solver, so the extraction adds the schematic's selft=0 and drops the dummies, now tied
+to vssa. With it the core_supply deck finds its operating point at every corner, and 59 of the 60
+model draws ran with no gmin stepping. Still open, each in `signoff/pending` with its best figure:
+the slow_cold conversion reads 3.59 counts high from the rotation's step charge (case H4); the OTA
+loop has no working operating point at tt and slow_cold, so its planted fault cannot be judged;
+trimmed_error_37 misses at slow_cold by 0.003 C (case H5); the C copy moves 0.12 to 0.13% with
+supply against 0.1%, and mu 310 ppm at fast_hot against 300 ppm (case H2); and one tt draw
+(sample 16) found no operating point at one step of a state's DC sweep and ran past its time-out.
+CI does not fit its budget (CI time above). Cases H2, H5 and H9 (the supply term of the emitter
+switches, the resistors' area and the trim's shape) are the next round. What was not simulated:
+the control's routed netlist with the analog blocks, and an 8192-cycle conversion on transistors.
+The datasheet is `doc/datasheet.md`; the design review and its runs are in
+`doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.

@@ -79,11 +79,13 @@ procedure, and the model and the trim search both call it.
 
 ## Results
 
-The macro's core is now the rotating core. Its figures so far are in the README (Results): the
-CI run of e0bffaa measured the whole-circuit conversion at tt and fast_hot (1.397 and 2.270 uA,
-2.99 and 1.66 counts against 256 mu), the loops and the start-up, and stopped before the model's
-rows. The table below is of the former core, from the CI run of 2568963, and is kept until the
-rotating core's model rows are measured.
+The macro's core is now the rotating core. Its figures are in the README (Results), from the CI
+run of b107a62 on the project's extraction of the drawn core: 1.396 uA at tt and 2.270 uA at
+fast_hot while converting; 1.995 counts at tt, 3.594 at slow_cold and 1.66 at fast_hot against
+256 mu; after trim within 1.665 C worst over 59 of the 60 draws, 1.503 C worst at 37 C
+(slow_cold); 1.16 to 1.24 C one sigma untrimmed; 0.259 C worst from 1.14 to 1.32 V. The table
+below is of the former core, from the CI run of 2568963, and the plots are of that core too; they
+were not drawn again, because `doc/datasheet_plots.py` needs matplotlib, which is not installed.
 
 Every figure here is from the `signoff run` of CI on a clean clone of commit 2568963; the bench
 and corner that made it stand beside it. The corners are tt (1.2 V, 27 C), slow_cold (ss MOS,

@@ -88,3 +88,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **core_supply without an operating point on the drawn core.** The core_supply deck (the core and sink at 37 C, supply swept) found no operating point at tt, slow_cold or fast_hot with the drawn rotating core: gmin and source stepping and the transient start failed (signoff sim on the tree 77a5666). Its node sets are still the labelled nets of benches/core_start.inc; the model's start by role, which solves the same core by Newton, is the next step. The enable bench on the same tree settled within 0.0004%, 0.040% and 7e-6% at tt, slow_cold and fast_hot.
 - **Extracted units with self-heating on.** Magic writes every npn13G2 of the drawn core with its size alone, so the extracted netlist ran all 128 units with the kit's default selft=1, where the schematic gives selft=0. With a thermal node in every unit the kit's model printed "The temperature limiting function received NaN" and the core_supply deck found no operating point at any corner. The same deck with selft=0 on the extracted lines solved at once at tt (9 s). The project's extraction (`make extracted`, layout/extracted.py) now adds the schematic's selft=0 to Magic's netlist, and signoff/zamtherm.toml simulates that file. Self-heating at these currents is under 1 mK.
 - **Dummy units on kd stalled the solver.** With selft=0 the OTA loop at slow_cold and one tt model draw (sample 9, state 6, the draw that had run into CI's time-out) still failed gmin and source stepping and the transient start, ngspice naming a dummy unit on kd (x674). The dummies are drawn tied to vssa again, and the project's extraction drops every device whose terminals all share one net (46 npn13G2 and 8 rhigh dummies), as LVS does. `signoff run signoff/current_core.toml` passes with them (80,455 um2).
+- **OTA loop lost its working point at tt on the project's extraction.** In the CI run of d823067 (stopped after the loops), and again in that of b107a62, the OTA loop deck at tt fell through gmin and source stepping to the transient start at its first point, whose point read -2.5 dB of loop gain at 10 Hz, so the post refused it; fast_hot still read 76.75 deg, and slow_cold found no point. On Magic's netlist with self-heating on and the dummies on kd, tt had read 82.84 deg (CI of e0bffaa). The deck's node sets (benches/core_start.inc) were taken on the former netlist, and the transient start cannot settle the 1 MH DC feedback inductor. Open.
+- **Typical conversion within its row on the project's extraction.** The same run read count 142 against 256 mu = 140.0 at tt, 1.995 counts against 2 (143 and 2.99 counts on Magic's netlist). The step charge of case H4 is still there; the count sits at the edge of the row.
+- **One model draw without a point in a DC sweep.** In the CI run of b107a62, tt sample 16 found no operating point at the fifth step of state 1's DC sweep (ngspice names the Q2 unit x720), and the retry with 500 Newton iterations ran past the bench's 30-minute time-out, so temperature_error, trim_reach_used, untrimmed_spread and trimmed_error_37 each lack one value; the other 59 draws ran with no gmin stepping. Open: a smaller step or a restart from the sweep's last point are the next trials, with a failed retry ending the draw at once rather than at the time-out.
