@@ -334,8 +334,8 @@ extracted one; R1 to S2 come from the schematic.
      - One set of DC runs a draw for the trim and the model, temperature in coarser steps with
        interpolation, each state started once; the conversion with a late clock, a step limit
        through the edges in place of breakpoints, and trtol back at 7 (53 to 28 CPU minutes at
-       tt, count unchanged). Still open: on the extracted core the state decks at 50 C and above
-       fall to gmin stepping (H1), so a model draw takes far more than its budget.
+       tt, count unchanged). Still open: the draws and conversions together still take 566 CPU
+       minutes, more than twice the budget.
      - CI run of b107a62 (README, CI time): 7,302 s on 8 cores and 566 CPU minutes against
        35 minutes and 240; 59 of the 60 model draws finish without gmin stepping, and one draw,
        the OTA loop at slow_cold and that loop under its planted fault each spend a 30-minute
