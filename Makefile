@@ -34,7 +34,8 @@ layout: python
 	$(PYTHON) layout/current_core.py $(LAYOUT)
 
 # The netlist that signoff/zamtherm.toml simulates: Magic's extraction, by the configuration of the
-# core alone (that of the macro names this file), with the schematic's selft=0 on every npn13G2.
+# core alone (that of the macro names this file), with the schematic's selft=0 on every npn13G2
+# and without the devices whose terminals all share one net (the dummies tied to vssa).
 extracted: layout
 	signoff extract signoff/current_core.toml current_core
 	$(PYTHON) layout/extracted.py build/extracted/current_core.spice $(EXTRACTED)
