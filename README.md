@@ -1,13 +1,16 @@
 # zamtherm
 
-zamtherm is a body-temperature sensor macro for a wearable patch chip on IHP SG13G2. It turns
-the die temperature into a 13-bit count by charge balancing: a PTAT current P flows into an
-integrator all the time, and whenever a clocked comparator finds the integrator past its
-threshold, one packet of the PTAT-plus-CTAT sum current P + C, one clock period long, is taken
-out. Over 8192 cycles of a 1 MHz clock the count is 8192 mu with mu = P / (P + C), within one
-count, because the residue stays on the integrating capacitor. Neither the capacitor nor the
-threshold enters the result. The macro runs from 1.14 to 1.32 V and is specified for under
-3 uA and for an error within 2 C from 0 to 70 C after a one-point trim.
+zamtherm is a body-temperature sensor macro for a wearable patch chip on IHP SG13G2. It turns the
+die temperature into a 13-bit count by charge balancing: a PTAT current P flows into an integrator
+all the time, and whenever a clocked comparator finds the integrator past its threshold, one packet
+of the PTAT-plus-CTAT sum current P + C, one clock period long, is taken out. Over 8192 cycles of a
+1 MHz clock the count follows 8192 mu with mu = P / (P + C), because the residue stays on the
+integrating capacitor, and neither the capacitor nor the threshold enters the result. On
+transistors the count reads slightly above 8192 mu of the DC currents, because each packet carries
+less than the DC sink current. The summing node moves between cycles with and without a packet, and
+the sink's tail follows it. That offset changes little from 0 to 70 C, so the one-point trim takes
+it out. The macro runs from 1.14 to 1.32 V and is specified for under 3 uA and for an error within
+2 C from 0 to 70 C after a one-point trim.
 
 The technique follows the charge-balance conversion of "Characterization of a Wide
 Dynamic-Range, Radiation-Tolerant Charge-Digitizer ASIC for Monitoring of Beam Losses"
@@ -41,8 +44,8 @@ reason and best figure.
 
 | Row | Limit | Result | Bench, corner |
 |---|---|---|---|
-| supply_current | at most 3 uA | 1.396 uA | conversion, tt |
-| supply_current_range | at most 3 uA | 2.270 uA at fast_hot (1.042 uA at slow_cold) | conversion |
+| supply_current | at most 3 uA | 1.396 uA on vdda; the control's current on vdd has not been simulated | conversion, tt |
+| supply_current_range | at most 3 uA | 2.270 uA on vdda at fast_hot (1.042 uA at slow_cold); vdd not simulated | conversion |
 | conversion_typical | within 2 counts | 1.995 counts (142 against 256 mu = 140.0) | conversion, tt |
 | conversion_corners | within 3 counts | missed: 3.594 counts at slow_cold (133 against 129.4); 1.66 counts at fast_hot | conversion |
 | core_phase_margin | at least 55 deg | 62.10 deg (71.92 tt, 77.54 slow_cold), worse of state 0 and state 3 | core_loop, fast_hot |
@@ -53,7 +56,7 @@ reason and best figure.
 | core_supply_shift | at most 300 ppm | missed: 310 ppm (196 tt, 164 slow_cold) | core_supply, fast_hot, 37 C |
 | temperature_error | within 2 C | 1.665 C worst at slow_cold (0.71 tt, 1.03 fast_hot); tt sample 16 gave no value | model, 20 samples a corner |
 | trimmed_error_37 | within 1.5 C | missed: 1.503 C at slow_cold, sample 9 (0.72 tt, 1.17 fast_hot); tt sample 16 gave no value | model |
-| untrimmed_spread | at most 2.0 C one sigma | 1.24 C (tt, 19 samples), 1.24 C (slow_cold), 1.16 C (fast_hot) | model |
+| untrimmed_spread | at most 2.0 C one sigma | 1.24 C (tt, 19 samples), 1.24 C (slow_cold), 1.16 C (fast_hot), the model's error against the nominal curve from the DC currents | model |
 | trim_reach_used | at most 80 % | 57.1 % worst (slow_cold) | model |
 | supply_shift | at most 0.3 C | 0.259 C worst (tt and fast_hot) | model |
 | body_range_error (stretch) | within 0.5 C | missed: 0.728 C worst (slow_cold sample 5) | model |
@@ -62,13 +65,14 @@ reason and best figure.
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, no negative slack | 0; 0.3334 ns; 0.1085 ns | flow |
 
-The conversion rows read high because of the rotation. The 256-cycle conversion steps the npn
-groups every 25.6 cycles, 32 times as often as the product's 8192-cycle conversion, and each step
-leaves P above its DC value for tens of microseconds. The first state, which follows no step,
-reads the DC mu, and every later state reads high (case H4 of `doc/design_review.rst`). Stepped
-every 25.6 us, the drawn core's states move about 38 fC each step and their mean lies 1.4%
-(slow_cold) and 0.87% (fast_hot) above the DC mu (`make review`, 1a04661). The typical count now
-lies within its row, at its edge (142 against 140.0).
+Besides the packet offset of the first paragraph, the conversion rows read high because of the
+rotation. The 256-cycle conversion steps the npn groups every 25.6 cycles, 32 times as often as the
+product's 8192-cycle conversion, and each step leaves P above its DC value for tens of
+microseconds. In the first state, which follows no step, the core's currents give the DC mu, and in
+every later state they give a higher one (case H4 of `doc/design_review.rst`). Stepped every 25.6
+us, the drawn core's states move about 38 fC each step and their mean lies 1.4% (slow_cold) and
+0.87% (fast_hot) above the DC mu (`make review`, 1a04661). The typical count now lies within its
+row, at its edge (142 against 140.0).
 
 `make review` on 1a04661 also closes two cases on the drawn core. With every sel line low, P, C and
 the supply current lie within 0.001% of state 0's at tt and slow_cold (H3). From gmin 1e-12 to
@@ -129,7 +133,7 @@ The nominal curve (`model/nominal_curve.csv`, `make nominal` on the drawn core) 
 | clk | input | 1 MHz clock |
 | vcm | input | 0.6 V common mode; it also takes the dumped sink current |
 | en | input | low powers down the core, so the OTA loses its bias, and stops the comparator's clock; the control idles |
-| rst | input | reset of the control, active high: clears every register at once and is released through two flops on clk |
+| rst | input | reset of the control, active high: clears every register at once and is released through two flops on clk. It must be asserted after power-up. Without it the control can power up in its conversion state and raise valid with whatever its counter held, so the first count can be wrong |
 | trim[3:0] | input | static CTAT trim, code 8 nominal; a higher code raises R2 by one segment a step |
 | count[12:0] | output | last conversion result, saturating at 8191 |
 | valid | output | high for one clock cycle when count is loaded |

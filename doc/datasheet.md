@@ -1,13 +1,16 @@
 # zamtherm temperature sensor macro
 
-zamtherm is a body-temperature sensor macro for IHP SG13G2. It converts the die temperature into
-a 13-bit count by charge balancing. A PTAT current P flows into an integrator all the time, and
+zamtherm is a body-temperature sensor macro for IHP SG13G2. It converts the die temperature into a
+13-bit count by charge balancing. A PTAT current P flows into an integrator all the time, and
 whenever a clocked comparator finds the integrator past its threshold, one packet of the sum
 current P + C, one clock period long, is taken out. After 8192 cycles of a 1 MHz clock the count
-is 8192 mu with mu = P / (P + C), because the residue stays on the integrating capacitor. One trim
-at 37 C sets a 4-bit CTAT code. The macro draws 1.40 uA at tt (2.27 uA at fast_hot)
-from a 1.14 to 1.32 V supply. Ten groups of eight npn units take turns in the
-roles of the PTAT pair, stepped by the control nine times a conversion, so their mismatch averages out.
+follows 8192 mu with mu = P / (P + C), because the residue stays on the integrating capacitor. On
+transistors it reads slightly above 8192 mu of the DC currents, because each packet carries less
+than the DC sink current, and the one-point trim takes that offset out. One trim at 37 C sets a
+4-bit CTAT code. From a 1.14 to 1.32 V supply, vdda draws 1.40 uA at tt (2.27 uA at fast_hot). The
+control's current on vdd has not been simulated, because the control runs as RTL in every
+whole-circuit testbench. Ten groups of eight npn units take turns in the roles of the PTAT pair,
+stepped by the control nine times a conversion, so their mismatch averages out.
 
 ```
                 vdda                           vcm (0.6 V, through 10 kOhm)
@@ -33,7 +36,7 @@ roles of the PTAT pair, stepped by the control nine times a conversion, so their
 | clk | input | conversion clock |
 | vcm | input | 0.6 V common mode of the integrator and comparator; it sinks the dumped packet current |
 | en | input | high to run; low powers the core down, stops the comparator's clock and holds the control idle |
-| rst | input | reset of the control, active high: clears every register at once and is released through two flops on clk |
+| rst | input | reset of the control, active high: clears every register at once and is released through two flops on clk. It must be asserted after power-up. Without it the control can power up in its conversion state and raise valid with whatever its counter held, so the first count can be wrong |
 | trim[3:0] | input | static CTAT trim code, 8 is nominal |
 | count[12:0] | output | result of the last conversion, saturating at 8191 |
 | valid | output | high for one clock cycle when count is loaded |
@@ -56,8 +59,11 @@ roles of the PTAT pair, stepped by the control nine times a conversion, so their
 The nominal transfer curve is the table `model/nominal_curve.csv`, mu against temperature from
 -20 to 90 C in 5 C steps at trim code 8, 1.2 V and tt, with the drawn core. `make nominal`
 generates it with `model/nominal_curve.py`, which simulates the core and sink from their DC
-currents. The count is 8192 mu. A reading is the temperature at which the table reaches
-count / 8192, interpolated linearly between its points. mu rises from 0.5072 at 0 C to 0.6063 at
+currents. On transistors the count reads slightly above 8192 mu of these DC currents, because
+each packet carries less than the DC sink current. The summing node moves between cycles with and
+without a packet, and the sink's tail follows it. The offset changes little from 0 to 70 C, so the
+one-point trim takes it out. A reading is the temperature at which the table reaches count / 8192,
+interpolated linearly between its points. mu rises from 0.5072 at 0 C to 0.6063 at
 70 C, about 0.00142 per C or 11.6 counts per C (rotating core drawn, `make nominal` on e0bffaa).
 
 | Temperature (C) | 0 | 10 | 20 | 30 | 37 | 40 | 50 | 60 | 70 |
@@ -79,13 +85,14 @@ procedure, and the model and the trim search both call it.
 
 ## Results
 
-The macro's core is now the rotating core. Its figures are in the README (Results), from the CI
-run of b107a62 on the project's extraction of the drawn core: 1.396 uA at tt and 2.270 uA at
-fast_hot while converting; 1.995 counts at tt, 3.594 at slow_cold and 1.66 at fast_hot against
-256 mu; after trim within 1.665 C worst over 59 of the 60 draws, 1.503 C worst at 37 C
-(slow_cold); 1.16 to 1.24 C one sigma untrimmed; 0.259 C worst from 1.14 to 1.32 V. The table
-below is of the former core, from the CI run of 2568963, and the plots are of that core too; they
-were not drawn again, because `doc/datasheet_plots.py` needs matplotlib, which is not installed.
+The macro's core is now the rotating core. Its figures are in the README (Results), from the CI run
+of b107a62 on the project's extraction of the drawn core: 1.396 uA at tt and 2.270 uA at fast_hot
+on vdda while converting; 1.995 counts at tt, 3.594 at slow_cold and 1.66 at fast_hot against 256
+mu; after trim within 1.665 C worst over 59 of the 60 draws, 1.503 C worst at 37 C (slow_cold);
+1.16 to 1.24 C one sigma untrimmed (the model's error against the nominal curve from the DC
+currents); 0.259 C worst from 1.14 to 1.32 V. The table below is of the former core, from the CI
+run of 2568963, and the plots are of that core too; they were not drawn again, because
+`doc/datasheet_plots.py` needs matplotlib, which is not installed.
 
 Every figure here is from the `signoff run` of CI on a clean clone of commit 2568963; the bench
 and corner that made it stand beside it. The corners are tt (1.2 V, 27 C), slow_cold (ss MOS,
@@ -98,13 +105,13 @@ at the run's corner and mismatch sample.
 
 | Quantity | Limit | Result | Made by | Bench, corner |
 |---|---|---|---|---|
-| Supply current while converting, typical | at most 3 uA | 1.249 uA | extracted core | conversion, tt |
-| Supply current, 1.14 to 1.32 V | at most 3 uA | 1.903 uA worst (0.938 uA at slow_cold) | extracted core | conversion, fast_hot |
+| Supply current while converting, typical | at most 3 uA | 1.249 uA on vdda; vdd not simulated | extracted core | conversion, tt |
+| Supply current, 1.14 to 1.32 V | at most 3 uA | 1.903 uA on vdda worst (0.938 uA at slow_cold); vdd not simulated | extracted core | conversion, fast_hot |
 | 256-cycle count against 256 mu, typical | within 2 counts | 0.68 count | extracted core | conversion, tt |
 | 256-cycle count against 256 mu, corners | within 3 counts | 1.29 counts worst | extracted core | conversion, slow_cold |
 | Reading error after trim, 0 to 70 C, 20 seeds a corner | within 2 C | missed: 8.93 C worst, 48 of 60 draws within | model | model, slow_cold sample 4 |
 | Reading error after trim without mismatch | | 0.50 C (tt), 0.99 C (slow_cold), 0.85 C (fast_hot) | model | model |
-| Untrimmed reading error at 37 C (code 8), 20 seeds a corner | | 7.0 to 7.2 C one sigma dividing by the 20 draws (7.21 to 7.41 C dividing by 19, the untrimmed_spread row), -16.6 to +12.2 C | model | model |
+| Untrimmed reading error at 37 C (code 8), 20 seeds a corner, the model's against the nominal curve from the DC currents | | 7.0 to 7.2 C one sigma dividing by the 20 draws (7.21 to 7.41 C dividing by 19, the untrimmed_spread row), -16.6 to +12.2 C | model | model |
 | Chosen trim code without mismatch | | 7 (tt), 9 (slow_cold), 8 (fast_hot) | model | model |
 | Reading change from 1.14 to 1.32 V at 37 C, trimmed | at most 0.3 C | 0.085 C, one count (0 at slow_cold) | model | model, tt and fast_hot |
 | Model against transistors, 256-cycle count | within 2 counts | met: 0 counts at tt and fast_hot, 1 count at slow_cold | model and extracted core | agreement |

@@ -66,6 +66,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Rotation fault no longer applied.** Once chop became a decode of sel (high in the odd states) instead of a register of its own, the planted fault that skips a rotation state patched a line that was gone. The patch was written again against the decode, and the logic bench catches it.
 - **Icarus refused a force from a task argument.** The testbench forces a bad sel pattern from a task, and Icarus rejects `force` of a value held in an automatic task argument. The pattern now goes through a static variable of the testbench.
 - **A pattern that is not one-hot kept its conversion valid.** The pointer only rotated what it held, so a bad pattern at power-up lasted until the next clear, up to 8.2 ms, and that conversion was marked valid. The control now reloads state 0 in the next cycle whenever sel is not one-hot, and a conversion that met such a pattern ends without valid and keeps the previous count. Two bits flipped at once into another one-hot pattern are not detected.
+- **Power-up without rst gave a valid but wrong count.** The documents let a user with en tied high take the supply ramp as the start of the sequence. Registers that power up in the conversion state with a one-hot sel and no upset flag raise valid at the end of that conversion with whatever the counter held. The RTL is unchanged. The README and the datasheet now require rst after power-up.
 
 ## Whole circuit
 
@@ -91,3 +92,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **OTA loop lost its working point at tt on the project's extraction.** In the CI run of d823067 (stopped after the loops), and again in that of b107a62, the OTA loop deck at tt fell through gmin and source stepping to the transient start at its first point, whose point read -2.5 dB of loop gain at 10 Hz, so the post refused it; fast_hot still read 76.75 deg, and slow_cold found no point. On Magic's netlist with self-heating on and the dummies on kd, tt had read 82.84 deg (CI of e0bffaa). The deck's node sets (benches/core_start.inc) were taken on the former netlist, and the transient start cannot settle the 1 MH DC feedback inductor. Open.
 - **Typical conversion within its row on the project's extraction.** The same run read count 142 against 256 mu = 140.0 at tt, 1.995 counts against 2 (143 and 2.99 counts on Magic's netlist). The step charge of case H4 is still there; the count sits at the edge of the row.
 - **One model draw without a point in a DC sweep.** In the CI run of b107a62, tt sample 16 found no operating point at the fifth step of state 1's DC sweep (ngspice names the Q2 unit x720), and the retry with 500 Newton iterations ran past the bench's 30-minute time-out, so temperature_error, trim_reach_used, untrimmed_spread and trimmed_error_37 each lack one value; the other 59 draws ran with no gmin stepping. Open: a smaller step or a restart from the sweep's last point are the next trials, with a failed retry ending the draw at once rather than at the time-out.
+- **The count was documented as 8192 mu within one count.** On transistors each packet carries less than the DC sink current, because the summing node moves between cycles with and without a packet and the sink's tail follows it, so the count reads slightly above 8192 mu of the DC currents. The offset changes little from 0 to 70 C and the one-point trim takes it out. The README and the datasheet now say so, and give the untrimmed error as the model's against the nominal curve from the DC currents.
