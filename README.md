@@ -81,16 +81,17 @@ and fast_hot (H6). Neither was run again on the project's extraction.
 
 ### CI time
 
-The whole CI run of b107a62 on a clean clone with an empty HOME took 7,302 s on 8 cores and
-566 CPU minutes (33,807 s user and 155 s system time of `.ci/run` and its children,
-`/usr/bin/time`), against 35 minutes and 240 CPU minutes: 3.5 times over on wall time and 2.4
-times on CPU. It ended SIGNOFF FAIL for zamtherm, with the spec group at 5,055 s and the faults at
-2,134 s. The failure came from tt sample 16 alone, whose model draw ran into its 30-minute
-time-out (doc/failures.md); its rows now stand in `signoff/pending`. current_core was SIGNOFF PASS
-(lock N/A, because the clone had no shared lock beside it). The 60 model draws, the six
-transistor conversions of the conversion and agreement benches (about 25 CPU minutes each), and
-three 30-minute time-outs (that draw, the OTA loop at slow_cold, and the same loop again under its
-planted fault) take most of the time. On 2 cores this CI would take well over two hours.
+The whole CI run of 277f7f3 on a clean clone with an empty HOME took 7,624 s on 8 cores and 601 CPU
+minutes (35,898 s user and 173 s system time of `.ci/run` and its children, `/usr/bin/time`),
+against 35 minutes and 240 CPU minutes: 3.6 times over on wall time and 2.5 times on CPU. It exited
+0. current_core was SIGNOFF PASS (lock N/A, because the clone had no shared lock beside it), and
+zamtherm was SIGNOFF OPEN, every failure standing in `signoff/pending`, with the spec group at
+5,340 s and the faults at 2,128 s. The figures it printed equal those of the run of b107a62 in the
+table above, but for the stretch row body_range_error, which signoff printed as 0.556 C at tt over
+three values, one a corner. The 60 model draws, the six transistor conversions of the conversion
+and agreement benches (about 25 CPU minutes each), and three 30-minute time-outs (tt sample 16 of
+the model, the OTA loop at slow_cold, and the same loop again under its planted fault) take most of
+the time. On 2 cores this CI would take well over two hours.
 
 ### Layout
 
@@ -195,7 +196,7 @@ phases, by default up to 30 us into the conversion, from a conversion run that `
 assembled.
 
 `.ci/run` installs the packages, runs `make test`, draws and extracts the core with `make
-extracted` and then runs `signoff run` on every configuration in `signoff/`. Its time on commit b107a62 is under Results,
+extracted` and then runs `signoff run` on every configuration in `signoff/`. Its time on commit 277f7f3 is under Results,
 CI time.
 
 ## Open items
