@@ -86,12 +86,14 @@ minutes (35,898 s user and 173 s system time of `.ci/run` and its children, `/us
 against 35 minutes and 240 CPU minutes: 3.6 times over on wall time and 2.5 times on CPU. It exited
 0. current_core was SIGNOFF PASS (lock N/A, because the clone had no shared lock beside it), and
 zamtherm was SIGNOFF OPEN, every failure standing in `signoff/pending`, with the spec group at
-5,340 s and the faults at 2,128 s. The figures it printed equal those of the run of b107a62 in the
-table above, but for the stretch row body_range_error, which signoff printed as 0.556 C at tt over
-three values, one a corner. The 60 model draws, the six transistor conversions of the conversion
-and agreement benches (about 25 CPU minutes each), and three 30-minute time-outs (tt sample 16 of
-the model, the OTA loop at slow_cold, and the same loop again under its planted fault) take most of
-the time. On 2 cores this CI would take well over two hours.
+5,340 s and the faults at 2,128 s. The model's and the transistors' figures equal those of the run
+of b107a62 in the table above. For the stretch row body_range_error signoff prints 0.556 C, the
+worst of the three draws without mismatch (tt), while the table gives the worst over the mismatch
+samples, 0.728 C (slow_cold sample 5), which this run printed again. The 60 model draws, the six
+transistor conversions of the conversion and agreement benches (about 25 CPU minutes each), and
+three 30-minute time-outs (tt sample 16 of the model, the OTA loop at slow_cold, and the same loop
+again under its planted fault) take most of the time. On 2 cores this CI would take well over two
+hours.
 
 ### Layout
 
